@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, simulate and test mairect
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/mairect.toml
+BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power ccii rect lshift tgmux
+PYTHON  ?= python3
+VVP     := build/rtl/selftest_seq.vvp
+
+.PHONY: all rtl synth test unit gmid signoff clean
+
+# ------------------------------------------------------------------------------
+# Whole circuit at the typical corner
+# ------------------------------------------------------------------------------
+# Each bench runs through the sign-off tool at tt, whose table is printed as
+# the results table.
+all: $(VVP)
+	@mkdir -p build/make
+	@for bench in $(BENCHES); do \
+	  echo "make: $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/make/$$bench.log 2>&1 \
+	    || { cat build/make/$$bench.log; exit 1; }; \
+	done
+	@echo
+	@first=1; for bench in $(BENCHES); do \
+	  table=build/signoff/mairect.sim.$$bench/spec/table.md; \
+	  test -f $$table || { echo "make: $$bench left no table"; exit 1; }; \
+	  if [ $$first = 1 ]; then head -n 2 $$table; first=0; fi; \
+	  tail -n +3 $$table; \
+	done
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+rtl: $(VVP)
+
+$(VVP): rtl/selftest_seq.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s selftest_seq -o $@ $<
+
+synth: rtl/selftest_seq.sv
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top selftest_seq; check -assert; select -assert-none t:*DLATCH*; stat" > /dev/null
+	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -n 1 | sed "s/^ */synth: /"
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: unit rtl synth
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+gmid:
+	$(PYTHON) tools/gmid.py --out doc/gmid_tt.md --work build/gmid
+
+signoff: $(VVP)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

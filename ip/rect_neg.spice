@@ -1,0 +1,42 @@
+* ------------------------------------------------------------------------------
+* rect_neg.spice    negative full-wave current rectifier
+* ------------------------------------------------------------------------------
+* The same splitters as rect_pos, keeping the PMOS halves. Their sum is
+* mirrored by NMOS so that OUT is sunk by sqrt(i^2 + 4 Is^2). The NMOS halves
+* are dumped to VDD.
+*
+* The mirror output is cascoded because these NMOS lose 10 % over the 0.9 V
+* between the diode and OUT to drain-induced barrier lowering at low current.
+* VNC is two matched diodes at 5 uA, so MNO sees the diode's own VDS at 5 uA
+* and within 0.3 V of it over the signal range.
+
+.subckt rect_neg VDD VSS ZA ZB OUT VSN VSP VNC
+
+* ------------------------------------------------------------------------------
+* Splitters
+* ------------------------------------------------------------------------------
+XMNA   VDD  VSN  ZA   ZA   sg13_hv_nmos w=2u   l=0.6u ng=1   $ dump half, matches the bias replica
+XISOA  ZA   VDD  VSS       isolbox      w=5u   l=4.6u        $ own p-well tied to ZA
+XMPA   K    VSP  ZA   ZA   sg13_hv_pmos w=2u   l=0.5u ng=1   $ weak inversion at Is, small for the splitter node
+XMNB   VDD  VSN  ZB   ZB   sg13_hv_nmos w=2u   l=0.6u ng=1   $ as MNA
+XISOB  ZB   VDD  VSS       isolbox      w=5u   l=4.6u        $ own p-well tied to ZB
+XMPB   K    VSP  ZB   ZB   sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
+
+* ------------------------------------------------------------------------------
+* Output mirror
+* ------------------------------------------------------------------------------
+XMNK   K    K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ gm/ID 6 at 33 uA full scale
+XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ 1:1 with MNK
+XMNOC  OUT  VNC  KC   KC   sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, like the upper VNC diode
+XISOC  KC   VDD  VSS       isolbox      w=15u  l=6u          $ own p-well tied to KC
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XCZA   ZA   VSS  cparasitic c=2.5f
+XCZB   ZB   VSS  cparasitic c=2.5f
+XCK    K    VSS  cparasitic c=2.5f
+XCKC   KC   VSS  cparasitic c=2f
+XCOUT  OUT  VSS  cparasitic c=1f
+
+.ends rect_neg

@@ -1,0 +1,38 @@
+* ------------------------------------------------------------------------------
+* transres.spice    2-MOSFET transresistor referenced to VCM
+* ------------------------------------------------------------------------------
+* The conveyor's own output pair, with the same drain diodes, wells and ties,
+* and its gates held by a replica of the follower pair at VCM. OUT then obeys
+* the X-port V-I function with the gates fixed instead of X.
+
+.subckt transres VDD VSS OUT VCM VBN VBP
+
+* ------------------------------------------------------------------------------
+* Replica follower pair
+* ------------------------------------------------------------------------------
+XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=8u   l=2u   ng=2   $ as ccii MN1
+XISO1  GP   VDD  VSS       isolbox      w=11u  l=6u          $ own p-well tied to GP
+XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=13u  l=1u   ng=2   $ as ccii MP1
+XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=2u   ng=2   $ as ccii MNB
+XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=14u  l=2u   ng=2   $ as ccii MPB
+
+* ------------------------------------------------------------------------------
+* Output pair and drain diodes
+* ------------------------------------------------------------------------------
+XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=16u  l=2u   ng=4   $ as ccii MN2
+XISO2  OUT  VDD  VSS       isolbox      w=19u  l=6u          $ own p-well tied to OUT
+XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=26u  l=1u   ng=4   $ as ccii MP2
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=2   $ as ccii MPD, same drain voltage for MN2
+XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1   $ as ccii MND, same drain voltage for MP2
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XCVCM  VCM  VSS  cparasitic c=1f
+XCOUT  OUT  VSS  cparasitic c=2.5f
+XCGP   GP   VSS  cparasitic c=2.5f
+XCGN   GN   VSS  cparasitic c=2f
+XCDN   DN   VSS  cparasitic c=1.5f
+XCDP   DP   VSS  cparasitic c=1.5f
+
+.ends transres

@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------
+# test_rectmeas.py    known answers for the bench measurements
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+
+import rectmeas  # noqa: E402
+
+FREQUENCY = 1e6
+VPEAK = 0.1
+
+
+def carrier_wave(shape, periods=4, points=4000):
+    """Sample shape(phase) over whole carrier periods on an uneven time grid."""
+    grid = np.linspace(0.0, 1.0, points)
+    time = periods / FREQUENCY * (grid + 0.01 * np.sin(7 * np.pi * grid) / (7 * np.pi))
+    return time, shape(2 * np.pi * FREQUENCY * time)
+
+
+def write_run(folder, label, time, signal, vpeak=VPEAK, frequency=FREQUENCY, runs="runs.txt"):
+    np.savetxt(folder / f"{label}.txt", np.column_stack([time, signal]))
+    with open(folder / runs, "a") as handle:
+        handle.write(f"{label} {label}.txt {vpeak} {frequency}\n")
+    return folder / runs
+
+
+# ------------------------------------------------------------------------------
+# Means
+# ------------------------------------------------------------------------------
+
+def test_window_mean_of_ramp_is_midpoint():
+    time = np.array([0.0, 0.3, 1.0, 2.5, 4.0])
+    assert rectmeas.window_mean(time, 3.0 * time, 1.0, 3.0) == pytest.approx(6.0, rel=1e-12)
+
+
+def test_window_mean_refuses_window_outside_run():
+    time = np.linspace(0, 1, 20)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.window_mean(time, time, 0.5, 1.5)
+
+
+def test_full_wave_rectified_sine_gives_two_over_pi():
+    time, signal = carrier_wave(lambda phase: VPEAK * np.abs(np.sin(phase)))
+    positive, negative, whole = rectmeas.period_means(time, signal, FREQUENCY)
+    ideal = 2 / math.pi * VPEAK
+    for value in (positive, negative, whole):
+        assert value == pytest.approx(ideal, rel=2e-4)
+
+
+def test_half_cycles_follow_the_carrier_phase():
+    time, signal = carrier_wave(lambda phase: np.where(np.sin(phase) > 0, 1.0, 3.0))
+    positive, negative, whole = rectmeas.period_means(time, signal, FREQUENCY)
+    assert positive == pytest.approx(1.0, abs=0.01)
+    assert negative == pytest.approx(3.0, abs=0.01)
+    assert whole == pytest.approx(2.0, abs=0.01)
+
+
+def test_run_too_short_to_settle_fails():
+    time, signal = carrier_wave(lambda phase: np.abs(np.sin(phase)), periods=2)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.period_means(time, signal, FREQUENCY)
+
+
+# ------------------------------------------------------------------------------
+# rect_1m
+# ------------------------------------------------------------------------------
+
+def rect_1m_figures(tmp_path, shape):
+    time, signal = carrier_wave(shape)
+    return rectmeas.rect_1m(rectmeas.read_runs(write_run(tmp_path, "carrier", time, signal)))
+
+
+def test_rect_1m_ideal_rectifier_has_no_error(tmp_path):
+    figures = rect_1m_figures(tmp_path, lambda phase: VPEAK * np.abs(np.sin(phase)))
+    assert abs(figures["half_error_pct"]) < 0.05
+    assert abs(figures["gain_error_pct"]) < 0.05
+
+
+def test_rect_1m_catches_double_gain(tmp_path):
+    figures = rect_1m_figures(tmp_path, lambda phase: 2 * VPEAK * np.abs(np.sin(phase)))
+    assert figures["gain_error_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_rect_1m_catches_inverted_output(tmp_path):
+    figures = rect_1m_figures(tmp_path, lambda phase: -VPEAK * np.abs(np.sin(phase)))
+    assert figures["half_error_pct"] == pytest.approx(-200.0, abs=0.1)
+
+
+def test_rect_1m_catches_half_wave_output(tmp_path):
+    figures = rect_1m_figures(tmp_path, lambda phase: VPEAK * np.maximum(np.sin(phase), 0.0))
+    assert figures["half_error_pct"] == pytest.approx(-100.0, abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(-50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("positive_gain, negative_gain, expected",
+                         [(1.05, 0.97, 5.0), (0.97, 1.05, 5.0), (1.02, 0.94, -6.0), (0.94, 1.02, -6.0)])
+def test_rect_1m_reports_worse_half_with_its_sign(tmp_path, positive_gain, negative_gain, expected):
+    def shape(phase):
+        gain = np.where(np.sin(phase) > 0, positive_gain, negative_gain)
+        return gain * VPEAK * np.abs(np.sin(phase))
+    assert rect_1m_figures(tmp_path, shape)["half_error_pct"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second, expected", [(1, -3, -3), (-3, 1, -3), (2, -1, 2), (-1, 2, 2)])
+def test_worse_keeps_sign_in_both_orders(first, second, expected):
+    assert rectmeas.worse(first, second) == expected
+
+
+# ------------------------------------------------------------------------------
+# rect_bw, rect_lin, selftest
+# ------------------------------------------------------------------------------
+
+def test_drop_of_half_level_is_six_db():
+    assert rectmeas.drop_db(2.0, 1.0) == pytest.approx(20 * math.log10(2), rel=1e-12)
+    assert rectmeas.drop_db(1.0, 2.0) == pytest.approx(-20 * math.log10(2), rel=1e-12)
+
+
+def test_rect_bw_reads_each_carrier(tmp_path):
+    for label, frequency, gain in (("f100k", 1e5, 1.0), ("f5m", 5e6, 0.5), ("f20m", 2e7, 0.25)):
+        grid = np.linspace(0, 4 / frequency, 4000)
+        signal = gain * VPEAK * np.abs(np.sin(2 * np.pi * frequency * grid))
+        runs = write_run(tmp_path, label, grid, signal, frequency=frequency)
+    figures = rectmeas.rect_bw(rectmeas.read_runs(runs))
+    assert figures["drop_5m_db"] == pytest.approx(6.0206, abs=0.01)
+    assert figures["drop_20m_db"] == pytest.approx(12.041, abs=0.01)
+
+
+def test_line_deviation_of_straight_line_is_zero():
+    assert rectmeas.line_deviation_pct([0.01, 0.025, 0.05, 0.1, 0.2], [3, 6, 11, 21, 41]) < 1e-9
+
+
+def test_line_deviation_known_bump():
+    # a bump of 0.5 at the middle point leaves residuals -0.1 and 0.4 about the fit
+    assert rectmeas.line_deviation_pct([0, 1, 2, 3, 4], [0, 1, 2.5, 3, 4]) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_line_deviation_scales_by_largest_peak_in_any_order():
+    forward = rectmeas.line_deviation_pct([0, 1, 2, 3, 4], [0, 1, 2.5, 3, 4])
+    backward = rectmeas.line_deviation_pct([4, 3, 2, 1, 0], [4, 3, 2.5, 1, 0])
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_rect_lin_needs_five_amplitudes(tmp_path):
+    for step, peak in enumerate((0.01, 0.1)):
+        time, signal = carrier_wave(lambda phase: peak * np.abs(np.sin(phase)))
+        runs = write_run(tmp_path, f"amplitude_{step}", time, signal, vpeak=peak)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rect_lin(rectmeas.read_runs(runs))
+
+
+@pytest.mark.parametrize("positive, negative, expected",
+                         [(0.051, -0.049, 4.0), (0.049, -0.051, -4.0), (-0.051, 0.049, 4.0)])
+def test_balance_in_both_orders(positive, negative, expected):
+    assert rectmeas.balance_pct(positive, negative) == pytest.approx(expected, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_runs_file_fails(tmp_path):
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.read_runs(tmp_path / "runs.txt")
+
+
+def test_garbled_runs_line_fails(tmp_path):
+    (tmp_path / "runs.txt").write_text("carrier carrier.txt 0.1\n")
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.read_runs(tmp_path / "runs.txt")
+
+
+def test_non_numeric_runs_line_fails(tmp_path):
+    (tmp_path / "runs.txt").write_text("carrier carrier.txt 0.1 one-megahertz\n")
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.read_runs(tmp_path / "runs.txt")
+
+
+def test_missing_waveform_fails(tmp_path):
+    (tmp_path / "runs.txt").write_text("carrier carrier.txt 0.1 1e6\n")
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rect_1m(rectmeas.read_runs(tmp_path / "runs.txt"))
+
+
+def test_waveform_with_nan_fails(tmp_path):
+    time, signal = carrier_wave(lambda phase: np.abs(np.sin(phase)))
+    signal[100] = np.nan
+    runs = write_run(tmp_path, "carrier", time, signal)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rect_1m(rectmeas.read_runs(runs))
+
+
+def test_waveform_with_text_fails(tmp_path):
+    (tmp_path / "carrier.txt").write_text("0 0.1\n1e-9 error\n")
+    (tmp_path / "runs.txt").write_text("carrier carrier.txt 0.1 1e6\n")
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rect_1m(rectmeas.read_runs(tmp_path / "runs.txt"))
+
+
+def test_wrong_label_fails(tmp_path):
+    time, signal = carrier_wave(lambda phase: np.abs(np.sin(phase)))
+    runs = write_run(tmp_path, "something_else", time, signal)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rect_1m(rectmeas.read_runs(runs))
+
+
+def test_command_line_fails_without_printing_a_figure(tmp_path, capsys):
+    (tmp_path / "runs.txt").write_text("carrier carrier.txt 0.1 1e6\n")
+    assert rectmeas.main(["rectmeas.py", "rect_1m", str(tmp_path / "runs.txt")]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    time, signal = carrier_wave(lambda phase: VPEAK * np.abs(np.sin(phase)))
+    runs = write_run(tmp_path, "carrier", time, signal)
+    assert rectmeas.main(["rectmeas.py", "rect_1m", str(runs)]) == 0
+    out = capsys.readouterr().out
+    assert "half_error_pct = " in out and "gain_error_pct = " in out

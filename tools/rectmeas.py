@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# rectmeas.py    figures of the mairect benches from their waveforms
+# ------------------------------------------------------------------------------
+"""Turn the waveforms that a bench deck writes into the figures that it prints.
+
+Usage: python3 tools/rectmeas.py BENCH [RUNS_FILE]
+
+BENCH is one of rect_1m, rect_bw, rect_lin, rect_zero, selftest or power.
+RUNS_FILE defaults to runs.txt in $SIGNOFF_DIR. Each of its lines names one
+waveform that the deck wrote with wrdata, and two numbers:
+
+    LABEL  FILE  VPEAK  FREQUENCY     carrier runs (rect_1m, rect_bw, rect_lin)
+    LABEL  FILE  START  STOP          windowed runs (rect_zero, selftest, power)
+
+FILE holds time and one signal (wrdata of one vector). A carrier run is
+averaged over whole carrier periods after SETTLE_PERIODS periods, a windowed
+run over its window in seconds.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+SETTLE_PERIODS = 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_runs(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no runs file")
+    runs = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise MeasureError(f"{path}:{number}: expected a label, a file and two numbers, got {line!r}")
+        label, name, first, second = fields
+        try:
+            first, second = float(first), float(second)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {line!r} holds no numbers") from None
+        if label in runs:
+            raise MeasureError(f"{path}:{number}: {label} appears twice")
+        runs[label] = (path.parent / name, first, second)
+    if not runs:
+        raise MeasureError(f"{path}: no runs listed")
+    return runs
+
+
+def load_wave(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise MeasureError(f"{path}: expected two columns and ten or more rows, got {data.shape}")
+    time, signal = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    return time, signal
+
+
+def need(runs, label):
+    if label not in runs:
+        raise MeasureError(f"the runs file lists no {label}")
+    return runs[label]
+
+
+# ------------------------------------------------------------------------------
+# Means
+# ------------------------------------------------------------------------------
+
+def window_mean(time, signal, start, stop):
+    """Exact trapezoidal mean of the piecewise-linear signal over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2.0
+    return area / (stop - start)
+
+
+def period_means(time, signal, frequency):
+    """Means over the positive and negative half-cycles and over whole periods.
+
+    The carrier starts at phase zero, so each period opens with its positive
+    half-cycle. Returns (positive, negative, whole), each averaged over every
+    whole period after the settling periods.
+    """
+    if frequency <= 0:
+        raise MeasureError("a carrier frequency must be positive")
+    period = 1.0 / frequency
+    start = time[0] + SETTLE_PERIODS * period
+    count = int(math.floor((time[-1] - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"the run holds no whole period after {SETTLE_PERIODS} settling periods")
+    stop = start + count * period
+    positive = np.mean([window_mean(time, signal, start + k * period, start + (k + 0.5) * period)
+                        for k in range(count)])
+    negative = np.mean([window_mean(time, signal, start + (k + 0.5) * period, start + (k + 1) * period)
+                        for k in range(count)])
+    whole = window_mean(time, signal, start, min(stop, time[-1]))
+    return positive, negative, whole
+
+
+def ideal_mean(vpeak):
+    """Rectified mean of a sine of peak vpeak."""
+    return 2.0 / math.pi * vpeak
+
+
+def error_pct(measured, ideal):
+    return (measured / ideal - 1.0) * 100.0
+
+
+def worse(first, second):
+    """The value of larger magnitude, signed."""
+    return first if abs(first) >= abs(second) else second
+
+
+def carrier_mean(runs, label):
+    path, vpeak, frequency = need(runs, label)
+    return vpeak, period_means(*load_wave(path), frequency)
+
+
+def windowed_mean(runs, label):
+    path, start, stop = need(runs, label)
+    return window_mean(*load_wave(path), start, stop)
+
+
+# ------------------------------------------------------------------------------
+# Figures of each bench
+# ------------------------------------------------------------------------------
+
+def rect_1m(runs):
+    vpeak, (positive, negative, whole) = carrier_mean(runs, "carrier")
+    ideal = ideal_mean(vpeak)
+    return {
+        "half_error_pct": worse(error_pct(positive, ideal), error_pct(negative, ideal)),
+        "gain_error_pct": error_pct(whole, ideal),
+    }
+
+
+def drop_db(reference, level):
+    if reference <= 0 or level <= 0:
+        raise MeasureError(f"a rectified mean is not positive ({reference:g}, {level:g})")
+    return 20.0 * math.log10(reference / level)
+
+
+def rect_bw(runs):
+    reference = carrier_mean(runs, "f100k")[1][2]
+    return {
+        "drop_5m_db": drop_db(reference, carrier_mean(runs, "f5m")[1][2]),
+        "drop_20m_db": drop_db(reference, carrier_mean(runs, "f20m")[1][2]),
+    }
+
+
+def line_deviation_pct(peaks, levels):
+    """Largest residual from the least-squares line, in % of the level at the largest peak."""
+    if len(peaks) != len(levels) or len(peaks) < 3:
+        raise MeasureError(f"a line fit needs three or more pairs, got {len(peaks)} and {len(levels)}")
+    peaks, levels = np.asarray(peaks, float), np.asarray(levels, float)
+    if np.ptp(peaks) == 0:
+        raise MeasureError("the peaks are all equal")
+    slope, offset = np.polyfit(peaks, levels, 1)
+    residuals = levels - (offset + slope * peaks)
+    full_scale = levels[np.argmax(peaks)]
+    if full_scale <= 0:
+        raise MeasureError(f"the level at the largest peak is {full_scale:g}")
+    return float(np.max(np.abs(residuals)) / full_scale * 100.0)
+
+
+def rect_lin(runs):
+    peaks, levels = [], []
+    for label in sorted(runs):
+        vpeak, (_, _, whole) = carrier_mean(runs, label)
+        peaks.append(vpeak)
+        levels.append(whole)
+    if len(peaks) != 5:
+        raise MeasureError(f"the linearity bench needs five amplitudes, got {len(peaks)}")
+    return {"deviation_pct": line_deviation_pct(peaks, levels)}
+
+
+def rect_zero(runs):
+    return {"output_mv": windowed_mean(runs, "zero") * 1e3}
+
+
+def balance_pct(positive, negative):
+    """(|pos| - |neg|) over their mean, in %."""
+    average = (abs(positive) + abs(negative)) / 2.0
+    if average == 0:
+        raise MeasureError("both self-test readings are zero")
+    return (abs(positive) - abs(negative)) / average * 100.0
+
+
+def selftest(runs):
+    # each window is one step's READY pulse
+    positive, negative, zero = (windowed_mean(runs, label) for label in ("positive", "negative", "zero"))
+    return {"pos_neg_pct": balance_pct(positive, negative), "zero_mv": zero * 1e3}
+
+
+def power(runs):
+    return {"power_mw": windowed_mean(runs, "supply") * 1e3}
+
+
+BENCHES = {"rect_1m": rect_1m, "rect_bw": rect_bw, "rect_lin": rect_lin,
+           "rect_zero": rect_zero, "selftest": selftest, "power": power}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "runs.txt"
+    else:
+        print("rectmeas: no runs file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](read_runs(path))
+    except MeasureError as error:
+        print(f"rectmeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
