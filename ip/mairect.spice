@@ -22,7 +22,7 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC                      bias
+XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC VPC                  bias
 
 * ------------------------------------------------------------------------------
 * Select level shifters and input mux
@@ -37,8 +37,8 @@ XMUX   VDD VSS INP INN TSTP TSTN VCM Y1 Y2
 * ------------------------------------------------------------------------------
 * Conveyor pair with joined X ports
 * ------------------------------------------------------------------------------
-XCC1   VDD VSS Y1 X ZP1 ZN1 VBN VBP                           ccii
-XCC2   VDD VSS Y2 X ZP2 ZN2 VBN VBP                           ccii
+XCC1   VDD VSS Y1 X ZP1 ZN1 VBN VBP VNC VPC                   ccii
+XCC2   VDD VSS Y2 X ZP2 ZN2 VBN VBP VNC VPC                   ccii
 
 * ------------------------------------------------------------------------------
 * Rectifiers and transresistors
@@ -66,6 +66,7 @@ XWVBP  VBP   VSS cparasitic c=10f
 XWVSN  VSN   VSS cparasitic c=10f
 XWVSP  VSP   VSS cparasitic c=10f
 XWVNC  VNC   VSS cparasitic c=10f
+XWVPC  VPC   VSS cparasitic c=10f
 XWN    NORM  VSS cparasitic c=10f
 XWNB   NORMB VSS cparasitic c=10f
 XWP    POS   VSS cparasitic c=10f

@@ -14,8 +14,7 @@
 * Two fingers put the shared inner diffusion, the smaller one, on the input
 * side, since the input-to-well junction is the one that loads Y.
 * Every p-well and n-well is tied to its Y terminal, so Ron has no body
-* effect. The isolbox outline (4.6u x 5.4u) holds both fingers and the p-well
-* tap inside the 1.05 um ring, with its deep n-well on VDD.
+* effect. Each isolbox has its deep n-well on VDD.
 * Because the bodies follow Y, the gate oxide of every open switch and every
 * isolbox well load Y, 80 to 90 fF on each of Y1 and Y2. An open switch's
 * input junction is forward-biased whenever its input and Y differ in the
@@ -29,19 +28,19 @@
 
 XMN_NORM1   INP   NORM   Y1  Y1   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_NORM1   INP   NORMB  Y1  Y1   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_NORM1  Y1    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_NORM1  Y1    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_POS1    TSTP  POS    Y1  Y1   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_POS1    TSTP  POSB   Y1  Y1   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_POS1   Y1    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_POS1   Y1    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_NEG1    TSTN  NEG    Y1  Y1   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_NEG1    TSTN  NEGB   Y1  Y1   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_NEG1   Y1    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_NEG1   Y1    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_ZERO1   VCM   ZERO   Y1  Y1   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_ZERO1   VCM   ZEROB  Y1  Y1   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_ZERO1  Y1    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_ZERO1  Y1    VDD    VSS      isolbox       w=6u    l=4.6u
 
 * ------------------------------------------------------------------------------
 * Y2 switches
@@ -49,18 +48,18 @@ XISO_ZERO1  Y1    VDD    VSS      isolbox       w=4.6u  l=5.4u
 
 XMN_NORM2   INN   NORM   Y2  Y2   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_NORM2   INN   NORMB  Y2  Y2   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_NORM2  Y2    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_NORM2  Y2    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_POS2    TSTN  POS    Y2  Y2   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_POS2    TSTN  POSB   Y2  Y2   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_POS2   Y2    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_POS2   Y2    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_NEG2    TSTP  NEG    Y2  Y2   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_NEG2    TSTP  NEGB   Y2  Y2   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_NEG2   Y2    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_NEG2   Y2    VDD    VSS      isolbox       w=6u    l=4.6u
 
 XMN_ZERO2   VCM   ZERO   Y2  Y2   sg13_hv_nmos  w=3u    l=0.6u  ng=2
 XMP_ZERO2   VCM   ZEROB  Y2  Y2   sg13_hv_pmos  w=3u    l=0.4u  ng=2
-XISO_ZERO2  Y2    VDD    VSS      isolbox       w=4.6u  l=5.4u
+XISO_ZERO2  Y2    VDD    VSS      isolbox       w=6u    l=4.6u
 
 .ends tgmux

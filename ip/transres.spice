@@ -10,20 +10,20 @@
 * ------------------------------------------------------------------------------
 * Replica follower pair
 * ------------------------------------------------------------------------------
-XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=8u   l=2u   ng=2   $ as ccii MN1
-XISO1  GP   VDD  VSS       isolbox      w=11u  l=6u          $ own p-well tied to GP
-XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=13u  l=1u   ng=2   $ as ccii MP1
-XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=2u   ng=2   $ as ccii MNB
-XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=14u  l=2u   ng=2   $ as ccii MPB
+XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ as ccii MN1
+XISO1  GP   VDD  VSS       isolbox      w=19u  l=8u          $ own p-well tied to GP
+XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ as ccii MP1
+XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ as ccii MNB
+XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
 
 * ------------------------------------------------------------------------------
 * Output pair and drain diodes
 * ------------------------------------------------------------------------------
-XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=16u  l=2u   ng=4   $ as ccii MN2
-XISO2  OUT  VDD  VSS       isolbox      w=19u  l=6u          $ own p-well tied to OUT
-XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=26u  l=1u   ng=4   $ as ccii MP2
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=2   $ as ccii MPD, same drain voltage for MN2
-XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1   $ as ccii MND, same drain voltage for MP2
+XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
+XISO2  OUT  VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to OUT
+XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ as ccii MPD, same drain voltage for MN2
+XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, same drain voltage for MP2
 
 * ------------------------------------------------------------------------------
 * Wire loads
