@@ -29,13 +29,13 @@ XMP2   DP   GP   X    X    sg13_hv_pmos w=52u  l=2u   ng=8   $ 2 x MP1 for IQ = 
 * Drain diodes
 * ------------------------------------------------------------------------------
 * gm/ID near 7 at IQ keeps DN and DP 0.5 V clear of X at ss_cold and 3.0 V
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ carries I_N, master of the P mirrors
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ carries I_N, master of the P mirrors
 XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ carries I_P, master of the N mirrors
 
 * ------------------------------------------------------------------------------
 * ZP output, single mirrors
 * ------------------------------------------------------------------------------
-XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ sources I_N, 1:1 with MPD
+XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_N, 1:1 with MPD
 XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_P, 1:1 with MND
 XMNZPC ZP   VNC  CZP  CZP  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode against DIBL as the splitter node swings
 XISOZP CZP  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CZP
@@ -49,9 +49,9 @@ XISOZP CZP  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied t
 XMNC1  CN   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ copies I_P into the P turn-round
 XMNCC  PC   VNC  CN   CN   sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, holds CN near DP
 XISOC  CN   VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CN
-XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ turn-round diode, like MPD
-XMPZN  ZN   PC   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ sources I_P
-XMPC2  CP   DN   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ copies I_N into the N turn-round
+XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ turn-round diode, like MPD
+XMPZN  ZN   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_P
+XMPC2  CP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ copies I_N into the N turn-round
 XMPCC  NC   VPC  CP   CP   sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, holds CP near DN
 XMNC2  NC   NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ turn-round diode, like MND
 XMNZN  CZN  NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_N

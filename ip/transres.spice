@@ -22,7 +22,7 @@ XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
 XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
 XISO2  OUT  VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to OUT
 XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=16u  l=1.5u ng=2   $ as ccii MPD, same drain voltage for MN2
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, same drain voltage for MN2
 XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, same drain voltage for MP2
 
 * ------------------------------------------------------------------------------
