@@ -1,56 +1,64 @@
 * ------------------------------------------------------------------------------
 * bias.spice    bias lines from the 10 uA reference
 * ------------------------------------------------------------------------------
-* VBN and VBP carry IB = 10 uA into every follower and replica current source.
-* VSN and VSP set the rectifier splitters, whose complementary common-gate
-* pairs copy the stack below at the standing current Is of about 0.2 uA.
+* VBN and VBP set IB = 10 uA in every follower and replica current source.
+* VNC and VPC hold the cascodes of the conveyors and of rect_neg. VSN and VSP
+* set the rectifier splitters, whose complementary common-gate pairs copy the
+* stack at the foot of this file at the standing current Is.
 
 .subckt bias VDD VSS IBIAS VBN VBP VSN VSP VNC VPC
 
 * ------------------------------------------------------------------------------
 * Reference and follower lines
 * ------------------------------------------------------------------------------
-XMNR   IBIAS IBIAS VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ takes the 10 uA reference at gm/ID 8
+* Long devices at gm/ID 5.8 keep the IB sources' mismatch off the followers
+XMNR   IBIAS IBIAS VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ takes the 10 uA reference
 XMNP   VBP   IBIAS VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ 1:1 copy feeding the PMOS line
-XMPR   VBP   VBP   VDD  VDD  sg13_hv_pmos w=28u   l=4u  ng=4   $ 10 uA at gm/ID 6, master of every IB source
+XMPR   VBP   VBP   VDD  VDD  sg13_hv_pmos w=28u   l=4u  ng=4   $ master of every IB source
 XMPN   VBN   VBP   VDD  VDD  sg13_hv_pmos w=28u   l=4u  ng=4   $ 1:1 copy feeding the NMOS line
-XMNN   VBN   VBN   VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ VBN master, keeps the IBIAS pin off the sink gates
+XMNN   VBN   VBN   VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ master of every IB sink, keeps the pin off them
 
 * ------------------------------------------------------------------------------
-* Cascode line of the NMOS rectifier mirror
+* NMOS cascode line
 * ------------------------------------------------------------------------------
+* Two diodes at the current density of 15 uA in the rect_neg mirror, so the
+* cascoded copies see their diode's own drain voltage at mid-scale
 XMPC   VNC   VBP   VDD  VDD  sg13_hv_pmos w=14u   l=4u  ng=2   $ half of MPR, 5 uA
-XMNC1  VNC   VNC   NC1  NC1  sg13_hv_nmos w=4u    l=2u  ng=1   $ 5 uA at the density of 15 uA in MNOC
+XMNC1  VNC   VNC   NC1  NC1  sg13_hv_nmos w=4u    l=2u  ng=1   $ upper diode, gm/ID 7.8
 XISOC  NC1   VDD   VSS       isolbox      w=7u    l=6u         $ own p-well tied to NC1
-XMNC2  NC1   NC1   VSS  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ as XMNC1, the diode MNK at 15 uA
+XMNC2  NC1   NC1   VSS  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ lower diode, as XMNC1
 
 * ------------------------------------------------------------------------------
-* PMOS cascode line of the conveyor turn-round
+* PMOS cascode line
 * ------------------------------------------------------------------------------
 XMNPC  VPC   VBN   VSS  VSS  sg13_hv_nmos w=4u    l=4u  ng=1   $ half of MNN, 5 uA
-XMPC2  VPC   VPC   PC1  PC1  sg13_hv_pmos w=14u   l=2u  ng=2   $ lower diode, 5 uA at gm/ID 8
+XMPC2  VPC   VPC   PC1  PC1  sg13_hv_pmos w=14u   l=2u  ng=2   $ lower diode, gm/ID 8
 XMPC1  PC1   PC1   VDD  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ upper diode, as XMPC2
 
 * ------------------------------------------------------------------------------
 * Splitter stack at Is
 * ------------------------------------------------------------------------------
-* The NMOS and PMOS diodes in series set VSN - VSP to VGSn(Is) + VSGp(Is), so a
-* splitter's two halves multiply to Is squared. The long NMOS at the foot lifts
-* the stack, and with it each splitter node, towards mid-supply.
-XMPS   VSN   VBP   VDD  VDD  sg13_hv_pmos w=0.3u  l=4u  ng=1   $ about 1/93 of MPR, Is near 0.12 uA
+* The NMOS and PMOS diodes in series set VSN - VSP to VGSn(Is) + VSGp(Is), so
+* the two halves of a splitter multiply to Is squared. The long NMOS at the
+* foot lifts the stack, and with it each splitter node, to about 1.5 V at tt.
+XMPS   VSN   VBP   VDD  VDD  sg13_hv_pmos w=0.3u  l=4u  ng=1   $ 1/93 of MPR, Is = 0.15 uA at tt
 XMNS   VSN   VSN   SM   SM   sg13_hv_nmos w=2u    l=0.6u ng=1  $ replica of the splitter NMOS
 XISOS  SM    VDD   VSS       isolbox      w=5u    l=4.6u       $ own p-well tied to SM
 XMPSS  VSP   VSP   SM   SM   sg13_hv_pmos w=2u    l=0.5u ng=1  $ replica of the splitter PMOS
-XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=0.3u  l=10u ng=1   $ level foot, strong inversion at Is
+XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=0.3u  l=10u ng=1   $ level foot, gm/ID 5.8 at Is
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
 XCIB   IBIAS VSS   cparasitic c=1.5f
 XCVBP  VBP   VSS   cparasitic c=2.5f
 XCVBN  VBN   VSS   cparasitic c=1.5f
-XCVSN  VSN   VSS   cparasitic c=1.5f
-XCSM   SM    VSS   cparasitic c=2f
 XCVNC  VNC   VSS   cparasitic c=1.5f
 XCNC1  NC1   VSS   cparasitic c=2.5f
 XCVPC  VPC   VSS   cparasitic c=1.5f
 XCPC1  PC1   VSS   cparasitic c=2.5f
+XCVSN  VSN   VSS   cparasitic c=1.5f
+XCSM   SM    VSS   cparasitic c=2f
 XCVSP  VSP   VSS   cparasitic c=1.5f
 
 .ends bias

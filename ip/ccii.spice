@@ -1,61 +1,64 @@
 * ------------------------------------------------------------------------------
 * ccii.spice    class-AB second-generation current conveyor
 * ------------------------------------------------------------------------------
-* Sizes from doc/gmid_tt.md. The follower pair runs at IB = 10 uA and the
-* output pair at IQ = 20 uA, both near gm/ID = 8, so the translinear loop sets
-* IQ = 2 IB by the 2:1 aspect ratio and Rx = 1 / (gm_n + gm_p), about 3 kOhm.
-* Bodies are tied to sources wherever a source leaves its rail.
+* Sizes follow doc/gmid_tt.md at the typical corner. The translinear loop of
+* MN1, MP1, MN2 and MP2 sets IQ = 2 IB = 20 uA through the 2:1 aspect ratios,
+* all four near gm/ID = 7.7, so Rx = 1 / (gm_n + gm_p) is about 3.2 kOhm.
+* Every source that leaves its rail has its own well, tied to it.
 
 .subckt ccii VDD VSS Y X ZP ZN VBN VBP VNC VPC
 
 * ------------------------------------------------------------------------------
 * Follower pair
 * ------------------------------------------------------------------------------
-* NMOS follower drives the output PMOS gate, PMOS follower the output NMOS gate
-XMN1   VDD  Y    GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ half of MN2, 10 uA, gm/ID 8
+* The loop devices are long and large because the transresistors copy them,
+* and their mismatch appears whole at the output
+XMN1   VDD  Y    GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ half of MN2, 10 uA, gm/ID 7.6
 XISO1  GP   VDD  VSS       isolbox      w=19u  l=8u          $ own p-well tied to GP
-XMP1   VSS  Y    GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ half of MP2, 10 uA, gm/ID 8
-XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ IB sink, copy of bias diode, long for alpha
-XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ IB source, copy of bias diode, long for alpha
+XMP1   VSS  Y    GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ half of MP2, 10 uA, gm/ID 7.8
+XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ IB sink, gm/ID 5.8 so its offset is 0.75 of its VT spread
+XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ IB source, gm/ID 5.8, long for alpha
 
 * ------------------------------------------------------------------------------
 * Output pair at X
 * ------------------------------------------------------------------------------
-XMN2   DN   GN   X    X    sg13_hv_nmos w=32u  l=4u   ng=8   $ 2 x MN1 for IQ = 20 uA, gm 160 uS
+XMN2   DN   GN   X    X    sg13_hv_nmos w=32u  l=4u   ng=8   $ 2 x MN1, IQ = 20 uA, gm 154 uS
 XISO2  X    VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to X
-XMP2   DP   GP   X    X    sg13_hv_pmos w=52u  l=2u   ng=8   $ 2 x MP1 for IQ = 20 uA, gm 160 uS
+XMP2   DP   GP   X    X    sg13_hv_pmos w=52u  l=2u   ng=8   $ 2 x MP1, IQ = 20 uA, gm 156 uS
 
 * ------------------------------------------------------------------------------
 * Drain diodes
 * ------------------------------------------------------------------------------
-* gm/ID near 7 at IQ keeps DN and DP 0.5 V clear of X at ss_cold and 3.0 V
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ carries I_N, master of the P mirrors
-XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ carries I_P, master of the N mirrors
+* MPD is wide for a low VSG, so MN2 keeps 100 mV over Vdsat at 40 uA,
+* ss_cold and 3.0 V
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ carries I_N, gm/ID 7.7, master of the P mirrors
+XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ carries I_P, gm/ID 5.9, master of the N mirrors
 
 * ------------------------------------------------------------------------------
 * ZP output, single mirrors
 * ------------------------------------------------------------------------------
+* The NMOS copy is cascoded because sg13_hv NMOS gain 2 to 4 % per volt of
+* drain from barrier lowering, and the splitter node swings by 0.8 V.
 XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_N, 1:1 with MPD
 XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_P, 1:1 with MND
-XMNZPC ZP   VNC  CZP  CZP  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode against DIBL as the splitter node swings
+XMNZPC ZP   VNC  CZP  CZP  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, gm/ID 9.7, holds CZP near DP
 XISOZP CZP  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CZP
 
 * ------------------------------------------------------------------------------
 * ZN output, double mirrors
 * ------------------------------------------------------------------------------
-* The turn-round copies are cascoded so that their drains sit near the
-* diodes' own, because a bare copy would see 1.9 V more and gain 3 to 4 %
-* from drain-induced barrier lowering, all of it a zero-input offset at ZN.
+* The turn-round copies are cascoded too. A bare copy would see 1.9 V more
+* drain than its diode, which put 3 to 4 % of IQ as offset on ZN.
 XMNC1  CN   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ copies I_P into the P turn-round
 XMNCC  PC   VNC  CN   CN   sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, holds CN near DP
 XISOC  CN   VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CN
-XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ turn-round diode, like MPD
+XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ turn-round diode, as MPD
 XMPZN  ZN   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_P
 XMPC2  CP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ copies I_N into the N turn-round
-XMPCC  NC   VPC  CP   CP   sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, holds CP near DN
-XMNC2  NC   NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ turn-round diode, like MND
+XMPCC  NC   VPC  CP   CP   sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, gm/ID 6, holds CP near DN
+XMNC2  NC   NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ turn-round diode, as MND
 XMNZN  CZN  NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_N
-XMNZNC ZN   VNC  CZN  CZN  sg13_hv_nmos w=12u  l=1u   ng=2   $ as XMNZPC
+XMNZNC ZN   VNC  CZN  CZN  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, as MNZPC
 XISOZN CZN  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CZN
 
 * ------------------------------------------------------------------------------

@@ -5,10 +5,9 @@
 * mirrored by NMOS so that OUT is sunk by sqrt(i^2 + 4 Is^2). The NMOS halves
 * are dumped to VDD.
 *
-* The mirror output is cascoded because these NMOS lose 10 % over the 0.9 V
-* between the diode and OUT to drain-induced barrier lowering at low current.
-* VNC is two matched diodes at 5 uA, so MNO sees the diode's own VDS at 5 uA
-* and within 0.3 V of it over the signal range.
+* The mirror output is cascoded because a bare NMOS copy gained 10 % over the
+* 0.9 V between its diode and OUT, from drain-induced barrier lowering at low
+* current. VNC puts MNO at the diode's own drain voltage at 15 uA.
 
 .subckt rect_neg VDD VSS ZA ZB OUT VSN VSP VNC
 
@@ -25,9 +24,9 @@ XMPB   K    VSP  ZB   ZB   sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
-XMNK   K    K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ gm/ID 6 at 33 uA full scale
+XMNK   K    K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ gm/ID 5 at 33 uA full scale
 XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ 1:1 with MNK
-XMNOC  OUT  VNC  KC   KC   sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, like the upper VNC diode
+XMNOC  OUT  VNC  KC   KC   sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, gm/ID near that of the VNC diodes
 XISOC  KC   VDD  VSS       isolbox      w=15u  l=6u          $ own p-well tied to KC
 
 * ------------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * transres.spice    2-MOSFET transresistor referenced to VCM
 * ------------------------------------------------------------------------------
-* The conveyor's own output pair, with the same drain diodes, wells and ties,
-* and its gates held by a replica of the follower pair at VCM. OUT then obeys
-* the X-port V-I function with the gates fixed instead of X.
+* The conveyor's own output pair, with its drain diodes, wells and ties, and
+* its gates held by a replica of the follower pair at VCM. OUT then obeys the
+* X-port V-I function with the gates fixed instead of X, so every size here
+* must stay equal to its ccii counterpart.
 
 .subckt transres VDD VSS OUT VCM VBN VBP
 
@@ -22,8 +23,8 @@ XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
 XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
 XISO2  OUT  VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to OUT
 XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, same drain voltage for MN2
-XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, same drain voltage for MP2
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, so MN2 sees the same drain
+XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, so MP2 sees the same drain
 
 * ------------------------------------------------------------------------------
 * Wire loads
