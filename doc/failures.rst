@@ -1,0 +1,88 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+========================
+mairect design failures
+========================
+
+Each note gives the failure, the run that showed it, its cause and its fix.
+Runs named "sim" are ``signoff sim signoff/mairect.toml BENCH --corner C``
+and runs named "run" are the whole ``signoff run``, all on the schematic.
+
+1 Follower gain below 0.98
+==========================
+
+The first conveyor had alpha of 0.975 at ss_hot (ccii sim, every corner).
+The PMOS follower at 0.5 um and the NMOS follower at 1 um lost gain to their
+own output conductance as Y moved. Both followers and the output pair were
+made longer (PMOS 2 um, NMOS 4 um, at the same current density), which gives
+0.992 or more.
+
+2 rect_neg mirror 10 % high
+===========================
+
+rect_neg delivered 5.52 uA for 5 uA in (rect sim, tt). Its NMOS mirror sat at
+0.73 V on the diode and 1.65 V at OUT, and the sg13_hv NMOS lose about 10 %
+over that step to drain-induced barrier lowering at low current, where a
+longer device still lost 2.6 %. The output was cascoded from a bias line
+VNC, which holds MNO at the diode's drain voltage at 15 uA.
+
+3 Zero-input output of 9.3 mV without mismatch
+==============================================
+
+The first whole circuit gave 9.3 mV at zero input (rect_zero sim, tt,
+without mismatch). The Z mirror copies at 1 um saw 0.7 V more drain than
+their diodes and ran 4 % of IQ high, and that offset enters both inputs of a
+rectifier with the same sign, which moves its output one for one. The NMOS
+Z mirrors were lengthened to 3 um, the Z turn-round copies and the NMOS Z
+outputs were cascoded, and Is was lowered from 0.28 to 0.15 uA. The figure
+is now 2.5 mV at tt.
+
+4 Zero-input output of 16.2 mV under mismatch
+=============================================
+
+With 30 mismatch samples the row read 14.5 mV at tt and 16.2 mV at ff_hot
+(run, zero_output). Switching the mismatch off by groups of devices at
+ff_hot showed a spread of 1.8 mV sigma from the Z mirrors, 1.2 mV from the
+transresistors and under 0.15 mV from the conveyors' translinear loops, whose
+offset is rectified and so enters only squared. The loop devices, which the
+transresistors copy, were made four times larger, the current sources that
+feed the followers were moved to 4 um at gm/ID 5.8, and the Z mirrors grew
+to 24 to 36 um2. The row now reads 10.2 mV at ff_hot.
+
+5 Gain error of -4.6 % after the cascodes
+=========================================
+
+Cascoding the ZN turn-round moved the gain error from -1.9 % to -4.6 %
+at ss_hot (run, gain_error). At 100 mV peak one conveyor's ZN lost 4 % and
+rect_neg 1.2 %, because VNC matched the mirror diodes at 5 uA while the
+signal sat near 15 uA. The VNC diodes were narrowed to the current density
+of 15 uA, and the NMOS Z outputs were cascoded so that the splitter node's
+swing no longer moves them. The row now reads -1.2 to -2.1 %.
+
+6 Output transistor out of saturation at ss_cold
+================================================
+
+At ss_cold, 3.0 V and 200 mV peak, the X-port NMOS carried 39 uA with 0.21 V
+across it against a Vdsat of 0.26 V (operating point of the whole circuit at
+the peak input). The PMOS drain diode above it dropped too much voltage at
+1.5 um. The P mirror devices were made 24 um by 1 um, which leaves 105 mV
+over Vdsat there and brought the linearity at ss_cold from 0.47 % to 0.15 %.
+
+7 Stretch row lost to the matching
+==================================
+
+The larger matched devices of note 4 lowered the Z poles and added
+capacitance on X, so the 20 MHz drop grew from 0.89 dB to 4.0 dB at ss_hot
+(run, bandwidth_20m). The row is a stretch row and gates nothing. It is kept
+as a printed miss, because the zero-output row is binding.
+
+8 Biased window means in ngspice
+================================
+
+The first rect_1m deck took its half-cycle means with ngspice's own average,
+which gave 0.3 % more than an exact integral of the same waveform, because
+the run's time points do not fall on the window edges. Every bench now
+writes its waveform, and tools/rectmeas.py integrates it exactly between the
+window edges.

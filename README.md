@@ -1,0 +1,91 @@
+# mairect
+
+mairect is a fully differential precision full-wave rectifier for the receive channel of an inductive position-sensor chip. It turns a differential carrier of 10 to 200 mV peak, up to 5 MHz, into a differential output equal to the carrier's rectified mean, with a nominal gain of one and no diode threshold. It is built at transistor level on IHP SG13G2 with sg13_hv MOS, runs from 3.0 to 3.6 V and -40 to 125 C, and takes its 10 uA bias current, its mid-supply reference VCM and its clock from the bench.
+
+Two class-AB second-generation current conveyors of Bruun's translinear form take the input on their Y ports with their X ports joined, so the differential input becomes a current with no resistor. A positive and a negative full-wave current rectifier follow on the conveyors' Z outputs, and two 2-MOSFET transresistors, referenced to VCM, turn the rectified currents back into voltage.
+
+The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS whose source is off VSS sits in its own isolated p-well (the kit's isolbox) and every PMOS whose source is off VDD in its own n-well, each tied to its source. The switches of the input mux have no fixed source, and their wells are tied to their Y-side terminal.
+
+## 1 Block diagram
+
+The logic and the level shifters run from the 1.2 V supply VDDD, and everything else from VDD.
+
+```
+ INP INN TSTP TSTN VCM ──► tgmux ──► Y1, Y2
+
+ Y1 ──► ccii 1 ── X ──┬── X ── ccii 2 ◄── Y2
+        ZP1  ZN1      │        ZP2  ZN2      (ZP1 = +iX, ZP2 = -iX)
+
+ ZP1, ZP2 ──► rect_pos ── +sqrt(iX²+4Is²) ──► transres A ──► OUTP
+ ZN1, ZN2 ──► rect_neg ── -sqrt(iX²+4Is²) ──► transres B ──► OUTN
+
+ CLK RST_N TEST_EN ──► selftest_seq ──► lshift x4 ──► tgmux selects
+ IBIAS ──► bias ──► bias nets of every block
+```
+
+## 2 Results
+
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the run `signoff run signoff/mairect.toml` on the commit that carries this table, on the schematic with estimated wire loads, since the core is not drawn yet.
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| function_tt, worse half-cycle error | ±10 % | -1.43 % | tt |
+| function, worse half-cycle error | ±10 % | -2.05 % | ss_cold |
+| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.05 % (tt: -1.43 %) | ss_cold |
+| bandwidth_5m, drop against 100 kHz | 1 dB | 0.35 dB | ss_hot |
+| linearity, 10 to 200 mV peak | 1 % | 0.15 % | ss_cold |
+| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 10.2 mV | ff_hot |
+| selftest_balance, without mismatch | ±2 % | 0.00 % | every corner |
+| power at 200 mV peak, 5 MHz | 2 mW | 1.43 mW | tt |
+| bandwidth_20m (stretch) | 1 dB | 4.0 dB, missed | ss_hot |
+| model_agreement | ±2 % | not built | |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | |
+
+The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (see doc/design_review.rst, finding 7).
+
+The project adds block rows from the plan's budgets, also from the same run on the schematic.
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.992 | ss_cold |
+| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 42.8 MHz | ss_hot |
+| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 36.4 MHz | ss_hot |
+| rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.29 to 0.39 uA | |
+| rect_pos_plus and minus, output at ±5 uA | ±2 % | 1.49 % | ff_hot |
+| rect_neg_plus and minus, output at ±5 uA | ±2 % | 1.60 % | ff_hot |
+| lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 8.5 ns | ss_hot, 3.0 V |
+| tgmux_ron at VCM | 2 kOhm | 1.46 kOhm | ss_hot |
+
+Rows that are not met, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
+
+## 3 Use
+
+The two commands are:
+
+    make          # every bench of the whole circuit at the typical corner, and the results table
+    make test     # measurement tests, the sequencer build and its synthesis check
+
+CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off.
+
+## 4 Sign-off
+
+mairect needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/mairect.toml` runs every bench at every corner and under mismatch, judges each figure against the locked limits in signoff/mairect.limits.toml and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## 5 Repository
+
+The repository is laid out by what each folder holds.
+
+| Folder | Contents |
+|---|---|
+| ip | one SPICE subcircuit per block, and the top level mairect.spice |
+| rtl | selftest_seq.sv, the self-test sequencer |
+| benches | ngspice decks of the rows and block benches, with their shared fixture |
+| signoff | the configuration, the copy of the locked limits, and the pending list |
+| tools | the gm/ID table generator and the bench measurements |
+| tests | tests of the measurements, and the planted faults |
+| doc | gm/ID tables, the design review table and the design failure notes |
+| .ci | the CI script |
+
+## 6 References
+
+The design follows A. Monpapassorn, "A fully differential full-wave rectifier using current conveyors" (the parent circuit), and S. Maheshwari, "Active-only current controlled summing/difference amplifiers using CCCIIs" (gain set by a ratio of X-port resistances).
