@@ -22,12 +22,12 @@ VTEST  test_src  0     PWL(0 0 1013n 0 1015n {vddd})
 save v(outp) v(outn) v(ready) v(vddd)
 tran 2n 16.2u 0 2n
 let half = mean(v(vddd)) / 2
-meas tran positive_start when v(ready)=half rise=1
-meas tran positive_stop  when v(ready)=half fall=1
-meas tran negative_start when v(ready)=half rise=2
-meas tran negative_stop  when v(ready)=half fall=2
-meas tran zero_start     when v(ready)=half rise=3
-meas tran zero_stop      when v(ready)=half fall=3
+meas tran positive_start when v(ready)=half rise=1 > /dev/null
+meas tran positive_stop  when v(ready)=half fall=1 > /dev/null
+meas tran negative_start when v(ready)=half rise=2 > /dev/null
+meas tran negative_stop  when v(ready)=half fall=2 > /dev/null
+meas tran zero_start     when v(ready)=half rise=3 > /dev/null
+meas tran zero_stop      when v(ready)=half fall=3 > /dev/null
 let vout = v(outp) - v(outn)
 wrdata sequence.txt vout
 echo "positive sequence.txt $&positive_start $&positive_stop" > runs.txt

@@ -222,3 +222,70 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert rectmeas.main(["rectmeas.py", "rect_1m", str(runs)]) == 0
     out = capsys.readouterr().out
     assert "half_error_pct = " in out and "gain_error_pct = " in out
+
+
+# ------------------------------------------------------------------------------
+# Windowed benches
+# ------------------------------------------------------------------------------
+
+def write_window(folder, label, name, start, stop):
+    with open(folder / "runs.txt", "a") as handle:
+        handle.write(f"{label} {name} {start} {stop}\n")
+    return folder / "runs.txt"
+
+
+def step_wave(folder, levels, step=1e-6):
+    """A staircase of levels, one per step, sampled on an uneven grid."""
+    time = np.unique(np.concatenate([np.linspace(0, len(levels) * step, 3001), [0.371e-6, 1.613e-6]]))
+    signal = np.array([levels[min(int(t / step), len(levels) - 1)] for t in time])
+    np.savetxt(folder / "sequence.txt", np.column_stack([time, signal]))
+    return "sequence.txt"
+
+
+@pytest.mark.parametrize("positive, negative, expected",
+                         [(0.051, -0.049, 4.0), (0.049, -0.051, -4.0), (0.049, 0.051, -4.0)])
+def test_selftest_reads_each_ready_window(tmp_path, positive, negative, expected):
+    name = step_wave(tmp_path, [0.0, positive, 0.0, negative, 0.0, 0.002])
+    write_window(tmp_path, "positive", name, 1.1e-6, 1.9e-6)
+    write_window(tmp_path, "negative", name, 3.1e-6, 3.9e-6)
+    runs = write_window(tmp_path, "zero", name, 5.1e-6, 5.9e-6)
+    figures = rectmeas.selftest(rectmeas.read_runs(runs))
+    assert figures["pos_neg_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["zero_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_selftest_without_negative_window_fails(tmp_path):
+    name = step_wave(tmp_path, [0.0, 0.05, 0.0])
+    write_window(tmp_path, "positive", name, 1.1e-6, 1.9e-6)
+    runs = write_window(tmp_path, "zero", name, 2.1e-6, 2.9e-6)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.selftest(rectmeas.read_runs(runs))
+
+
+def test_selftest_window_beyond_the_run_fails(tmp_path):
+    name = step_wave(tmp_path, [0.0, 0.05, 0.0])
+    write_window(tmp_path, "positive", name, 1.1e-6, 1.9e-6)
+    write_window(tmp_path, "negative", name, 2.1e-6, 3.9e-6)
+    runs = write_window(tmp_path, "zero", name, 2.1e-6, 2.9e-6)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.selftest(rectmeas.read_runs(runs))
+
+
+def test_power_is_the_window_mean_in_milliwatts(tmp_path):
+    name = step_wave(tmp_path, [5e-3, 1.4e-3, 1.4e-3])
+    runs = write_window(tmp_path, "supply", name, 1e-6, 3e-6)
+    assert rectmeas.power(rectmeas.read_runs(runs))["power_mw"] == pytest.approx(1.4, rel=1e-9)
+
+
+def test_rect_zero_keeps_its_sign(tmp_path):
+    name = step_wave(tmp_path, [0.01, -0.003])
+    runs = write_window(tmp_path, "zero", name, 1.2e-6, 2e-6)
+    assert rectmeas.rect_zero(rectmeas.read_runs(runs))["output_mv"] == pytest.approx(-3.0, rel=1e-9)
+
+
+def test_label_listed_twice_fails(tmp_path):
+    name = step_wave(tmp_path, [0.01, 0.01])
+    write_window(tmp_path, "zero", name, 0.5e-6, 1e-6)
+    runs = write_window(tmp_path, "zero", name, 1.2e-6, 2e-6)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.read_runs(runs)
