@@ -4,16 +4,13 @@ rect_zero: differential output with both inputs at VCM
 * ------------------------------------------------------------------------------
 .include ip/mairect.spice
 .include benches/fixture.spice
+.include benches/normal_mode.spice
 
 * ------------------------------------------------------------------------------
-* Inputs at VCM and normal-mode selects
+* Inputs at VCM
 * ------------------------------------------------------------------------------
 VINP   inp_s   vref  0
 VINN   inn_s   vref  0
-XTN    sel_norm vddd 0 sg13g2_tiehi
-XTP    sel_pos  vddd 0 sg13g2_tielo
-XTM    sel_neg  vddd 0 sg13g2_tielo
-XTZ    sel_zero vddd 0 sg13g2_tielo
 
 .control
 save v(outp) v(outn)
