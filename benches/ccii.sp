@@ -10,7 +10,7 @@ ccii block bench: follower gain and Z transfer bandwidth
 VDD    vdd   0   {vdd}
 VREF   vref  0   {vdd/2}
 RVCM   vref  vcm 1k
-IBIAS  vdd   ibias 10u
+IBIAS  0     ibias 10u
 XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 
 * ------------------------------------------------------------------------------

@@ -69,9 +69,9 @@ from the first review and finding 10 from the second.
      - At 125 C the splitter node swings about 0.36 V per crossing, and 60 to
        70 fF lose 0.5 dB at 5 MHz.
      - moderate
-     - Splitter devices of 2 um and the node kept small. Is sits near
-       0.15 uA.
-     - Row bandwidth_5m at ss_hot (0.35 dB).
+     - Splitter devices of 2 um wide, and Is near 0.15 uA. The splitter
+       node's capacitance is not measured on its own.
+     - Row bandwidth_5m at ss_hot (0.35 dB), which includes its effect.
    * - 7
      - Under mismatch the POS and NEG readings differ by 4 % per mV of
        conveyor offset, so a 2 % screen rejects good parts.
@@ -90,7 +90,8 @@ from the first review and finding 10 from the second.
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time (107 s on eight cores for the whole
+       sign-off with its fault).
    * - 10
      - The rows held on the extracted layout (gain_error, bandwidth_5m,
        linearity) are measured on the schematic, so layout wiring on a

@@ -111,12 +111,14 @@ def period_means(time, signal, frequency):
     count = int(math.floor((time[-1] - start) / period * (1 + 1e-9)))
     if count < 1:
         raise MeasureError(f"the run holds no whole period after {SETTLE_PERIODS} settling periods")
-    stop = start + count * period
-    positive = np.mean([window_mean(time, signal, start + k * period, start + (k + 0.5) * period)
-                        for k in range(count)])
-    negative = np.mean([window_mean(time, signal, start + (k + 0.5) * period, start + (k + 1) * period)
-                        for k in range(count)])
-    whole = window_mean(time, signal, start, min(stop, time[-1]))
+
+    # the last edge may overshoot the final time point by rounding alone
+    def edge(cycles):
+        return min(start + cycles * period, time[-1])
+
+    positive = np.mean([window_mean(time, signal, edge(k), edge(k + 0.5)) for k in range(count)])
+    negative = np.mean([window_mean(time, signal, edge(k + 0.5), edge(k + 1)) for k in range(count)])
+    whole = window_mean(time, signal, start, edge(count))
     return positive, negative, whole
 
 
