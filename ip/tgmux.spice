@@ -16,7 +16,7 @@
 * Every p-well and n-well is tied to its Y terminal, so Ron has no body
 * effect. Each isolbox has its deep n-well on VDD.
 * Because the bodies follow Y, the gate oxide of every open switch and every
-* isolbox well load Y, 80 to 90 fF on each of Y1 and Y2. An open switch's
+* isolbox well load Y, about 90 fF on each of Y1 and Y2. An open switch's
 * input junction is forward-biased whenever its input and Y differ in the
 * conducting direction, about 3 nA per junction at 0.4 V and 125 C.
 * Every net is a port, so the wire loads are placed at the top level and no
