@@ -2,7 +2,8 @@ ccii block bench: follower gain and Z transfer bandwidth
 * ------------------------------------------------------------------------------
 * ccii.sp    conveyor alpha and Z mirror bandwidth
 * ------------------------------------------------------------------------------
-.include ip/mairect.spice
+.include ip/bias.spice
+.include benches/block_loads.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -20,7 +21,7 @@ XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 * carrying the AC drive, and each Z output sinks into a source at VCM.
 VY     ysrc  vref 0
 RY     ysrc  y   1k
-XDUT   vdd 0 y x zp zn vbn vbp vnc vpc ccii
+XDUT   vdd 0 y x zp zn vbn vbp vnc vpc ccii_loaded
 VX     xsrc  0   dc {vdd/2} ac 1
 RX     xsrc  x   1e12
 VZP    vcm   zp  0

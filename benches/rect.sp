@@ -2,7 +2,8 @@ rect block bench: rectifier transfer at zero and five microamps
 * ------------------------------------------------------------------------------
 * rect.sp    rectifier output current at 0 and +/-5 uA
 * ------------------------------------------------------------------------------
-.include ip/mairect.spice
+.include ip/bias.spice
+.include benches/block_loads.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -19,11 +20,11 @@ XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 * The outputs sink into sources at VCM, which read the rectified current.
 IPA    0     zpa  dc 0
 IPB    zpb   0    dc 0
-XRP    vdd 0 zpa zpb outp vsn vsp rect_pos
+XRP    vdd 0 zpa zpb outp vsn vsp rect_pos_loaded
 VOP    outp  vref 0
 INA    0     zna  dc 0
 INB    zna2  0    dc 0
-XRN    vdd 0 zna zna2 outn vsn vsp vnc rect_neg
+XRN    vdd 0 zna zna2 outn vsn vsp vnc rect_neg_loaded
 VON    vref  outn 0
 
 .control

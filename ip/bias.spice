@@ -24,15 +24,14 @@ XMNN   VBN   VBN   VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ master of every
 * Two diodes at the current density of 15 uA in the rect_neg mirror, so the
 * cascoded copies see their diode's own drain voltage at mid-scale
 XMPC   VNC   VBP   VDD  VDD  sg13_hv_pmos w=14u   l=4u  ng=2   $ half of MPR, 5 uA
-XMNC1  VNC   VNC   NC1  NC1  sg13_hv_nmos w=4u    l=2u  ng=1   $ upper diode, gm/ID 7.8
-XISOC  NC1   VDD   VSS       isolbox      w=7u    l=6u         $ own p-well tied to NC1
+XMNC1  VNC   VNC   NC1  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ upper diode, body on VSS as the cascodes
 XMNC2  NC1   NC1   VSS  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ lower diode, as XMNC1
 
 * ------------------------------------------------------------------------------
 * PMOS cascode line
 * ------------------------------------------------------------------------------
 XMNPC  VPC   VBN   VSS  VSS  sg13_hv_nmos w=4u    l=4u  ng=1   $ half of MNN, 5 uA
-XMPC2  VPC   VPC   PC1  PC1  sg13_hv_pmos w=14u   l=2u  ng=2   $ lower diode, gm/ID 8
+XMPC2  VPC   VPC   PC1  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ lower diode, n-well on VDD as MPCC
 XMPC1  PC1   PC1   VDD  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ upper diode, as XMPC2
 
 * ------------------------------------------------------------------------------
@@ -42,9 +41,8 @@ XMPC1  PC1   PC1   VDD  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ upper diode, as
 * the two halves of a splitter multiply to Is squared. The long NMOS at the
 * foot lifts the stack, and with it each splitter node, to about 1.5 V at tt.
 XMPS   VSN   VBP   VDD  VDD  sg13_hv_pmos w=0.3u  l=4u  ng=1   $ 1/93 of MPR, Is = 0.15 uA at tt
-XMNS   VSN   VSN   SM   SM   sg13_hv_nmos w=2u    l=0.6u ng=1  $ replica of the splitter NMOS
-XISOS  SM    VDD   VSS       isolbox      w=5u    l=4.6u       $ own p-well tied to SM
-XMPSS  VSP   VSP   SM   SM   sg13_hv_pmos w=2u    l=0.5u ng=1  $ replica of the splitter PMOS
+XMNS   VSN   VSN   SM   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1  $ replica of the splitter NMOS, body on VSS
+XMPSS  VSP   VSP   SM   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1  $ replica of the splitter PMOS
 XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=0.3u  l=10u ng=1   $ level foot, gm/ID 5.8 at Is
 
 * ------------------------------------------------------------------------------

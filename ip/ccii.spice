@@ -4,7 +4,11 @@
 * Sizes follow doc/gmid_tt.md at the typical corner. The translinear loop of
 * MN1, MP1, MN2 and MP2 sets IQ = 2 IB = 20 uA through the 2:1 aspect ratios,
 * all four near gm/ID = 7.7, so Rx = 1 / (gm_n + gm_p) is about 3.2 kOhm.
-* Every source that leaves its rail has its own well, tied to it.
+* The followers and the output pair keep their sources on their own wells,
+* an isolated p-well (nBuLay under an NWell ring at VDD) for each NMOS and an
+* n-well for each PMOS, because their V-I function sets the gain. The drawn
+* wells have no isolbox recognition layer, so no isolbox appears here and
+* the well junctions come from the extraction. Cascodes sit on the rails.
 
 .subckt ccii VDD VSS Y X ZP ZN VBN VBP VNC VPC
 
@@ -14,7 +18,6 @@
 * The loop devices are long and large because the transresistors copy them,
 * and their mismatch appears whole at the output
 XMN1   VDD  Y    GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ half of MN2, 10 uA, gm/ID 7.6
-XISO1  GP   VDD  VSS       isolbox      w=19u  l=8u          $ own p-well tied to GP
 XMP1   VSS  Y    GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ half of MP2, 10 uA, gm/ID 7.8
 XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ IB sink, gm/ID 5.8 so its offset is 0.75 of its VT spread
 XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ IB source, gm/ID 5.8, long for alpha
@@ -23,7 +26,6 @@ XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ IB source, gm/ID 
 * Output pair at X
 * ------------------------------------------------------------------------------
 XMN2   DN   GN   X    X    sg13_hv_nmos w=32u  l=4u   ng=8   $ 2 x MN1, IQ = 20 uA, gm 154 uS
-XISO2  X    VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to X
 XMP2   DP   GP   X    X    sg13_hv_pmos w=52u  l=2u   ng=8   $ 2 x MP1, IQ = 20 uA, gm 156 uS
 
 * ------------------------------------------------------------------------------
@@ -41,8 +43,7 @@ XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ carries I_P, gm/I
 * drain from barrier lowering, and the splitter node swings by 0.8 V.
 XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_N, 1:1 with MPD
 XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_P, 1:1 with MND
-XMNZPC ZP   VNC  CZP  CZP  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, gm/ID 9.7, holds CZP near DP
-XISOZP CZP  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CZP
+XMNZPC ZP   VNC  CZP  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, gm/ID 9.7, holds CZP near DP
 
 * ------------------------------------------------------------------------------
 * ZN output, double mirrors
@@ -50,33 +51,13 @@ XISOZP CZP  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied t
 * The turn-round copies are cascoded too. A bare copy would see 1.9 V more
 * drain than its diode, which put 3 to 4 % of IQ as offset on ZN.
 XMNC1  CN   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ copies I_P into the P turn-round
-XMNCC  PC   VNC  CN   CN   sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, holds CN near DP
-XISOC  CN   VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CN
+XMNCC  PC   VNC  CN   VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, holds CN near DP
 XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ turn-round diode, as MPD
 XMPZN  ZN   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_P
 XMPC2  CP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ copies I_N into the N turn-round
-XMPCC  NC   VPC  CP   CP   sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, gm/ID 6, holds CP near DN
+XMPCC  NC   VPC  CP   VDD  sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, gm/ID 6, holds CP near DN
 XMNC2  NC   NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ turn-round diode, as MND
 XMNZN  CZN  NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_N
-XMNZNC ZN   VNC  CZN  CZN  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, as MNZPC
-XISOZN CZN  VDD  VSS       isolbox      w=15u  l=5u          $ own p-well tied to CZN
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCY    Y    VSS  cparasitic c=1f
-XCX    X    VSS  cparasitic c=2.5f
-XCZP   ZP   VSS  cparasitic c=1f
-XCZN   ZN   VSS  cparasitic c=1f
-XCGP   GP   VSS  cparasitic c=2.5f
-XCGN   GN   VSS  cparasitic c=2f
-XCDN   DN   VSS  cparasitic c=2.5f
-XCDP   DP   VSS  cparasitic c=2.5f
-XCPC   PC   VSS  cparasitic c=2f
-XCNC   NC   VSS  cparasitic c=2f
-XCCN   CN   VSS  cparasitic c=2f
-XCCP   CP   VSS  cparasitic c=1.5f
-XCCZP  CZP  VSS  cparasitic c=2f
-XCCZN  CZN  VSS  cparasitic c=2f
+XMNZNC ZN   VNC  CZN  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, as MNZPC
 
 .ends ccii

@@ -1,20 +1,16 @@
 * ------------------------------------------------------------------------------
 * mairect.spice    fully differential precision full-wave rectifier
 * ------------------------------------------------------------------------------
-* Estimated wire loads, until the core is drawn. Every net carries the kit's
-* cparasitic to VSS of 0.5 fF for each device terminal on it, at least 1 fF,
-* inside the block that owns the terminals. A net that runs between blocks
-* carries 10 fF more here for its route. Each isolated p-well is an isolbox
-* 3 um wider and 4 um longer than its device, the active area with contacts
-* and the well border.
+* Estimated wire loads on the blocks that stay schematic. Every net carries
+* the kit's cparasitic to VSS of 0.5 fF for each device terminal on it, at
+* least 1 fF, inside the block that owns the terminals. A net that runs
+* between blocks carries 10 fF more here for its route. The core is drawn,
+* so its own nets carry only what its extraction gives.
 
 .include bias.spice
 .include lshift.spice
 .include tgmux.spice
-.include ccii.spice
-.include rect_pos.spice
-.include rect_neg.spice
-.include transres.spice
+.include core.spice
 
 .subckt mairect VDD VSS VDDD IBIAS VCM INP INN TSTP TSTN
 + SEL_NORM SEL_POS SEL_NEG SEL_ZERO OUTP OUTN
@@ -35,29 +31,15 @@ XMUX   VDD VSS INP INN TSTP TSTN VCM Y1 Y2
 +      NORM NORMB POS POSB NEG NEGB ZERO ZEROB                tgmux
 
 * ------------------------------------------------------------------------------
-* Conveyor pair with joined X ports
+* Drawn core
 * ------------------------------------------------------------------------------
-XCC1   VDD VSS Y1 X ZP1 ZN1 VBN VBP VNC VPC                   ccii
-XCC2   VDD VSS Y2 X ZP2 ZN2 VBN VBP VNC VPC                   ccii
-
-* ------------------------------------------------------------------------------
-* Rectifiers and transresistors
-* ------------------------------------------------------------------------------
-XRP    VDD VSS ZP1 ZP2 OUTP VSN VSP                           rect_pos
-XRN    VDD VSS ZN1 ZN2 OUTN VSN VSP VNC                       rect_neg
-XTA    VDD VSS OUTP VCM VBN VBP                               transres
-XTB    VDD VSS OUTN VCM VBN VBP                               transres
+XCORE  VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC VPC OUTP OUTN    core
 
 * ------------------------------------------------------------------------------
 * Route loads between blocks
 * ------------------------------------------------------------------------------
 XWY1   Y1    VSS cparasitic c=10f
 XWY2   Y2    VSS cparasitic c=10f
-XWX    X     VSS cparasitic c=10f
-XWZP1  ZP1   VSS cparasitic c=10f
-XWZP2  ZP2   VSS cparasitic c=10f
-XWZN1  ZN1   VSS cparasitic c=10f
-XWZN2  ZN2   VSS cparasitic c=10f
 XWOP   OUTP  VSS cparasitic c=10f
 XWON   OUTN  VSS cparasitic c=10f
 XWVCM  VCM   VSS cparasitic c=10f

@@ -14,28 +14,16 @@
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
-XMNA   VDD  VSN  ZA   ZA   sg13_hv_nmos w=2u   l=0.6u ng=1   $ dump half, matches the bias replica
-XISOA  ZA   VDD  VSS       isolbox      w=5u   l=4.6u        $ own p-well tied to ZA
-XMPA   K    VSP  ZA   ZA   sg13_hv_pmos w=2u   l=0.5u ng=1   $ weak inversion at Is, small for the splitter node
-XMNB   VDD  VSN  ZB   ZB   sg13_hv_nmos w=2u   l=0.6u ng=1   $ as MNA
-XISOB  ZB   VDD  VSS       isolbox      w=5u   l=4.6u        $ own p-well tied to ZB
-XMPB   K    VSP  ZB   ZB   sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
+XMNA   VDD  VSN  ZA   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ dump half, matches the bias replica
+XMPA   K    VSP  ZA   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ weak inversion at Is, small for the splitter node
+XMNB   VDD  VSN  ZB   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ as MNA
+XMPB   K    VSP  ZB   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
 
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
 XMNK   K    K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ gm/ID 5 at 33 uA full scale
 XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ 1:1 with MNK
-XMNOC  OUT  VNC  KC   KC   sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, gm/ID near that of the VNC diodes
-XISOC  KC   VDD  VSS       isolbox      w=15u  l=6u          $ own p-well tied to KC
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCZA   ZA   VSS  cparasitic c=2.5f
-XCZB   ZB   VSS  cparasitic c=2.5f
-XCK    K    VSS  cparasitic c=2.5f
-XCKC   KC   VSS  cparasitic c=2f
-XCOUT  OUT  VSS  cparasitic c=1f
+XMNOC  OUT  VNC  KC   VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, gm/ID near that of the VNC diodes
 
 .ends rect_neg

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * The conveyor's own output pair, with its drain diodes, wells and ties, and
 * its gates held by a replica of the follower pair at VCM. OUT then obeys the
-* X-port V-I function with the gates fixed instead of X, so every size here
-* must stay equal to its ccii counterpart.
+* X-port V-I function with the gates fixed instead of X, so every size and
+* every well tie here must stay equal to its ccii counterpart.
 
 .subckt transres VDD VSS OUT VCM VBN VBP
 
@@ -12,7 +12,6 @@
 * Replica follower pair
 * ------------------------------------------------------------------------------
 XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ as ccii MN1
-XISO1  GP   VDD  VSS       isolbox      w=19u  l=8u          $ own p-well tied to GP
 XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ as ccii MP1
 XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ as ccii MNB
 XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
@@ -21,19 +20,8 @@ XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
 * Output pair and drain diodes
 * ------------------------------------------------------------------------------
 XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
-XISO2  OUT  VDD  VSS       isolbox      w=35u  l=8u          $ own p-well tied to OUT
 XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
 XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, so MN2 sees the same drain
 XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, so MP2 sees the same drain
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCVCM  VCM  VSS  cparasitic c=1f
-XCOUT  OUT  VSS  cparasitic c=2.5f
-XCGP   GP   VSS  cparasitic c=2.5f
-XCGN   GN   VSS  cparasitic c=2f
-XCDN   DN   VSS  cparasitic c=1.5f
-XCDP   DP   VSS  cparasitic c=1.5f
 
 .ends transres
