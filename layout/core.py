@@ -1,0 +1,695 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# core.py    drawn core of mairect, written with gdstk
+# ------------------------------------------------------------------------------
+# Usage: python3 layout/core.py [OUT.gds]
+#
+# Device sizes and terminals come from the block schematics, placement and
+# every wire between rows are written out below. A row is a strip of the kit's
+# device cells with one M1 stub per source, drain and gate finger, each landing
+# on an M2 track of its net. M3 columns join the tracks of different rows, and
+# M4 crosses the centre and joins the trunks on both sides.
+
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "gds"
+
+# ------------------------------------------------------------------------------
+# Layers and dimensions
+# ------------------------------------------------------------------------------
+ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+NWELL, NBULAY, PSD, TGO = (31, 0), (32, 0), (14, 0), (44, 0)
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+VIA_BELOW = {V1: M1, V2: M2, V3: M3}
+VIA_ABOVE = {V1: M2, V2: M3, V3: M4}
+
+GRID     = 0.005
+FINGER   = 0.38     # finger pitch is l + 0.38 in the kit's MOS cells
+END      = 0.30     # contacted diffusion at each end of a MOS cell
+GAP      = 0.40     # diffusion break between cells
+TAP_GAP  = 0.60     # tap to MOS diffusion
+TRACK    = 0.30     # signal track and column width
+RAIL     = 1.00     # VDD and VSS track width
+SPACE    = 0.30     # track to track, column to column
+WELL     = 0.62     # NWell over P+ and to N+, thick oxide
+RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
+TRUNK    = 2.00     # VDD and VSS trunk width
+WIDE     = 0.50     # bias trunk width
+POWER    = ("VDD", "VSS")
+TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VPC", "VSN", "VSP")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ------------------------------------------------------------------------------
+# Schematic devices
+# ------------------------------------------------------------------------------
+def read_subckts(path, found):
+    lines = []
+    for raw in path.read_text().splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    name = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_subckts(path.parent / words[1].strip("\"'"), found)
+        elif keyword == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif keyword == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def read_devices():
+    subckts = read_subckts(ROOT / "ip" / "core.spice", {})
+    devices = {}
+    for words in subckts["core"][1]:
+        instance, nets, block = words[0], words[1:-1], words[-1]
+        ports, body = subckts[block]
+        local = dict(zip(ports, nets))
+        for name, d, g, s, b, model, *params in body:
+            size = {k: float(v.rstrip("u")) for k, v in (p.split("=") for p in params)}
+            net = [local.get(n, f"{instance}_{n}") for n in (d, g, s, b)]
+            devices[f"{instance}.{name[1:]}"] = {
+                "kind": "n" if model.endswith("nmos") else "p",
+                "w": size["w"], "l": size["l"], "ng": int(size["ng"]),
+                "d": net[0], "g": net[1], "s": net[2], "b": net[3], "placed": 0,
+            }
+    return devices
+
+
+DEVICES = read_devices()
+VARIANTS = {}
+
+# ------------------------------------------------------------------------------
+# Drawing frame
+# ------------------------------------------------------------------------------
+# A frame maps local coordinates to the top cell, with optional mirroring, so
+# the four conveyor stages and both bands are drawn by the same code.
+top = gdstk.Cell("core")
+ORIENT = {(1, 1): (0, False), (1, -1): (0, True), (-1, -1): (math.pi, False), (-1, 1): (math.pi, True)}
+
+
+class Frame:
+    def __init__(self, x=0.0, y=0.0, fx=1, fy=1):
+        self.x, self.y, self.fx, self.fy = x, y, fx, fy
+
+    def at(self, x, y, fx=1, fy=1):
+        return Frame(self.x + self.fx * x, self.y + self.fy * y, self.fx * fx, self.fy * fy)
+
+    def point(self, x, y):
+        return self.x + self.fx * x, self.y + self.fy * y
+
+    def local_x(self, x):
+        return (x - self.x) * self.fx
+
+    def local_y(self, y):
+        return (y - self.y) * self.fy
+
+    def rect(self, layer, x0, y0, x1, y1):
+        (a, b), (c, d) = self.point(x0, y0), self.point(x1, y1)
+        top.add(gdstk.rectangle((snap(min(a, c)), snap(min(b, d))), (snap(max(a, c)), snap(max(b, d))),
+                                layer=layer[0], datatype=layer[1]))
+
+    def ring(self, layer, outer, inner):
+        shape = gdstk.boolean(gdstk.rectangle(*self.corners(outer)), gdstk.rectangle(*self.corners(inner)),
+                              "not", layer=layer[0], datatype=layer[1])
+        top.add(*shape)
+
+    def corners(self, box):
+        (a, b), (c, d) = self.point(box[0], box[1]), self.point(box[2], box[3])
+        return (snap(min(a, c)), snap(min(b, d))), (snap(max(a, c)), snap(max(b, d)))
+
+    def via(self, layer, x, y, columns=1, rows=1):
+        pitch = 0.50
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = x + (i - (columns - 1) / 2) * pitch, y + (j - (rows - 1) / 2) * pitch
+                self.rect(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        half_x, half_y = (columns - 1) * pitch / 2 + 0.145, (rows - 1) * pitch / 2 + 0.145
+        for metal in (VIA_BELOW[layer], VIA_ABOVE[layer]):
+            self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def place(self, name, x, y, flip=False):
+        orientation = ORIENT[(self.fx * (-1 if flip else 1), self.fy)]
+        top.add(gdstk.Reference(name, self.point(x, y), rotation=orientation[0], x_reflection=orientation[1]))
+
+    def label(self, layer, text, x, y):
+        top.add(gdstk.Label(text, self.point(x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+GLOBAL = Frame()
+
+
+def column(x, hits, ends=(), width=TRACK):
+    """M3 column at x joining the tracks in hits, each (strip, net, side)."""
+    ys = list(ends)
+    for strip, net, side in hits:
+        y = strip.reach(net, strip.frame.local_x(x), side)
+        ys.append(y)
+        GLOBAL.via(V2, x, y)
+    GLOBAL.rect(M3, x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+    return min(ys), max(ys)
+
+
+# ------------------------------------------------------------------------------
+# Strip of devices
+# ------------------------------------------------------------------------------
+def dev(key, ng, flip=False):
+    return ("dev", key, ng, flip)
+
+
+def tap(kind, net):
+    return ("tap", kind, net)
+
+
+def gap(value):
+    return ("gap", value)
+
+
+def well(kind):
+    return ("well", kind)
+
+
+def endwell():
+    return ("endwell",)
+
+
+class Strip:
+    """Devices in a row, sources and drains up to their tracks, gates down."""
+
+    iso_clear = 0.0
+
+    def __init__(self, units, sd, gate, alias=None, tap_height=None):
+        self.sd, self.gate = [self.tuple(t) for t in sd], [self.tuple(t) for t in gate]
+        self.reaches = {}
+        self.cells, self.wells, self.stubs, self.gates = [], [], [], []
+        self.frame = None
+        alias = alias or {}
+        heights = [DEVICES[u[1]]["w"] / DEVICES[u[1]]["ng"] for u in units if u[0] == "dev"]
+        self.top = max(heights)
+        tap_height = tap_height or min(heights)
+
+        space, previous, open_well = None, None, None
+        for unit in units:
+            if unit[0] == "gap":
+                space = unit[1]
+                continue
+            if unit[0] == "well":
+                open_well = [unit[1], len(self.cells)]
+                continue
+            if unit[0] == "endwell":
+                self.wells.append((open_well[0], open_well[1], len(self.cells) - 1))
+                continue
+            cell = self.cell(unit, tap_height, alias)
+            if previous is None:
+                x = 0.0
+            elif space is not None:
+                x = previous["x"] + previous["width"] + space
+            elif self.shares(previous, cell):
+                x = previous["x"] + previous["width"] - END
+            else:
+                x = previous["x"] + previous["width"] + (TAP_GAP if "tap" in (previous["type"], cell["type"]) else GAP)
+            cell["x"] = x
+            space, previous = None, cell
+            self.cells.append(cell)
+            for offset, net in cell["stripes"]:
+                if not any(abs(s[0] - (x + offset)) < 0.01 for s in self.stubs):
+                    self.stubs.append((x + offset, cell["height"] - (0.3 if cell["type"] == "tap" else 0), net))
+            self.gates += [(x + offset, net, cell["l"]) for offset, net in cell["gates"]]
+        self.width = max(c["x"] + c["width"] for c in self.cells)
+
+        clear = WELL + RING + SPACE if any(k == "iso" for k, _, _ in self.wells) else 0.0
+        self.sd_y = self.tracks(self.sd, self.top + (clear or 0.3), +1)
+        self.gate_y = self.tracks(self.gate, -(clear or 0.65), -1)
+        if self.wells:
+            first = self.wells[0]
+            x0 = self.span(first[1], first[2])[0]
+            self.left = WELL + (RING if first[0] == "iso" else 0.0) - x0
+        else:
+            self.left = 0.0
+
+    @staticmethod
+    def tuple(track):
+        return (track,) if isinstance(track, str) else tuple(track)
+
+    def cell(self, unit, tap_height, alias):
+        if unit[0] == "tap":
+            width = 0.78 if unit[1] == "ptap" else 1.0
+            name = f"{unit[1]}_{round(width * 1000)}_{round(tap_height * 1000)}"
+            VARIANTS[name] = [unit[1] + "1", {"w": f"{width:g}u", "l": f"{tap_height:g}u"}]
+            return {"type": "tap", "name": name, "width": width, "height": tap_height, "l": 0,
+                    "stripes": [(width / 2, unit[2])], "gates": [], "flip": False, "net": unit[2]}
+        _, key, ng, flip = unit
+        device = DEVICES[key]
+        device["placed"] += ng
+        single = device["w"] / device["ng"]
+        length = device["l"]
+        pitch = length + FINGER
+        name = f"{device['kind']}mos_{round(single * ng * 1000)}_{round(length * 1000)}_{ng}"
+        VARIANTS[name] = ["nmosHV" if device["kind"] == "n" else "pmosHV",
+                          {"w": f"{single * ng:g}u", "l": f"{length:g}u", "ng": str(ng)}]
+        width = END + ng * pitch
+        nets = [alias.get((key, "s"), device["s"]) if i % 2 == 0 else alias.get((key, "d"), device["d"])
+                for i in range(ng + 1)]
+        stripes = [(END / 2 + i * pitch, nets[i]) for i in range(ng + 1)]
+        gates = [(0.34 + length / 2 + i * pitch, device["g"]) for i in range(ng)]
+        if flip:
+            stripes = [(width - x, net) for x, net in stripes]
+            gates = [(width - x, net) for x, net in gates]
+        return {"type": device["kind"], "name": name, "width": width, "height": single, "l": length,
+                "stripes": stripes, "gates": gates, "flip": flip, "key": key}
+
+    @staticmethod
+    def shares(left, right):
+        if left["type"] != right["type"] or left["type"] == "tap" or left["height"] != right["height"]:
+            return False
+        return max(left["stripes"])[1] == min(right["stripes"])[1]
+
+    def tracks(self, tracks, start, direction):
+        centres, edge = {}, start
+        for track in tracks:
+            width = RAIL if len(track) == 1 and track[0] in POWER else TRACK
+            centre = edge + direction * width / 2
+            for net in track:
+                centres[net] = (centre, width)
+            edge += direction * (width + SPACE)
+        return centres
+
+    @property
+    def sd_extent(self):
+        return max(y + w / 2 for y, w in self.sd_y.values())
+
+    @property
+    def gate_extent(self):
+        return -min(y - w / 2 for y, w in self.gate_y.values())
+
+    def span(self, first, last):
+        cells = self.cells[first:last + 1]
+        return min(c["x"] for c in cells), max(c["x"] + c["width"] for c in cells), max(c["height"] for c in cells)
+
+    def track(self, net, side):
+        table = self.sd_y if side == "sd" else self.gate_y
+        if net not in table:
+            raise KeyError(f"no {side} track {net}")
+        return table[net]
+
+    # drawing, once the frame is known
+    def place(self, frame):
+        self.frame = frame
+        for cell in self.cells:
+            x = cell["x"] + (cell["width"] if cell["flip"] else 0)
+            frame.place(cell["name"], x, 0, cell["flip"])
+        for x, start, net in self.stubs:
+            self.stub(x, start, net, "sd")
+        for x, net, length in self.gates:
+            frame.rect(POLY, x - length / 2, -0.53, x + length / 2, -0.18)
+            frame.rect(CONT, x - 0.08, -0.46, x + 0.08, -0.30)
+            frame.rect(M1, x - 0.13, -0.51, x + 0.13, -0.25)
+            self.stub(x, -0.51, net, "gate")
+        self.draw_wells()
+        self.draw_implants()
+        STRIPS.append(self)
+        return self
+
+    def stub(self, x, start, net, side):
+        y, _ = self.track(net, side)
+        low, high = sorted((start, y))
+        self.frame.rect(M1, x - 0.13, low, x + 0.13, high)
+        self.frame.via(V1, x, y)
+        self.reaches.setdefault((net, side), []).append(x)
+
+    def reach(self, net, x, side="sd"):
+        y, _ = self.track(net, side)
+        self.reaches.setdefault((net, side), []).append(x)
+        return self.frame.point(x, y)[1]
+
+    def draw_wells(self):
+        for kind, first, last in self.wells:
+            x0, x1, height = self.span(first, last)
+            if kind == "nwell":
+                self.frame.rect(NWELL, x0 - WELL, -WELL, x1 + WELL, height + WELL)
+                continue
+            inner = (x0 - WELL, -WELL, x1 + WELL, height + WELL)
+            outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+            self.frame.ring(NWELL, outer, inner)
+            self.frame.ring(ACTIV, (outer[0] + WELL, outer[1] + WELL, outer[2] - WELL, outer[3] - WELL),
+                            (inner[0] - WELL, inner[1] - WELL, inner[2] + WELL, inner[3] + WELL))
+            self.frame.rect(NBULAY, outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+            # contacts down both sides, and between the crossing stubs on top and bottom, since
+            # no part of the ring diffusion may be more than 6 um from a contact (LU.d)
+            for side in (inner[0] - RING / 2, inner[2] + RING / 2):
+                y = inner[1] - RING / 2 - 0.08
+                while y + 0.16 <= inner[3] + RING / 2 + 0.08:
+                    self.frame.rect(CONT, side - 0.08, y, side + 0.08, y + 0.16)
+                    y += 0.34
+                self.frame.rect(M1, side - 0.13, inner[1] - RING / 2 - 0.13, side + 0.13, inner[3] + RING / 2 + 0.13)
+            crossings = [s[0] for s in self.stubs] + [g[0] for g in self.gates]
+            for y in (inner[1] - RING / 2, inner[3] + RING / 2):
+                x, last = inner[0] + 1.0, inner[0] - RING / 2
+                while x < inner[2] - 1.0:
+                    if x - last >= 4.0 and all(abs(x - c) >= 0.6 for c in crossings):
+                        self.frame.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+                        self.frame.rect(M1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+                        last = x
+                    x += 0.1
+            self.stub(inner[0] - RING / 2, inner[3] + RING / 2, "VDD", "sd")
+
+    def draw_implants(self):
+        run = None
+        for cell in self.cells + [None]:
+            if cell is not None and cell["type"] == "p" and run and cell["x"] - run[1] <= 2 * TAP_GAP:
+                run[1] = cell["x"] + cell["width"]
+                run[2] = max(run[2], cell["height"])
+                continue
+            if run:
+                self.frame.rect(PSD, run[0] - 0.18, -0.4, run[1] + 0.18, run[2] + 0.4)
+                run = None
+            if cell is not None and cell["type"] == "p":
+                run = [cell["x"], cell["x"] + cell["width"], cell["height"]]
+
+    def label_tap(self, index, text):
+        cell = self.cells[index]
+        self.frame.label(M1, text, cell["x"] + cell["width"] / 2, cell["height"] / 2)
+
+    def finish(self):
+        for side, table, tracks in (("sd", self.sd_y, self.sd), ("gate", self.gate_y, self.gate)):
+            spans = {net: (min(xs) - 0.25, max(xs) + 0.25) for (net, where), xs in self.reaches.items()
+                     if where == side}
+            for track in tracks:
+                used = sorted(spans[net] for net in track if net in spans)
+                for (_, b), (c, _) in zip(used, used[1:]):
+                    if c - b < SPACE:
+                        raise ValueError(f"nets on one track overlap: {track}")
+            for net, (x0, x1) in spans.items():
+                y, width = table[net]
+                self.frame.rect(M2, x0, y - width / 2, x1, y + width / 2)
+
+
+STRIPS = []
+
+# ------------------------------------------------------------------------------
+# Conveyor and transresistor stage
+# ------------------------------------------------------------------------------
+# The four stages (ccii 1, ccii 2, transres A, transres B) are one drawing,
+# mirrored into the quadrants of a cross: ccii 1 and 2 on one diagonal, the
+# transresistors on the other. Local y = 0 faces the centre, local x = 0 the
+# outer trunks. The spine of M3 columns runs along the inner edge.
+
+
+def stage(frame, block, out_exit, y_exit):
+    def net(device, terminal):
+        return DEVICES[f"{block}.{device}"][terminal]
+
+    gp, gn, out = net("MN1", "s"), net("MP1", "s"), net("MN2", "s")
+    y_in, dn, dp = net("MN1", "g"), net("MN2", "d"), net("MP2", "d")
+
+    # rows from the centre outwards
+    a = Strip([well("iso"), tap("ptap", out), dev(f"{block}.MN2", 8), endwell()],
+              sd=[dn, out, "VDD"], gate=[gn])
+    b = Strip([well("iso"), tap("ptap", gp), dev(f"{block}.MN1", 4), endwell(),
+               gap(2 * WELL + RING), dev(f"{block}.MNB", 2), tap("ptap", "VSS")],
+              sd=[gp, "VSS", "VDD"], gate=[y_in, "VBN"])
+    c = Strip([well("nwell"), tap("ntap", "VDD"), dev(f"{block}.MPB", 4), endwell()],
+              sd=["VDD", gn], gate=["VBP"])
+    d = Strip([well("nwell"), tap("ntap", out), dev(f"{block}.MP2", 8), endwell(), gap(2 * WELL + 1.8),
+               well("nwell"), dev(f"{block}.MP1", 4), tap("ntap", gn), endwell()],
+              sd=["VSS", dp, out, gn], gate=[gp, y_in])
+
+    # the last tracks of rows a and b are both VDD and are drawn as one; c and d
+    # share gn the same way unless the well spacing pushes d further out
+    ya = a.gate_extent + SPACE
+    yb = ya + a.track("VDD", "sd")[0] + b.track("VDD", "sd")[0]
+    yc = yb + b.gate_extent + SPACE + c.gate_extent
+    yd = yc + c.track(gn, "sd")[0] + d.track(gn, "sd")[0]
+    wells = yc + c.top + d.top + 2 * WELL + 1.8
+    if yd < wells:
+        yd = max(wells, yc + c.sd_extent + SPACE + d.sd_extent)
+    height = yd + d.gate_extent + SPACE
+    a.place(frame.at(a.left, ya))
+    b.place(frame.at(b.left, yb, fy=-1))
+    c.place(frame.at(c.left, yc))
+    d.place(frame.at(d.left, yd, fy=-1))
+
+    # spine along the inner edge
+    right = max(a.left + a.width + WELL + RING, b.left + b.width, c.left + c.width + WELL,
+                d.left + d.width + WELL)
+    names = ("gn", "gp", "dp", "dn", "y", "out")
+    x = {name: frame.point(right + 0.6 + 0.6 * i, 0)[0] for i, name in enumerate(names)}
+    top_y, bottom_y = frame.point(0, height)[1], frame.point(0, 0)[1]
+    column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")])
+    column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")])
+    column(x["dp"], [(d, dp, "sd")], ends=[top_y])
+    column(x["dn"], [(a, dn, "sd")], ends=[top_y])
+    low, high = column(x["y"], [(b, y_in, "gate"), (d, y_in, "gate")], ends=[bottom_y] if y_exit else [])
+    GLOBAL.label(M3, y_in, x["y"], (low + high) / 2)
+    low, high = column(x["out"], [(a, out, "sd"), (d, out, "sd")], ends=[top_y if out_exit == "up" else bottom_y])
+    GLOBAL.label(M3, out, x["out"], (low + high) / 2)
+
+    # well labels on the tie metal
+    a.label_tap(0, out)
+    b.label_tap(0, gp)
+    d.label_tap(len(d.cells) - 1, gn)
+
+    rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (c, "VDD", "sd"), (d, "VSS", "sd"),
+             (b, "VBN", "gate"), (c, "VBP", "gate")]
+    return {"x": x, "width": right + 0.6 * len(names) + 0.3, "height": height, "rails": rails,
+            "top": top_y, "bottom": bottom_y}
+
+
+# ------------------------------------------------------------------------------
+# Mirror band
+# ------------------------------------------------------------------------------
+# A band holds one conveyor's Z mirrors, cascodes and the rectifier splitters on
+# its Z outputs, and one transresistor's drain diodes. The band above the
+# cross carries rect_pos's output mirror, the one below rect_neg's. Each mirror
+# group is split in two mirrored halves around the splitters, so it is common
+# centroid and the splitter nodes stay short.
+
+
+def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns):
+    def net(device, terminal):
+        return DEVICES[f"{device}"][terminal]
+
+    dn, dp = net(f"{cc}.MPD", "d"), net(f"{cc}.MND", "d")
+    cp, pc, nc = net(f"{cc}.MPC2", "d"), net(f"{cc}.MPC1", "d"), net(f"{cc}.MNC2", "d")
+    czp, cn, czn = net(f"{cc}.MNZP", "d"), net(f"{cc}.MNC1", "d"), net(f"{cc}.MNZN", "d")
+    zp, zn = net(f"{cc}.MPZP", "d"), net(f"{cc}.MPZN", "d")
+    tdn, tdp = net(f"{tr}.MPD", "d"), net(f"{tr}.MND", "d")
+    n_pos, p_pos = split_pos
+    n_neg, p_neg = split_neg
+    k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
+    alias = {(n_pos, "s"): "rp_z", (p_pos, "s"): "rp_z", (n_neg, "s"): "rn_z", (p_neg, "s"): "rn_z"}
+
+    half = [f"{cc}.MNC2", f"{cc}.MND", f"{cc}.MNC1", f"{cc}.MNZN", f"{cc}.MNZP"]
+    n_units = [tap("ptap", "VSS")]
+    n_units += [dev(key, 1, i % 2 == 0) for i, key in enumerate(half)]
+    n_units += [tap("ptap", "VSS"), dev(f"{cc}.MNCC", 2), dev(f"{cc}.MNZPC", 2), dev(n_pos, 1), dev(n_neg, 1),
+                dev(f"{cc}.MNZNC", 2)]
+    n_units += [dev(key, 1, i % 2 == 1) for i, key in enumerate(reversed(half))]
+    n_units += [tap("ptap", "VSS"), dev(f"{tr}.MND", 2)]
+    if own == "neg":
+        out = net("XRN.MNOC", "d")
+        n_units += [dev("XRN.MNK", 1, True), dev("XRN.MNO", 1), dev("XRN.MNO", 1, True), dev("XRN.MNK", 1),
+                    dev("XRN.MNOC", 2)]
+        kc = net("XRN.MNO", "d")
+        extra_sd, extra_gate = [(zp, kc), (zn, out), ("rp_z", k_neg)], [k_neg]
+    else:
+        out = net("XRP.MPO", "d")
+        extra_sd, extra_gate = [zp, zn, "rp_z"], []
+    n_units += [tap("ptap", "VSS")]
+    n_strip = Strip(n_units, alias=alias,
+                    sd=["VSS", dp, cn, czp, czn, nc, (pc, tdp)] + extra_sd + ["rn_z", k_pos, "VDD"],
+                    gate=[dp, nc, "VNC", "VSN", tdp] + extra_gate)
+
+    half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZN", f"{cc}.MPZP"]
+    p_units = [well("nwell"), tap("ntap", "VDD")]
+    p_units += [dev(key, 2) for key in half]
+    p_units += [tap("ntap", "VDD"), dev(p_pos, 1), dev(p_neg, 1), tap("ntap", "VDD")]
+    p_units += [dev(key, 2) for key in reversed(half)]
+    p_units += [dev(f"{cc}.MPCC", 4)]
+    if own == "pos":
+        p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
+        extra_sd, extra_gate = [("VSS", k_pos), k_neg, out], [k_pos]
+    else:
+        extra_sd, extra_gate = ["VSS", k_neg], []
+    p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
+    p_strip = Strip(p_units, alias=alias,
+                    sd=["VDD", dn, cp, pc, zn, zp, (nc, "rp_z"), ("rn_z", tdn)] + extra_sd,
+                    gate=[dn, pc, "VPC", "VSP", tdn] + extra_gate)
+
+    # rows, with the splitters of both rows on one vertical
+    y_n = n_strip.gate_extent
+    y_p = max(y_n + n_strip.sd_extent + SPACE + p_strip.sd_extent, y_n + n_strip.top + p_strip.top + 2 * WELL)
+    middle_n = n_strip.cells[6]["x"] + n_strip.cells[10]["x"] + n_strip.cells[10]["width"]
+    middle_p = p_strip.cells[7]["x"] + p_strip.cells[8]["x"] + p_strip.cells[8]["width"]
+    shift = (middle_n - middle_p) / 2
+    n_strip.place(frame.at(0, y_n))
+    p_strip.place(frame.at(shift, y_p, fy=-1))
+    height = y_p + p_strip.gate_extent
+
+    # columns from the stages
+    top_y = frame.point(0, height)[1]
+    column(columns["cc_dn"], [(p_strip, dn, "sd"), (p_strip, dn, "gate")], ends=[columns["from"]])
+    column(columns["cc_dp"], [(n_strip, dp, "gate"), (n_strip, dp, "sd")], ends=[columns["from"]])
+    column(columns["tr_dn"], [(p_strip, tdn, "sd"), (p_strip, tdn, "gate")], ends=[columns["from"]])
+    column(columns["tr_dp"], [(n_strip, tdp, "gate"), (n_strip, tdp, "sd")], ends=[columns["from"]])
+    if own == "pos":
+        column(columns["tr_out"], [(p_strip, out, "sd")], ends=[columns["from"]])
+    else:
+        column(columns["tr_out"], [(n_strip, out, "sd")], ends=[columns["from"]])
+
+    # splitter nodes and turn-rounds, over the middle of the band
+    x0 = frame.point(middle_n / 2 - 2.1, 0)[0]
+    step = 0.6 * frame.fx
+    column(x0 + 0 * step, [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
+    column(x0 + 1 * step, [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
+    column(x0 + 2 * step, [(p_strip, "rp_z", "sd"), (n_strip, "rp_z", "sd"), (n_strip, input_pos, "sd")])
+    column(x0 + 3 * step, [(p_strip, "rn_z", "sd"), (n_strip, "rn_z", "sd"), (n_strip, input_neg, "sd")])
+    column(x0 + 4 * step, [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
+    column(x0 + 5 * step, [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
+    column(x0 - 1 * step, [(p_strip, pc, "sd"), (p_strip, pc, "gate"), (n_strip, pc, "sd")])
+    column(x0 + 6 * step, [(p_strip, nc, "sd"), (n_strip, nc, "sd"), (n_strip, nc, "gate")])
+
+    rails = [(n_strip, "VSS", "sd"), (p_strip, "VDD", "sd"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
+             (p_strip, "VPC", "gate"), (p_strip, "VSP", "gate")]
+    return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg,
+            "top": top_y}
+
+
+# ------------------------------------------------------------------------------
+# Trunks
+# ------------------------------------------------------------------------------
+def trunk_positions(width):
+    left, right, x = {}, {}, -0.8
+    for name in reversed(TRUNKS):
+        size = TRUNK if name in POWER else WIDE
+        left[name] = (x - size / 2, size)
+        right[name] = (width - x + size / 2, size)
+        x -= size + 0.5
+    return left, right
+
+
+def trunk_tap(strip, net, side, left, right):
+    x, size = (left if strip.frame.fx == 1 else right)[net]
+    strip.reach(net, strip.frame.local_x(x - size / 2), side)
+    strip.reach(net, strip.frame.local_x(x + size / 2), side)
+    y = strip.frame.point(0, strip.track(net, side)[0])[1]
+    width = strip.track(net, side)[1]
+    GLOBAL.via(V2, x, y, max(1, int((size - 0.3) / 0.5) + 1), max(1, int((width - 0.3) / 0.5) + 1))
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+def pcells(path):
+    spec = path.with_suffix(".json")
+    text = json.dumps(VARIANTS, indent=1, sort_keys=True)
+    if not path.exists() or not spec.exists() or spec.read_text() != text:
+        spec.write_text(text)
+        environment = dict(os.environ)
+        environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+        subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout" / "pcells.py"),
+                        "-rd", f"spec={spec}", "-rd", f"out={path}"], check=True, env=environment)
+    return gdstk.read_gds(str(path)).cells
+
+
+def main():
+    out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "core.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    middle, centre_gap = 1.6, 2.4
+
+    # cross of stages: ccii 1 and 2 on one diagonal, transres A and B on the other
+    cc1 = stage(Frame(0, middle / 2), "XCC1", "down", False)
+    width = 2 * cc1["width"] + centre_gap
+    ta = stage(Frame(width, middle / 2, -1, 1), "XTA", "up", True)
+    tb = stage(Frame(0, -middle / 2, 1, -1), "XTB", "up", True)
+    cc2 = stage(Frame(width, -middle / 2, -1, -1), "XCC2", "down", False)
+    centre = width / 2
+
+    # X between the conveyors and VCM between the transresistors, in M4 across the centre
+    for first, second, y in ((cc1["x"]["out"], cc2["x"]["out"], 0.4), (tb["x"]["y"], ta["x"]["y"], -0.4)):
+        for x in (first, second):
+            column(x, [], ends=[math.copysign(middle / 2, x - centre) * (1 if y > 0 else -1) * (1 if x < centre else -1), y])
+            GLOBAL.via(V3, x, y)
+        GLOBAL.rect(M4, min(first, second) - 0.15, y - 0.15, max(first, second) + 0.15, y + 0.15)
+
+    # mirror bands above and below
+    rise = middle / 2 + cc1["height"]
+    upper = band(Frame(0, rise + SPACE), "XCC1", "XTA", ("XRP.MNA", "XRP.MPA"), ("XRN.MNA", "XRN.MPA"),
+                 "ZP1", "ZN1", "pos",
+                 {"cc_dn": cc1["x"]["dn"], "cc_dp": cc1["x"]["dp"], "tr_dn": ta["x"]["dn"],
+                  "tr_dp": ta["x"]["dp"], "tr_out": ta["x"]["out"], "from": rise})
+    lower = band(Frame(width, -rise - SPACE, -1, -1), "XCC2", "XTB", ("XRP.MNB", "XRP.MPB"),
+                 ("XRN.MNB", "XRN.MPB"), "ZP2", "ZN2", "neg",
+                 {"cc_dn": cc2["x"]["dn"], "cc_dp": cc2["x"]["dp"], "tr_dn": tb["x"]["dn"],
+                  "tr_dp": tb["x"]["dp"], "tr_out": tb["x"]["out"], "from": -rise})
+
+    # rectifier mirror nodes through the centre gap
+    column(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["p"], upper["k_pos"], "sd"),
+                          (upper["n"], upper["k_pos"], "sd"), (lower["n"], lower["k_pos"], "sd")])
+    column(centre + 0.6, [(upper["p"], upper["k_neg"], "sd"), (lower["p"], lower["k_neg"], "sd"),
+                          (lower["n"], lower["k_neg"], "sd"), (lower["n"], lower["k_neg"], "gate")])
+
+    # trunks on both sides, joined in M4 over the upper band
+    left, right = trunk_positions(width)
+    for block in (cc1, ta, tb, cc2, upper, lower):
+        for strip, net, side in block["rails"]:
+            trunk_tap(strip, net, side, left, right)
+    bottom, ceiling = -rise - SPACE - lower["height"], rise + SPACE + upper["height"]
+    y = ceiling - 1.5
+    for name in TRUNKS:
+        size = TRUNK if name in POWER else 0.4
+        y -= size / 2
+        for x, trunk in (left[name], right[name]):
+            columns = max(1, int((trunk - 0.3) / 0.5) + 1)
+            GLOBAL.via(V3, x, y, columns, max(1, int((size - 0.3) / 0.5) + 1))
+        GLOBAL.rect(M4, left[name][0] - left[name][1] / 2, y - size / 2, right[name][0] + right[name][1] / 2,
+                    y + size / 2)
+        y -= size / 2 + 0.5
+    for name in TRUNKS:
+        for x, trunk in (left[name], right[name]):
+            GLOBAL.rect(M3, x - trunk / 2, bottom, x + trunk / 2, ceiling)
+        GLOBAL.label(M3, name, left[name][0], 0)
+
+    for strip in STRIPS:
+        strip.finish()
+    missing = [f"{key} {d['placed']} of {d['ng']}" for key, d in DEVICES.items() if d["placed"] != d["ng"]]
+    if missing:
+        raise SystemExit("core: fingers not drawn: " + ", ".join(missing))
+
+    # thick gate oxide over the whole core
+    (x0, y0), (x1, y1) = top.bounding_box()
+    GLOBAL.rect(TGO, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+
+    library = gdstk.Library("mairect", unit=1e-6, precision=1e-9)
+    library.add(top)
+    for cell in pcells(BUILD / "core_pcells.gds"):
+        if cell.name in VARIANTS:
+            library.add(cell)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
