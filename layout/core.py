@@ -37,9 +37,9 @@ FINGER   = 0.38     # finger pitch is l + 0.38 in the kit's MOS cells
 END      = 0.30     # contacted diffusion at each end of a MOS cell
 GAP      = 0.40     # diffusion break between cells
 TAP_GAP  = 0.60     # tap to MOS diffusion
-TRACK    = 0.30     # signal track and column width
+TRACK    = 0.26     # signal track and column width
 RAIL     = 1.00     # VDD and VSS track width
-SPACE    = 0.30     # track to track, column to column
+SPACE    = 0.24     # track to track
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
 TRUNK    = 2.00     # VDD and VSS trunk width
@@ -98,6 +98,13 @@ def read_devices():
 
 
 DEVICES = read_devices()
+PORTS = read_subckts(ROOT / "ip" / "core.spice", {})["core"][0]
+
+
+def flat(net):
+    """Net name as the flat extraction writes it: ports as they are, inner nets in lower case."""
+    return net if net in PORTS else net.lower()
+
 VARIANTS = {}
 
 # ------------------------------------------------------------------------------
@@ -145,9 +152,10 @@ class Frame:
             for j in range(rows):
                 cx, cy = x + (i - (columns - 1) / 2) * pitch, y + (j - (rows - 1) / 2) * pitch
                 self.rect(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        half_x, half_y = (columns - 1) * pitch / 2 + 0.145, (rows - 1) * pitch / 2 + 0.145
+        half_x, half_y = (columns - 1) * pitch / 2, (rows - 1) * pitch / 2
         for metal in (VIA_BELOW[layer], VIA_ABOVE[layer]):
-            self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+            along, across = (0.145, 0.13) if metal in (M2, M4) else (0.13, 0.145) if metal == M3 else (0.145, 0.145)
+            self.rect(metal, x - half_x - along, y - half_y - across, x + half_x + along, y + half_y + across)
 
     def place(self, name, x, y, flip=False):
         orientation = ORIENT[(self.fx * (-1 if flip else 1), self.fy)]
@@ -233,8 +241,11 @@ class Strip:
             space, previous = None, cell
             self.cells.append(cell)
             for offset, net in cell["stripes"]:
-                if not any(abs(s[0] - (x + offset)) < 0.01 for s in self.stubs):
-                    self.stubs.append((x + offset, cell["height"] - (0.3 if cell["type"] == "tap" else 0), net))
+                shared = [s for s in self.stubs if abs(s[0] - (x + offset)) < 0.01]
+                if shared:
+                    shared[0][3] = True
+                else:
+                    self.stubs.append([x + offset, cell["height"] - (0.3 if cell["type"] == "tap" else 0), net, False])
             self.gates += [(x + offset, net, cell["l"]) for offset, net in cell["gates"]]
         self.width = max(c["x"] + c["width"] for c in self.cells)
 
@@ -287,8 +298,8 @@ class Strip:
 
     def tracks(self, tracks, start, direction):
         centres, edge = {}, start
-        for track in tracks:
-            width = RAIL if len(track) == 1 and track[0] in POWER else TRACK
+        for index, track in enumerate(tracks):
+            width = RAIL if index == 0 and track[0] in POWER else TRACK
             centre = edge + direction * width / 2
             for net in track:
                 centres[net] = (centre, width)
@@ -319,8 +330,14 @@ class Strip:
         for cell in self.cells:
             x = cell["x"] + (cell["width"] if cell["flip"] else 0)
             frame.place(cell["name"], x, 0, cell["flip"])
-        for x, start, net in self.stubs:
-            self.stub(x, start, net, "sd")
+        # a diffusion shared by a mirror and its cascode needs no stub
+        for x, start, net, shared in self.stubs:
+            if net in self.sd_y:
+                self.stub(x, start, net, "sd")
+            elif net in self.gate_y:
+                self.stub(x, 0.0, net, "gate")
+            elif not shared:
+                raise KeyError(f"no track for {net}")
         for x, net, length in self.gates:
             frame.rect(POLY, x - length / 2, -0.53, x + length / 2, -0.18)
             frame.rect(CONT, x - 0.08, -0.46, x + 0.08, -0.30)
@@ -363,7 +380,7 @@ class Strip:
                     self.frame.rect(CONT, side - 0.08, y, side + 0.08, y + 0.16)
                     y += 0.34
                 self.frame.rect(M1, side - 0.13, inner[1] - RING / 2 - 0.13, side + 0.13, inner[3] + RING / 2 + 0.13)
-            crossings = [s[0] for s in self.stubs] + [g[0] for g in self.gates]
+            crossings = [stub[0] for stub in self.stubs] + [g[0] for g in self.gates]
             for y in (inner[1] - RING / 2, inner[3] + RING / 2):
                 x, last = inner[0] + 1.0, inner[0] - RING / 2
                 while x < inner[2] - 1.0:
@@ -399,7 +416,7 @@ class Strip:
                 used = sorted(spans[net] for net in track if net in spans)
                 for (_, b), (c, _) in zip(used, used[1:]):
                     if c - b < SPACE:
-                        raise ValueError(f"nets on one track overlap: {track}")
+                        raise ValueError(f"nets on one track overlap: {track} {used}")
             for net, (x0, x1) in spans.items():
                 y, width = table[net]
                 self.frame.rect(M2, x0, y - width / 2, x1, y + width / 2)
@@ -465,10 +482,10 @@ def stage(frame, block, out_exit, y_exit):
     low, high = column(x["out"], [(a, out, "sd"), (d, out, "sd")], ends=[top_y if out_exit == "up" else bottom_y])
     GLOBAL.label(M3, out, x["out"], (low + high) / 2)
 
-    # well labels on the tie metal
-    a.label_tap(0, out)
-    b.label_tap(0, gp)
-    d.label_tap(len(d.cells) - 1, gn)
+    # well labels on the tie metal, by the flat names of the extraction
+    a.label_tap(0, flat(out))
+    b.label_tap(0, flat(gp))
+    d.label_tap(len(d.cells) - 1, flat(gn))
 
     rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (c, "VDD", "sd"), (d, "VSS", "sd"),
              (b, "VBN", "gate"), (c, "VBP", "gate")]
@@ -488,92 +505,90 @@ def stage(frame, block, out_exit, y_exit):
 
 def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns):
     def net(device, terminal):
-        return DEVICES[f"{device}"][terminal]
+        return DEVICES[device][terminal]
 
     dn, dp = net(f"{cc}.MPD", "d"), net(f"{cc}.MND", "d")
     cp, pc, nc = net(f"{cc}.MPC2", "d"), net(f"{cc}.MPC1", "d"), net(f"{cc}.MNC2", "d")
-    czp, cn, czn = net(f"{cc}.MNZP", "d"), net(f"{cc}.MNC1", "d"), net(f"{cc}.MNZN", "d")
     zp, zn = net(f"{cc}.MPZP", "d"), net(f"{cc}.MPZN", "d")
+    czp, cn, czn = net(f"{cc}.MNZP", "d"), net(f"{cc}.MNC1", "d"), net(f"{cc}.MNZN", "d")
     tdn, tdp = net(f"{tr}.MPD", "d"), net(f"{tr}.MND", "d")
     n_pos, p_pos = split_pos
     n_neg, p_neg = split_neg
     k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
     alias = {(n_pos, "s"): "rp_z", (p_pos, "s"): "rp_z", (n_neg, "s"): "rn_z", (p_neg, "s"): "rn_z"}
 
-    half = [f"{cc}.MNC2", f"{cc}.MND", f"{cc}.MNC1", f"{cc}.MNZN", f"{cc}.MNZP"]
-    n_units = [tap("ptap", "VSS")]
-    n_units += [dev(key, 1, i % 2 == 0) for i, key in enumerate(half)]
-    n_units += [tap("ptap", "VSS"), dev(f"{cc}.MNCC", 2), dev(f"{cc}.MNZPC", 2), dev(n_pos, 1), dev(n_neg, 1),
-                dev(f"{cc}.MNZNC", 2)]
-    n_units += [dev(key, 1, i % 2 == 1) for i, key in enumerate(reversed(half))]
+    # N row: each Z mirror unit shares its drain with its cascode, and the two
+    # halves of a cascode source are joined by a track; diode drains go to
+    # their gate tracks
+    left = [dev(f"{cc}.MNC2", 1, True), dev(f"{cc}.MND", 1), dev(f"{cc}.MNCC", 1, True), dev(f"{cc}.MNC1", 1, True),
+            dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZPC", 1)]
+    right = [dev(key, ng, not flip) for _, key, ng, flip in reversed(left)]
+    n_units = [tap("ptap", "VSS")] + left + [tap("ptap", "VSS"), dev(n_pos, 1), dev(n_neg, 1, True),
+                                               tap("ptap", "VSS")] + right
     n_units += [tap("ptap", "VSS"), dev(f"{tr}.MND", 2)]
     if own == "neg":
-        out = net("XRN.MNOC", "d")
+        out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
         n_units += [dev("XRN.MNK", 1, True), dev("XRN.MNO", 1), dev("XRN.MNO", 1, True), dev("XRN.MNK", 1),
                     dev("XRN.MNOC", 2)]
-        kc = net("XRN.MNO", "d")
-        extra_sd, extra_gate = [(zp, kc), (zn, out), ("rp_z", k_neg)], [k_neg]
+        n_sd = ["VSS", cn, czn, czp, (pc, kc), (k_pos, out), "VDD", "rn_z", "rp_z", zn, zp]
+        n_gate = [dp, nc, "VNC", "VSN", tdp, k_neg]
     else:
         out = net("XRP.MPO", "d")
-        extra_sd, extra_gate = [zp, zn, "rp_z"], []
+        n_sd = ["VSS", cn, czn, czp, pc, k_pos, "VDD", "rn_z", "rp_z", zn, zp]
+        n_gate = [dp, nc, "VNC", "VSN", tdp]
     n_units += [tap("ptap", "VSS")]
-    n_strip = Strip(n_units, alias=alias,
-                    sd=["VSS", dp, cn, czp, czn, nc, (pc, tdp)] + extra_sd + ["rn_z", k_pos, "VDD"],
-                    gate=[dp, nc, "VNC", "VSN", tdp] + extra_gate)
+    n_strip = Strip(n_units, n_sd, n_gate, alias=alias)
 
     half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZN", f"{cc}.MPZP"]
-    p_units = [well("nwell"), tap("ntap", "VDD")]
-    p_units += [dev(key, 2) for key in half]
+    p_units = [well("nwell"), tap("ntap", "VDD")] + [dev(key, 2) for key in half]
     p_units += [tap("ntap", "VDD"), dev(p_pos, 1), dev(p_neg, 1), tap("ntap", "VDD")]
-    p_units += [dev(key, 2) for key in reversed(half)]
-    p_units += [dev(f"{cc}.MPCC", 4)]
+    p_units += [dev(key, 2) for key in reversed(half)] + [dev(f"{cc}.MPCC", 4)]
     if own == "pos":
         p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
-        extra_sd, extra_gate = [("VSS", k_pos), k_neg, out], [k_pos]
+        p_sd = ["VDD", cp, nc, ("VSS", k_neg, out), "rn_z", "rp_z", zn, zp]
+        p_gate = [dn, pc, "VPC", "VSP", tdn, k_pos]
     else:
-        extra_sd, extra_gate = ["VSS", k_neg], []
+        p_sd = ["VDD", cp, nc, ("VSS", k_neg), "rn_z", "rp_z", zn, zp]
+        p_gate = [dn, pc, "VPC", "VSP", tdn]
     p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
-    p_strip = Strip(p_units, alias=alias,
-                    sd=["VDD", dn, cp, pc, zn, zp, (nc, "rp_z"), ("rn_z", tdn)] + extra_sd,
-                    gate=[dn, pc, "VPC", "VSP", tdn] + extra_gate)
+    p_strip = Strip(p_units, p_sd, p_gate, alias=alias)
 
-    # rows, with the splitters of both rows on one vertical
+    # rows, with the splitters of both rows on one vertical and the zp tracks of both meeting
     y_n = n_strip.gate_extent
-    y_p = max(y_n + n_strip.sd_extent + SPACE + p_strip.sd_extent, y_n + n_strip.top + p_strip.top + 2 * WELL)
-    middle_n = n_strip.cells[6]["x"] + n_strip.cells[10]["x"] + n_strip.cells[10]["width"]
-    middle_p = p_strip.cells[7]["x"] + p_strip.cells[8]["x"] + p_strip.cells[8]["width"]
-    shift = (middle_n - middle_p) / 2
+    y_p = max(y_n + n_strip.track(zp, "sd")[0] + p_strip.track(zp, "sd")[0] + TRACK + SPACE,
+              y_n + n_strip.top + p_strip.top + 2 * WELL)
+    split_n = [c for c in n_strip.cells if c.get("key") in (n_pos, n_neg)]
+    split_p = [c for c in p_strip.cells if c.get("key") in (p_pos, p_neg)]
+    middle = (split_n[0]["x"] + split_n[1]["x"] + split_n[1]["width"]) / 2
+    shift = middle - (split_p[0]["x"] + split_p[1]["x"] + split_p[1]["width"]) / 2
     n_strip.place(frame.at(0, y_n))
     p_strip.place(frame.at(shift, y_p, fy=-1))
     height = y_p + p_strip.gate_extent
 
     # columns from the stages
-    top_y = frame.point(0, height)[1]
-    column(columns["cc_dn"], [(p_strip, dn, "sd"), (p_strip, dn, "gate")], ends=[columns["from"]])
-    column(columns["cc_dp"], [(n_strip, dp, "gate"), (n_strip, dp, "sd")], ends=[columns["from"]])
-    column(columns["tr_dn"], [(p_strip, tdn, "sd"), (p_strip, tdn, "gate")], ends=[columns["from"]])
-    column(columns["tr_dp"], [(n_strip, tdp, "gate"), (n_strip, tdp, "sd")], ends=[columns["from"]])
-    if own == "pos":
-        column(columns["tr_out"], [(p_strip, out, "sd")], ends=[columns["from"]])
-    else:
-        column(columns["tr_out"], [(n_strip, out, "sd")], ends=[columns["from"]])
+    column(columns["cc_dn"], [(p_strip, dn, "gate")], ends=[columns["from"]])
+    column(columns["cc_dp"], [(n_strip, dp, "gate")], ends=[columns["from"]])
+    column(columns["tr_dn"], [(p_strip, tdn, "gate")], ends=[columns["from"]])
+    column(columns["tr_dp"], [(n_strip, tdp, "gate")], ends=[columns["from"]])
+    column(columns["tr_out"], [(p_strip if own == "pos" else n_strip, out, "sd")], ends=[columns["from"]])
 
-    # splitter nodes and turn-rounds, over the middle of the band
-    x0 = frame.point(middle_n / 2 - 2.1, 0)[0]
-    step = 0.6 * frame.fx
-    column(x0 + 0 * step, [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
-    column(x0 + 1 * step, [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
-    column(x0 + 2 * step, [(p_strip, "rp_z", "sd"), (n_strip, "rp_z", "sd"), (n_strip, input_pos, "sd")])
-    column(x0 + 3 * step, [(p_strip, "rn_z", "sd"), (n_strip, "rn_z", "sd"), (n_strip, input_neg, "sd")])
-    column(x0 + 4 * step, [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
-    column(x0 + 5 * step, [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
-    column(x0 - 1 * step, [(p_strip, pc, "sd"), (p_strip, pc, "gate"), (n_strip, pc, "sd")])
-    column(x0 + 6 * step, [(p_strip, nc, "sd"), (n_strip, nc, "sd"), (n_strip, nc, "gate")])
+    # splitter nodes over the middle, the zp and zn families kept apart
+    def at(offset):
+        return frame.point(middle + offset, 0)[0]
+
+    column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
+    column(at(-0.9), [(p_strip, "rp_z", "sd"), (n_strip, "rp_z", "sd"), (n_strip, input_pos, "sd")])
+    column(at(0.9), [(p_strip, "rn_z", "sd"), (n_strip, "rn_z", "sd"), (n_strip, input_neg, "sd")])
+    column(at(1.5), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
+    column(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
+    column(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
+    column(at(-3.6), [(p_strip, pc, "gate"), (n_strip, pc, "sd")])
+    mpcc = [c for c in p_strip.cells if c.get("key") == f"{cc}.MPCC"][0]
+    column(frame.point(shift + mpcc["x"] - 0.5, 0)[0], [(p_strip, nc, "sd"), (n_strip, nc, "gate")])
 
     rails = [(n_strip, "VSS", "sd"), (p_strip, "VDD", "sd"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
              (p_strip, "VPC", "gate"), (p_strip, "VSP", "gate")]
-    return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg,
-            "top": top_y}
+    return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg}
 
 
 # ------------------------------------------------------------------------------
@@ -645,10 +660,10 @@ def main():
                   "tr_dp": tb["x"]["dp"], "tr_out": tb["x"]["out"], "from": -rise})
 
     # rectifier mirror nodes through the centre gap
-    column(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["p"], upper["k_pos"], "sd"),
-                          (upper["n"], upper["k_pos"], "sd"), (lower["n"], lower["k_pos"], "sd")])
+    column(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["n"], upper["k_pos"], "sd"),
+                          (lower["n"], lower["k_pos"], "sd")])
     column(centre + 0.6, [(upper["p"], upper["k_neg"], "sd"), (lower["p"], lower["k_neg"], "sd"),
-                          (lower["n"], lower["k_neg"], "sd"), (lower["n"], lower["k_neg"], "gate")])
+                          (lower["n"], lower["k_neg"], "gate")])
 
     # trunks on both sides, joined in M4 over the upper band
     left, right = trunk_positions(width)
