@@ -168,14 +168,23 @@ class Frame:
 GLOBAL = Frame()
 
 
-def column(x, hits, ends=(), width=TRACK):
+COLUMNS = []
+
+
+def column(x, hits, ends=(), width=TRACK, net=None):
     """M3 column at x joining the tracks in hits, each (strip, net, side)."""
+    net = net or hits[0][1]
     ys = list(ends)
-    for strip, net, side in hits:
-        y = strip.reach(net, strip.frame.local_x(x), side)
+    for strip, track, side in hits:
+        y = strip.reach(track, strip.frame.local_x(x), side)
         ys.append(y)
         GLOBAL.via(V2, x, y)
-    GLOBAL.rect(M3, x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+    low, high = min(ys) - 0.2, max(ys) + 0.2
+    for other_x, other_low, other_high, other in COLUMNS:
+        if other != net and abs(other_x - x) < width + 0.25 and low < other_high + 0.25 and other_low < high + 0.25:
+            raise ValueError(f"columns of {net} and {other} collide at x = {x:.2f}")
+    COLUMNS.append((x, low, high, net))
+    GLOBAL.rect(M3, x - width / 2, low, x + width / 2, high)
     return min(ys), max(ys)
 
 
@@ -523,32 +532,31 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     left = [dev(f"{cc}.MNC2", 1, True), dev(f"{cc}.MND", 1), dev(f"{cc}.MNCC", 1, True), dev(f"{cc}.MNC1", 1, True),
             dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZPC", 1)]
     right = [dev(key, ng, not flip) for _, key, ng, flip in reversed(left)]
-    n_units = [tap("ptap", "VSS")] + left + [tap("ptap", "VSS"), dev(n_pos, 1), dev(n_neg, 1, True),
-                                               tap("ptap", "VSS")] + right
+    n_units = [tap("ptap", "VSS")] + left + [dev(n_pos, 1), tap("ptap", "VSS"), dev(n_neg, 1)] + right
     n_units += [tap("ptap", "VSS"), dev(f"{tr}.MND", 2)]
     if own == "neg":
         out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
         n_units += [dev("XRN.MNK", 1, True), dev("XRN.MNO", 1), dev("XRN.MNO", 1, True), dev("XRN.MNK", 1),
                     dev("XRN.MNOC", 2)]
-        n_sd = ["VSS", cn, czn, czp, (pc, kc), (k_pos, out), "VDD", "rn_z", "rp_z", zn, zp]
+        n_sd = ["VSS", cn, czn, czp, (pc, kc), (k_pos, out), zn, "rn_z", "VDD", "rp_z", zp]
         n_gate = [dp, nc, "VNC", "VSN", tdp, k_neg]
     else:
         out = net("XRP.MPO", "d")
-        n_sd = ["VSS", cn, czn, czp, pc, k_pos, "VDD", "rn_z", "rp_z", zn, zp]
+        n_sd = ["VSS", cn, czn, czp, pc, k_pos, zn, "rn_z", "VDD", "rp_z", zp]
         n_gate = [dp, nc, "VNC", "VSN", tdp]
     n_units += [tap("ptap", "VSS")]
     n_strip = Strip(n_units, n_sd, n_gate, alias=alias)
 
     half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZN", f"{cc}.MPZP"]
     p_units = [well("nwell"), tap("ntap", "VDD")] + [dev(key, 2) for key in half]
-    p_units += [tap("ntap", "VDD"), dev(p_pos, 1), dev(p_neg, 1), tap("ntap", "VDD")]
+    p_units += [dev(p_pos, 1), tap("ntap", "VDD"), dev(p_neg, 1)]
     p_units += [dev(key, 2) for key in reversed(half)] + [dev(f"{cc}.MPCC", 4)]
     if own == "pos":
         p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
-        p_sd = ["VDD", cp, nc, ("VSS", k_neg, out), "rn_z", "rp_z", zn, zp]
+        p_sd = ["VDD", cp, nc, (k_neg, out), zn, "rn_z", "VSS", "rp_z", zp]
         p_gate = [dn, pc, "VPC", "VSP", tdn, k_pos]
     else:
-        p_sd = ["VDD", cp, nc, ("VSS", k_neg), "rn_z", "rp_z", zn, zp]
+        p_sd = ["VDD", cp, nc, k_neg, zn, "rn_z", "VSS", "rp_z", zp]
         p_gate = [dn, pc, "VPC", "VSP", tdn]
     p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
     p_strip = Strip(p_units, p_sd, p_gate, alias=alias)
@@ -583,8 +591,7 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     column(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
     column(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
     column(at(-3.6), [(p_strip, pc, "gate"), (n_strip, pc, "sd")])
-    mpcc = [c for c in p_strip.cells if c.get("key") == f"{cc}.MPCC"][0]
-    column(frame.point(shift + mpcc["x"] - 0.5, 0)[0], [(p_strip, nc, "sd"), (n_strip, nc, "gate")])
+    column(at(3.6), [(p_strip, nc, "sd"), (n_strip, nc, "gate")])
 
     rails = [(n_strip, "VSS", "sd"), (p_strip, "VDD", "sd"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
              (p_strip, "VPC", "gate"), (p_strip, "VSP", "gate")]
@@ -641,12 +648,17 @@ def main():
     cc2 = stage(Frame(width, -middle / 2, -1, -1), "XCC2", "down", False)
     centre = width / 2
 
+    def first_edge(name):
+        # stage edge that the first end of each centre link leaves from
+        return middle / 2 if name == "X" else -middle / 2
+
     # X between the conveyors and VCM between the transresistors, in M4 across the centre
-    for first, second, y in ((cc1["x"]["out"], cc2["x"]["out"], 0.4), (tb["x"]["y"], ta["x"]["y"], -0.4)):
-        for x in (first, second):
-            column(x, [], ends=[math.copysign(middle / 2, x - centre) * (1 if y > 0 else -1) * (1 if x < centre else -1), y])
+    for name, first, second, y in (("X", cc1["x"]["out"], cc2["x"]["out"], 0.4),
+                                   ("VCM", tb["x"]["y"], ta["x"]["y"], -0.4)):
+        for x, edge in ((first, first_edge(name)), (second, -first_edge(name))):
+            column(x, [], ends=[edge, y], net=name)
             GLOBAL.via(V3, x, y)
-        GLOBAL.rect(M4, min(first, second) - 0.15, y - 0.15, max(first, second) + 0.15, y + 0.15)
+        GLOBAL.rect(M4, min(first, second) - 0.15, y - 0.13, max(first, second) + 0.15, y + 0.13)
 
     # mirror bands above and below
     rise = middle / 2 + cc1["height"]
