@@ -5,9 +5,10 @@
 CONFIG  := signoff/mairect.toml
 BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power ccii rect lshift tgmux
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff clean
+.PHONY: all rtl synth test unit gmid signoff pex rules clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -42,6 +43,19 @@ synth: rtl/selftest_seq.sv
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top selftest_seq; check -assert; select -assert-none t:*DLATCH*; stat" > /dev/null
 	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -n 1 | sed "s/^ */synth: /"
+
+# ------------------------------------------------------------------------------
+# Drawn core: own extraction and rule checks
+# ------------------------------------------------------------------------------
+# build/gds/core.gds comes from the target gds.
+pex: build/pex/core.spice
+
+build/pex/core.spice: build/gds/core.gds ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice layout/extract.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/extract.py build/gds/core.gds ip/core.spice $@ --cell core
+
+rules: build/gds/core.gds layout/rules.py
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/core.gds --cell core
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,499 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# extract.py    Magic's wiring capacitance plus the well junctions
+# ------------------------------------------------------------------------------
+# Run by $PYTHON_EXE, which has the klayout module:
+#
+#     $PYTHON_EXE layout/extract.py build/gds/core.gds ip/core.spice build/pex/core.spice
+#     $PYTHON_EXE layout/extract.py build/gds/core.gds --wells
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+ACTIV       = (1, 0)
+CONT        = (6, 0)
+NSD_BLOCK   = (7, 21)
+METAL1      = (8, 0)
+PSD         = (14, 0)
+NWELL       = (31, 0)
+NBULAY      = (32, 0)
+
+# Texts on these layer numbers in the top cell name nets, as in the sign-off
+# extraction. Pin (2) and label (25) shapes of the metals are dropped before
+# Magic reads the layout, because Magic would take them for metal.
+LABELLED    = {1, 5, 8, 10, 30, 31, 40, 46, 50, 67, 126, 134}
+METALS      = {8, 10, 30, 50, 67, 126, 134}
+UNPRINTED   = {2, 25}
+
+# ------------------------------------------------------------------------------
+# Junction coefficients
+# ------------------------------------------------------------------------------
+# Each junction is the depletion capacitance of an ngspice level-1 diode,
+# cj·A / (1 + V/vj)^mj + cjsw·P / (1 + V/php)^mjsw, with A in um2 and P in um.
+
+
+class Junction:
+    def __init__(self, name, cj, vj, mj, cjsw, php, mjsw, less_perimeter=0.0, corner=None):
+        self.name, self.cj, self.vj, self.mj = name, cj, vj, mj
+        self.cjsw, self.php, self.mjsw = cjsw, php, mjsw
+        self.less_perimeter, self.corner = less_perimeter, corner
+
+    def farads(self, area, perimeter, reverse):
+        if reverse < 0:
+            raise ExtractError(f"the {self.name} junction would be forward-biased by {-reverse:g} V")
+        perimeter = max(perimeter - self.less_perimeter, 0.0)
+        value = self.cj * area / (1 + reverse / self.vj) ** self.mj
+        value += self.cjsw * perimeter / (1 + reverse / self.php) ** self.mjsw
+        if self.corner:
+            cjsw, php, mjsw, length = self.corner
+            value += cjsw * length / (1 + reverse / php) ** mjsw
+        return value
+
+
+# Isolated p-well to nBuLay: diodes.lib, subcircuit dpwdnw, model dincaparea_mod.
+# The kit's own instance takes pj = inner perimeter - 3 um.
+P_WELL_TO_NBULAY = Junction("p-well to nBuLay",
+                            cj=967.2e-18, vj=0.7312, mj=0.3436,
+                            cjsw=436e-18, php=0.7036, mjsw=0.3234,
+                            less_perimeter=3.0)
+
+# nBuLay and NWell to substrate: diodes.lib, subcircuit ddnwpsub, models
+# doutcaparea_mod and doutcapcorner_mod at xd = 0 (no PWell:block). The
+# corner model adds a fixed 14.4 um of perimeter to every well.
+N_WELL_TO_SUBSTRATE = Junction("n-well to substrate",
+                               cj=70.13e-18, vj=0.3357, mj=0.3874,
+                               cjsw=471.3008e-18, php=0.6372219, mjsw=0.2842892,
+                               corner=(389.8354e-18, 0.51, 0.3029153, 14.4))
+
+# The kit has no junction model of a bare NWell. Its DRC deck derives nBuLay
+# under every NWell (NWell sized by -1 um, nBuLay generation in the main deck),
+# so a source-tied or VDD n-well meets the substrate through the same
+# junction as the isolation ring, and ddnwpsub stands for both.
+
+# ------------------------------------------------------------------------------
+# Bias of the linear capacitors
+# ------------------------------------------------------------------------------
+# Every junction is taken at the lowest supply, 3.0 V, with VSS at 0 and every
+# other net at VCM = 1.5 V. X and the transresistor outputs sit at VCM, so a
+# source-tied well sees no less reverse bias than that in operation, and the
+# depletion capacitance is largest at the lowest reverse bias. The slow
+# corners that set the bandwidth rows run at 3.0 V.
+
+SUPPLY = {"vdd": 3.0, "vss": 0.0}
+OTHER_NET_V = 1.5
+
+MAGIC_SCRIPT = """crashbackups stop
+if {{[catch {{
+drc off
+gds read {gds}
+if {{[cellname list exists {cell}] eq 0}} {{ error {{the cell was not read}} }}
+load {cell}
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o {cell}.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
+quit -noprompt
+"""
+
+
+class ExtractError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+class Label:
+    def __init__(self, text, layer, x, y):
+        self.text, self.layer, self.x, self.y = text, layer, x, y
+
+    def place(self):
+        return f"({self.x / 1000:g}, {self.y / 1000:g})"
+
+
+def read_layout(gds, cell_name):
+    """The top cell flattened on a 1 nm grid: {layer: Region} and its own labels."""
+    path = pathlib.Path(gds)
+    if not path.is_file():
+        raise ExtractError(f"{gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractError(f"{gds} cannot be read: {str(error).splitlines()[0]}") from None
+    top = layout.cell(cell_name) if layout.has_cell(cell_name) else None
+    if top is None:
+        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
+        raise ExtractError(f"{gds} has no cell {cell_name} (top cells: {names})")
+    scale = db.ICplxTrans(layout.dbu / 0.001)
+
+    regions, labels = {}, []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layer = (info.layer, info.datatype)
+        region = db.Region()
+        region.insert(top.begin_shapes_rec(index), scale)
+        if not region.is_empty():
+            regions[layer] = regions.get(layer, db.Region()) + region
+        if info.layer in LABELLED:
+            for text in top.shapes(index).each(db.Shapes.STexts):
+                point = scale * text.text.trans.disp
+                labels.append(Label(text.text.string, layer, point.x, point.y))
+    if not regions:
+        raise ExtractError(f"{gds}: the cell {cell_name} holds no shapes")
+    return regions, labels
+
+
+def write_flat(regions, labels, cell_name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    for (number, datatype), region in regions.items():
+        if number in METALS and datatype in UNPRINTED:
+            continue
+        cell.shapes(layout.layer(number, datatype)).insert(region)
+    for label in labels:
+        cell.shapes(layout.layer(*label.layer)).insert(db.Text(label.text, label.x, label.y))
+    layout.write(str(path))
+
+
+# ------------------------------------------------------------------------------
+# Wells and their nets
+# ------------------------------------------------------------------------------
+
+class Well:
+    def __init__(self, kind, region, ties, area, perimeter):
+        self.kind, self.region, self.ties = kind, region, ties
+        self.area, self.perimeter = area, perimeter
+        self.net, self.outer = None, None
+
+    def place(self):
+        box = self.region.bbox()
+        return f"({box.left / 1000:g}, {box.bottom / 1000:g})"
+
+
+def um2(value):
+    return value / 1e6
+
+
+def um(value):
+    return value / 1e3
+
+
+def find_wells(regions):
+    """Isolated p-wells, n-wells and the substrate, each with its tie Activ."""
+    def layer(key):
+        return regions.get(key, db.Region()).merged()
+
+    activ, psd, nwell, nbulay = layer(ACTIV), layer(PSD), layer(NWELL), layer(NBULAY)
+    p_activ = activ & psd
+    n_activ = activ - psd - layer(NSD_BLOCK)
+
+    wells, isolated = [], db.Region()
+    for polygon in nwell.each():
+        shape = db.Region(polygon)
+        area, perimeter = polygon.area(), polygon.perimeter()
+        n_well = Well("n-well", shape, n_activ & shape, 0, 0)
+        for hole_index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(hole_index)))
+            inside = db.Region(hole)
+            if (inside - nbulay).is_empty():
+                # nBuLay closes the hole, so it is an isolated p-well and the
+                # ring's junction to the substrate keeps the hole's area.
+                area += hole.area()
+                perimeter -= hole.perimeter()
+                p_well = Well("isolated p-well", inside, p_activ & inside, um2(hole.area()), um(hole.perimeter()))
+                p_well.outer = n_well
+                wells.append(p_well)
+                isolated += inside
+        n_well.area, n_well.perimeter = um2(area), um(perimeter)
+        wells.append(n_well)
+
+    extent = db.Box()
+    for region in regions.values():
+        extent += region.bbox()
+    substrate = db.Region(extent.enlarged(1000, 1000)) - nwell - isolated
+    wells.append(Well("substrate", substrate, p_activ & substrate, 0, 0))
+    return wells, regions.get(CONT, db.Region()), layer(METAL1)
+
+
+def name_wells(wells, contacts, metal1, labels):
+    """Each well takes the one label that lies on the Metal1 over its tie contacts."""
+    on_metal1 = [label for label in labels if label.layer[0] == METAL1[0]]
+    problems = []
+    for well in wells:
+        tie_metal = metal1.interacting(contacts & well.ties) if not well.ties.is_empty() else db.Region()
+        texts = sorted({label.text for label in on_metal1
+                        if not (tie_metal & db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))).is_empty()})
+        if well.kind == "substrate" and well.ties.is_empty():
+            problems.append("the substrate has no tie")
+        elif not texts:
+            problems.append(f"the {well.kind} at {well.place()} has no label on its tie metal")
+        elif len(texts) > 1:
+            problems.append(f"the {well.kind} at {well.place()} has two labels on its tie metal: {', '.join(texts)}")
+        else:
+            well.net = texts[0]
+    if problems:
+        raise ExtractError("; ".join(problems))
+    return wells
+
+
+def level(net):
+    return SUPPLY.get(net.lower(), OTHER_NET_V)
+
+
+def junctions(wells):
+    """(kind, n-side net, p-side net, area um2, perimeter um, reverse V, farads) of every well."""
+    substrate = next(well for well in wells if well.kind == "substrate")
+    found = []
+    for well in wells:
+        if well.kind == "isolated p-well":
+            n_net, p_net, junction = well.outer.net, well.net, P_WELL_TO_NBULAY
+        elif well.kind == "n-well":
+            n_net, p_net, junction = well.net, substrate.net, N_WELL_TO_SUBSTRATE
+        else:
+            continue
+        reverse = level(n_net) - level(p_net)
+        found.append((well.kind, n_net, p_net, well.area, well.perimeter, reverse,
+                      junction.farads(well.area, well.perimeter, reverse)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Schematic ports
+# ------------------------------------------------------------------------------
+
+def read_ports(schematic, cell_name):
+    path = pathlib.Path(schematic)
+    if not path.is_file():
+        raise ExtractError(f"{schematic} does not exist")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise ExtractError(f"{schematic} has no .subckt {cell_name}")
+
+
+# ------------------------------------------------------------------------------
+# Magic
+# ------------------------------------------------------------------------------
+
+def run_magic(flat_gds, cell_name, folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ExtractError("PDK_ROOT is not set")
+    rcfile = pathlib.Path(pdk) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    if not rcfile.is_file():
+        raise ExtractError(f"{rcfile} does not exist")
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=flat_gds.name, cell=cell_name))
+    try:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+                              cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise ExtractError("magic is not on PATH") from None
+    (folder / "extract.log").write_text(done.stdout + done.stderr)
+    if "SCRIPT FINISHED" not in done.stdout:
+        error = re.search(r"^Error: .*$", done.stdout, re.M)
+        raise ExtractError(f"Magic stopped early: {error[0] if error else 'see ' + str(folder / 'extract.log')}")
+    spice, ext = folder / f"{cell_name}.spice", folder / f"{cell_name}.ext"
+    if not spice.is_file() or not ext.is_file():
+        raise ExtractError(f"Magic wrote no netlist; see {folder / 'extract.log'}")
+    return spice.read_text(), ext.read_text()
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise ExtractError(f"cannot read the value {word!r} in Magic's netlist")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def read_magic(spice, ext):
+    """Devices as (name, nodes, model, parameters), capacitors as (a, b, farads), and {alias: alias}."""
+    devices, capacitors = [], []
+    text = re.sub(r"\n\+", " ", spice)
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*") or line.lower().startswith((".subckt", ".ends", ".end")):
+            continue
+        words = line.split()
+        letter = words[0][0].upper()
+        if letter == "X":
+            split = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            if split < 3:
+                raise ExtractError(f"cannot read the device line {line[:80]!r}")
+            devices.append((words[0], words[1:split - 1], words[split - 1], words[split:]))
+        elif letter == "C" and len(words) >= 4:
+            capacitors.append((words[1], words[2], number(words[3])))
+        else:
+            raise ExtractError(f"Magic wrote an element that is no kit device or capacitor: {line[:80]!r}")
+    if not devices:
+        raise ExtractError("Magic found no device")
+
+    aliases = {}
+
+    def root(name):
+        while aliases.get(name, name) != name:
+            name = aliases[name]
+        return name
+
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
+        aliases.setdefault(a, a)
+        aliases.setdefault(b, b)
+        aliases[root(a)] = root(b)
+    return devices, capacitors, aliases
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def build_netlist(cell_name, ports, devices, capacitors, aliases, found, title):
+    def root(name):
+        while aliases.get(name, name) != name:
+            name = aliases[name]
+        return name
+
+    nets = {node for _, nodes, _, _ in devices for node in nodes} | {node for a, b, _ in capacitors for node in (a, b)}
+    known = {}
+    for net in nets:
+        for alias in {net, *(name for name in aliases if root(name) == root(net))}:
+            known.setdefault(alias.lower(), set()).add(net)
+
+    def magic_net(name):
+        hits = known.get(name.lower(), set())
+        if len(hits) > 1:
+            raise ExtractError(f"Magic's nets {', '.join(sorted(hits))} all stand for {name}")
+        return next(iter(hits), None)
+
+    names, taken = {}, set()
+    for port in ports:
+        net = magic_net(port)
+        if net is None:
+            raise ExtractError(f"the port {port} is on no net that Magic found; label it in the top cell")
+        if net in names:
+            raise ExtractError(f"the ports {names[net]} and {port} are one net")
+        names[net] = port
+        taken.add(port.lower())
+    for kind, n_net, p_net, *_ in found:
+        for label in (n_net, p_net):
+            net = magic_net(label)
+            if net is None:
+                raise ExtractError(f"the label {label} of a {kind} names no net that Magic found")
+            if net not in names:
+                names[net] = label
+                taken.add(label.lower())
+    for net in sorted(nets - set(names)):
+        word = re.sub(r"[^\w\[\]]+", "_", net).strip("_") or "net"
+        while word.lower() in taken or word == "0":
+            word += "_"
+        names[net] = word
+        taken.add(word.lower())
+
+    lines = [f"* {title}", f".subckt {cell_name} {' '.join(ports)}"]
+    for name, nodes, model, parameters in devices:
+        if model.startswith("sg13_") and not any(word.startswith("pre_layout=") for word in parameters):
+            parameters = [*parameters, "pre_layout=0"]
+        lines.append(" ".join([name, *(names[node] for node in nodes), model, *parameters]))
+
+    wiring = sorted((*sorted((names[a], names[b])), farads) for a, b, farads in capacitors if a != b and farads > 0)
+    lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, (a, b, farads) in enumerate(wiring)]
+
+    for n, (kind, n_net, p_net, area, perimeter, reverse, farads) in enumerate(found):
+        n_name, p_name = names[magic_net(n_net)], names[magic_net(p_net)]
+        if n_name != p_name:
+            lines.append(f"Cj{n} {p_name} {n_name} {farads:.6g}")
+
+    # ngspice needs a DC path from metal that only capacitors touch.
+    on_devices = {names[node] for _, nodes, _, _ in devices for node in nodes}
+    loose = sorted({name for a, b, _ in wiring for name in (a, b)} - on_devices - set(ports))
+    lines += [f"Rfloat{n} {name} 0 1e15" for n, name in enumerate(loose)]
+    lines += [f".ends {cell_name}", ""]
+    return "\n".join(lines), sum(farads for *_, farads in wiring)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def wells_table(found):
+    rows = [f"{'well':<16} {'n side':<12} {'p side':<12} {'area um2':>10} {'perim um':>9} {'V':>5} {'fF':>9}"]
+    for kind, n_net, p_net, area, perimeter, reverse, farads in found:
+        rows.append(f"{kind:<16} {n_net:<12} {p_net:<12} {area:>10.3f} {perimeter:>9.3f} {reverse:>5.2f} {farads * 1e15:>9.4f}")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Magic's wiring capacitance plus the well junctions")
+    parser.add_argument("gds")
+    parser.add_argument("schematic", nargs="?")
+    parser.add_argument("output", nargs="?")
+    parser.add_argument("--cell", default="core")
+    parser.add_argument("--wells", action="store_true", help="print the well junctions only")
+    parser.add_argument("--work", help="folder for Magic's files (default: beside the output)")
+    args = parser.parse_args(argv)
+
+    # A failed run must leave no netlist behind for signoff to simulate.
+    if args.output and not args.wells:
+        pathlib.Path(args.output).unlink(missing_ok=True)
+
+    try:
+        regions, labels = read_layout(args.gds, args.cell)
+        wells = name_wells(*find_wells(regions), labels)
+        found = junctions(wells)
+        print(wells_table(found))
+        if args.wells:
+            return 0
+        if not args.schematic or not args.output:
+            raise ExtractError("give the schematic and the output netlist, or --wells")
+        ports = read_ports(args.schematic, args.cell)
+
+        output = pathlib.Path(args.output)
+        folder = pathlib.Path(args.work) if args.work else output.parent / f"{args.cell}_magic"
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in (folder / f"{args.cell}.spice", folder / f"{args.cell}.ext"):
+            old.unlink(missing_ok=True)
+        flat = folder / f"{args.cell}.gds"
+        write_flat(regions, labels, args.cell, flat)
+        devices, capacitors, aliases = read_magic(*run_magic(flat, args.cell, folder))
+
+        title = f"{args.cell}, Magic's capacitance-only extraction with well junctions (layout/extract.py)"
+        text, wiring = build_netlist(args.cell, ports, devices, capacitors, aliases, found, title)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+        wells_farads = sum(farads for *_, farads in found)
+        print(f"{output}: {len(devices)} devices, {wiring * 1e15:.4g} fF of wiring, "
+              f"{wells_farads * 1e15:.4g} fF in {len(found)} well junctions")
+    except ExtractError as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# rules.py    latch-up tie distance and wide-line spacing
+# ------------------------------------------------------------------------------
+# Run by $PYTHON_EXE, which has the klayout module:
+#
+#     $PYTHON_EXE layout/rules.py build/gds/core.gds [--cell core]
+#
+# Rule names and layer algebra follow the SG13G2 layout rules (sections 5.16,
+# 5.17, 5.25 and 7.2) as the kit's KLayout DRC deck derives them.
+
+import argparse
+import math
+import pathlib
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+ACTIV       = (1, 0)
+NSD_BLOCK   = (7, 21)
+PSD         = (14, 0)
+IND         = (27, 0)
+NWELL       = (31, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB     = (60, 0)
+
+METAL = {
+    "M1":  (8, 0),
+    "M2":  (10, 0),
+    "M3":  (30, 0),
+    "M4":  (50, 0),
+    "M5":  (67, 0),
+    "TM2": (134, 0),
+}
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+# Wide-line spacing: (rule, metal, wider than um, run above um, space um).
+
+LU_B_UM     = 20.0
+CIRCLE_SIDES = 256
+
+WIDE_LINES = [
+    ("M1.e",   "M1",  0.30,  1.0, 0.22),
+    ("M1.f",   "M1", 10.0,  10.0, 0.60),
+    *[(f"M{n}.e", f"M{n}", 0.39,  1.0, 0.24) for n in range(2, 6)],
+    *[(f"M{n}.f", f"M{n}", 10.0, 10.0, 0.60) for n in range(2, 6)],
+    ("TM2.bR", "TM2", 5.0,  50.0, 5.00),
+]
+
+
+class RulesError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read(gds, cell_name=None):
+    path = pathlib.Path(gds)
+    if not path.is_file():
+        raise RulesError(f"{gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RulesError(f"{gds} cannot be read: {str(error).splitlines()[0]}") from None
+    if cell_name:
+        if not layout.has_cell(cell_name):
+            raise RulesError(f"{gds} has no cell {cell_name}")
+        top = layout.cell(cell_name)
+    else:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise RulesError(f"{gds} has {len(tops)} top cells; name one with --cell")
+        top = tops[0]
+    if top.bbox().empty():
+        raise RulesError(f"{gds}: the cell {top.name} holds no shapes")
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        found = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        return found.merged()
+
+    return layout.dbu, region
+
+
+# ------------------------------------------------------------------------------
+# LU.b
+# ------------------------------------------------------------------------------
+# N+ Activ is Activ outside pSD and nSD:block. It is judged where it lies in
+# PWell, which the deck takes as everything outside NWell, PWell:block and the
+# edge of DigiSub. A substrate tie is P+ Activ (Activ in pSD) in that PWell.
+# Every part of the N+ area must lie within 20 um, so the ties grow by a circle
+# of that radius whose corners lie on it, which errs on the strict side.
+
+def latch_up(dbu, region):
+    activ, psd = region(ACTIV), region(PSD)
+    digisub = region(DIGISUB)
+    extent = db.Region(activ.bbox().enlarged(1, 1))
+    p_well = extent - region(PWELL_BLOCK) - region(NWELL) - (digisub - digisub.sized(-1))
+    n_plus = (activ - psd - region(NSD_BLOCK)) & p_well
+    ties = (activ & psd) & p_well
+
+    radius = LU_B_UM / dbu
+    circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
+                                  round(radius * math.sin(2 * math.pi * k / CIRCLE_SIDES))) for k in range(CIRCLE_SIDES)])
+    reach = ties.minkowski_sum(circle).merged() if not ties.is_empty() else db.Region()
+    return n_plus.interacting(n_plus - reach).count()
+
+
+# ------------------------------------------------------------------------------
+# Wide-line spacing
+# ------------------------------------------------------------------------------
+# As in the deck: the wide part of a metal is what survives an opening by half
+# the width, and every metal edge that faces it closer than the space over a
+# projection longer than the run is a violation. The deck's separation sees
+# only spaces between separate lines, so a notch inside one line is counted
+# too where one of its sides runs along the wide part for longer than the run.
+
+def wide_line(dbu, region, metal, wider, run, space):
+    lines = region(METAL[metal])
+    if metal == "TM2":
+        lines = lines - region(IND)
+    half = round(wider / 2 / dbu)
+    wide = lines.sized(-half).sized(half)
+    if wide.is_empty():
+        return 0
+    distance, projection = round(space / dbu), round(run / dbu) + 1
+    found = lines.separation_check(wide, distance, False, db.Region.Euclidian, None, projection, None).count()
+
+    sides = wide.edges()
+    for pair in lines.notch_check(distance, False, db.Region.Euclidian, None, projection, None).each():
+        if any((db.Edges([edge]) & sides).length() >= projection for edge in (pair.first, pair.second)):
+            found += 1
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def measure(gds, cell_name=None):
+    dbu, region = read(gds, cell_name)
+    counts = {"LU.b": latch_up(dbu, region)}
+    for rule, metal, wider, run, space in WIDE_LINES:
+        counts[rule] = wide_line(dbu, region, metal, wider, run, space)
+    return counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a GDS")
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    args = parser.parse_args(argv)
+    try:
+        counts = measure(args.gds, args.cell)
+    except RulesError as error:
+        print(f"rules: {error}", file=sys.stderr)
+        return 2
+    for rule, count in counts.items():
+        print(f"{rule:<8} {count}")
+    total = sum(counts.values())
+    print(f"rules: {total} violations in {args.gds}")
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
