@@ -77,18 +77,19 @@ N_WELL_TO_SUBSTRATE = Junction("n-well to substrate",
                                corner=(389.8354e-18, 0.51, 0.3029153, 14.4))
 
 # The kit has no junction model of a bare NWell. Its DRC deck derives nBuLay
-# under every NWell (NWell sized by -1 um, nBuLay generation in the main deck),
-# so a source-tied or VDD n-well meets the substrate through the same
-# junction as the isolation ring, and ddnwpsub stands for both.
+# under every NWell wider than about 3 um, 1 um inside its edge, so a
+# source-tied or VDD n-well meets the substrate through the same junction as
+# the isolation ring, and ddnwpsub stands for both.
 
 # ------------------------------------------------------------------------------
 # Bias of the linear capacitors
 # ------------------------------------------------------------------------------
 # Every junction is taken at the lowest supply, 3.0 V, with VSS at 0 and every
-# other net at VCM = 1.5 V. X and the transresistor outputs sit at VCM, so a
-# source-tied well sees no less reverse bias than that in operation, and the
-# depletion capacitance is largest at the lowest reverse bias. The slow
-# corners that set the bandwidth rows run at 3.0 V.
+# other net at VCM = 1.5 V. Depletion capacitance is largest at the lowest
+# reverse bias. X and the transresistor outputs stay within about 0.1 V of
+# VCM, and the follower wells sit nearly 1 V further from the other side of
+# their junctions, so no well in use holds more than about 2 % above these
+# figures. The slow corners that set the bandwidth rows run at 3.0 V.
 
 SUPPLY = {"vdd": 3.0, "vss": 0.0}
 OTHER_NET_V = 1.5
