@@ -24,10 +24,13 @@ import klayout.db as db
 ACTIV       = (1, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
-METAL1      = (8, 0)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 NBULAY      = (32, 0)
+
+# Metals and vias from Metal1 up, each via between the metals beside it
+STACK       = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
+               (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0)]
 
 # Texts on these layer numbers in the top cell name nets, as in the sign-off
 # extraction. Pin (2) and label (25) shapes of the metals are dropped before
@@ -235,23 +238,44 @@ def find_wells(regions):
         extent += region.bbox()
     substrate = db.Region(extent.enlarged(1000, 1000)) - nwell - isolated
     wells.append(Well("substrate", substrate, p_activ & substrate, 0, 0))
-    return wells, regions.get(CONT, db.Region()), layer(METAL1)
+    return wells, regions.get(CONT, db.Region()), [layer(key) for key in STACK]
 
 
-def name_wells(wells, contacts, metal1, labels):
-    """Each well takes the one label that lies on the Metal1 over its tie contacts."""
-    on_metal1 = [label for label in labels if label.layer[0] == METAL1[0]]
+def wiring_of(start, stack):
+    """The metal and via shapes joined to the Metal1 shapes in start, layer by layer."""
+    found = [start, *(db.Region() for _ in stack[1:])]
+    counts = None
+    while counts != [region.count() for region in found]:
+        counts = [region.count() for region in found]
+        for i in range(len(stack) - 1):
+            found[i + 1] = stack[i + 1].interacting(found[i]) + found[i + 1]
+            found[i] = stack[i].interacting(found[i + 1]) + found[i]
+        found = [region.merged() for region in found]
+    return found
+
+
+def name_wells(wells, contacts, stack, labels):
+    """Each well takes the one label that lies on the wiring of its tie contacts."""
+    metals = {key[0]: index for index, key in enumerate(STACK) if index % 2 == 0}
     problems = []
     for well in wells:
-        tie_metal = metal1.interacting(contacts & well.ties) if not well.ties.is_empty() else db.Region()
-        texts = sorted({label.text for label in on_metal1
-                        if not (tie_metal & db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))).is_empty()})
+        ties = contacts & well.ties
+        texts = set()
+        if not ties.is_empty():
+            wiring = wiring_of(stack[0].interacting(ties), stack)
+            for label in labels:
+                if label.layer[0] in metals:
+                    spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
+                    if not (wiring[metals[label.layer[0]]] & spot).is_empty():
+                        texts.add(label.text)
+        # SPICE names know no case, so X and x are one label.
+        texts = sorted({text.lower(): text for text in sorted(texts, reverse=True)}.values())
         if well.kind == "substrate" and well.ties.is_empty():
             problems.append("the substrate has no tie")
         elif not texts:
-            problems.append(f"the {well.kind} at {well.place()} has no label on its tie metal")
+            problems.append(f"the {well.kind} at {well.place()} has no label on its tie's wiring")
         elif len(texts) > 1:
-            problems.append(f"the {well.kind} at {well.place()} has two labels on its tie metal: {', '.join(texts)}")
+            problems.append(f"the {well.kind} at {well.place()} has two labels on its tie's wiring: {', '.join(texts)}")
         else:
             well.net = texts[0]
     if problems:

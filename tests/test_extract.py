@@ -15,7 +15,8 @@ SCRIPT = ROOT / "layout" / "extract.py"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0), (32, 0), (44, 0)
-LABEL1 = (8, 25)
+VIA1, METAL2 = (19, 0), (10, 0)
+LABEL1, LABEL2 = (8, 25), (10, 25)
 
 
 # ------------------------------------------------------------------------------
@@ -41,8 +42,8 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
 
 
-def label(cell, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=LABEL1[0], texttype=LABEL1[1]))
+def label(cell, text, x, y, layer=LABEL1):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 def ring(cell, layer, outer, inner):
@@ -62,7 +63,7 @@ def tie(cell, x, y, p_type, text=None):
         label(cell, text, x + 0.39, y + 0.39)
 
 
-def wells_layout(path, well_labels=("VDD", "xw_mid", "outp", "VSS"), extra_label=None):
+def wells_layout(path, well_labels=("VDD", "xw_mid", "outp", "VSS"), extra_label=None, strap=None):
     """An isolated p-well in a ring, a source-tied n-well and a substrate tie."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("top")
@@ -81,6 +82,13 @@ def wells_layout(path, well_labels=("VDD", "xw_mid", "outp", "VSS"), extra_label
     tie(cell, 24.0, 1.5, True, well_labels[3])
     if extra_label:
         label(cell, extra_label, 4.39, 3.39)
+
+    # Metal2 strap over the n-well's tie, labelled at its far end
+    if strap:
+        rect(cell, METAL2, 16.0, 1.6, 22.0, 2.2)
+        if strap == "joined":
+            rect(cell, VIA1, 16.3, 1.8, 16.49, 1.99)
+        label(cell, "outp", 21.5, 1.9, LABEL2)
     library.write_gds(str(path))
     return path
 
@@ -133,6 +141,19 @@ def test_known_answer_values():
 
 def test_well_without_label_fails(tmp_path):
     done = run(wells_layout(tmp_path / "bare.gds", ("VDD", "xw_mid", "", "VSS")), "--cell", "top", "--wells")
+    assert done.returncode != 0
+    assert "n-well at (14, 0) has no label" in done.stderr
+
+
+def test_label_on_the_tie_wiring(tmp_path):
+    path = wells_layout(tmp_path / "strap.gds", ("VDD", "xw_mid", "", "VSS"), strap="joined")
+    done = run(path, "--cell", "top", "--wells")
+    assert done.returncode == 0, done.stderr
+    assert ("n-well", "outp", "VSS") in table(done.stdout)
+
+    # the same strap without its via is not the tie's wiring
+    path = wells_layout(tmp_path / "apart.gds", ("VDD", "xw_mid", "", "VSS"), strap="apart")
+    done = run(path, "--cell", "top", "--wells")
     assert done.returncode != 0
     assert "n-well at (14, 0) has no label" in done.stderr
 
