@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff pex rules clean
+.PHONY: all rtl synth test unit gmid signoff gds pex rules clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -47,7 +47,11 @@ synth: rtl/selftest_seq.sv
 # ------------------------------------------------------------------------------
 # Drawn core: own extraction and rule checks
 # ------------------------------------------------------------------------------
-# build/gds/core.gds comes from the target gds.
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/pcells.py ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
+	$(PYTHON) layout/core.py $@
+
 pex: build/pex/core.spice
 
 build/pex/core.spice: build/gds/core.gds ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice layout/extract.py
