@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff gds pex rules clean
+.PHONY: all rtl synth test unit gmid signoff gds pex rules wiring clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -47,6 +47,9 @@ synth: rtl/selftest_seq.sv
 # ------------------------------------------------------------------------------
 # Drawn core: own extraction and rule checks
 # ------------------------------------------------------------------------------
+# Each splitter node carries at most 10 fF of wiring.
+SPLITTER_NODES := zp1 zp2 zn1 zn2
+
 gds: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py layout/pcells.py ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
@@ -60,6 +63,9 @@ build/pex/core.spice: build/gds/core.gds ip/core.spice ip/ccii.spice ip/rect_pos
 
 rules: build/gds/core.gds layout/rules.py
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/core.gds --cell core
+
+wiring: build/pex/core.spice
+	$(KLAYOUT_PYTHON) layout/extract.py --netlist $< $(foreach node,$(SPLITTER_NODES),--most $(node)=10)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -40,12 +40,18 @@ TAP_GAP  = 0.60     # tap to MOS diffusion
 TRACK    = 0.26     # signal track and column width
 RAIL     = 1.00     # VDD and VSS track width
 SPACE    = 0.24     # track to track
+NODE_TRACK = 0.20   # splitter node tracks, narrow and kept apart
+NODE_SPACE = 0.60
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
 TRUNK    = 2.00     # VDD and VSS trunk width
 WIDE     = 0.50     # bias trunk width
 POWER    = ("VDD", "VSS")
 TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VPC", "VSN", "VSP")
+
+
+def splitter_node(net):
+    return net in ("rp_z", "rn_z") or net.upper() in ("ZP1", "ZP2", "ZN1", "ZN2")
 
 
 def snap(value):
@@ -306,13 +312,19 @@ class Strip:
         return max(left["stripes"])[1] == min(right["stripes"])[1]
 
     def tracks(self, tracks, start, direction):
-        centres, edge = {}, start
+        centres, edge, quiet = {}, start, False
         for index, track in enumerate(tracks):
             width = RAIL if index == 0 and track[0] in POWER else TRACK
+            node = any(splitter_node(net) for net in track)
+            if node:
+                width = NODE_TRACK
+            if index and (node or quiet) and not (node and quiet):
+                edge += direction * (NODE_SPACE - SPACE)
             centre = edge + direction * width / 2
             for net in track:
                 centres[net] = (centre, width)
             edge += direction * (width + SPACE)
+            quiet = node
         return centres
 
     @property
@@ -585,8 +597,9 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
         return frame.point(middle + offset, 0)[0]
 
     column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
-    column(at(-0.9), [(p_strip, "rp_z", "sd"), (n_strip, "rp_z", "sd"), (n_strip, input_pos, "sd")])
-    column(at(0.9), [(p_strip, "rn_z", "sd"), (n_strip, "rn_z", "sd"), (n_strip, input_neg, "sd")])
+    for offset, alias_net, node in ((-0.9, "rp_z", input_pos), (0.9, "rn_z", input_neg)):
+        low, high = column(at(offset), [(p_strip, alias_net, "sd"), (n_strip, alias_net, "sd"), (n_strip, node, "sd")])
+        GLOBAL.label(M3, flat(node), at(offset), (low + high) / 2)
     column(at(1.5), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
     column(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
     column(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])

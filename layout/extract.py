@@ -463,6 +463,31 @@ def build_netlist(cell_name, ports, devices, capacitors, aliases, found, title):
 
 
 # ------------------------------------------------------------------------------
+# Wiring bounds
+# ------------------------------------------------------------------------------
+
+def check_wiring(text, bounds):
+    """Wiring capacitance of each bounded net, from the Cw lines of the netlist."""
+    totals = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw"):
+            for net in {words[1].lower(), words[2].lower()}:
+                totals[net] = totals.get(net, 0.0) + float(words[3])
+    over = []
+    for bound in bounds:
+        net, _, most = bound.partition("=")
+        if net.lower() not in totals:
+            raise ExtractError(f"the bounded net {net} has no wiring in the netlist")
+        femto = totals[net.lower()] * 1e15
+        print(f"wiring of {net}: {femto:.2f} fF (at most {float(most):g})")
+        if femto > float(most):
+            over.append(net)
+    if over:
+        raise ExtractError(f"wiring over its bound on {', '.join(over)}")
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -475,12 +500,15 @@ def wells_table(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Magic's wiring capacitance plus the well junctions")
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="?")
     parser.add_argument("schematic", nargs="?")
     parser.add_argument("output", nargs="?")
     parser.add_argument("--cell", default="core")
     parser.add_argument("--wells", action="store_true", help="print the well junctions only")
     parser.add_argument("--work", help="folder for Magic's files (default: beside the output)")
+    parser.add_argument("--most", action="append", default=[], metavar="NET=FF",
+                        help="fail if the wiring on NET exceeds FF femtofarads")
+    parser.add_argument("--netlist", help="check the --most bounds on this extracted netlist only")
     args = parser.parse_args(argv)
 
     # A failed run must leave no netlist behind for signoff to simulate.
@@ -488,6 +516,13 @@ def main(argv=None):
         pathlib.Path(args.output).unlink(missing_ok=True)
 
     try:
+        if args.netlist:
+            if not args.most:
+                raise ExtractError("--netlist needs at least one --most bound")
+            check_wiring(pathlib.Path(args.netlist).read_text(), args.most)
+            return 0
+        if not args.gds:
+            raise ExtractError("give the layout")
         regions, labels = read_layout(args.gds, args.cell)
         wells = name_wells(*find_wells(regions), labels)
         found = junctions(wells)
@@ -514,6 +549,7 @@ def main(argv=None):
         wells_farads = sum(farads for *_, farads in found)
         print(f"{output}: {len(devices)} devices, {wiring * 1e15:.4g} fF of wiring, "
               f"{wells_farads * 1e15:.4g} fF in {len(found)} well junctions")
+        check_wiring(text, args.most)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
