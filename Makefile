@@ -15,7 +15,7 @@ VVP     := build/rtl/selftest_seq.vvp
 # ------------------------------------------------------------------------------
 # Each bench runs through the sign-off tool at tt, whose table is printed as
 # the results table.
-all: $(VVP)
+all: $(VVP) build/pex/core.spice
 	@mkdir -p build/make
 	@for bench in $(BENCHES); do \
 	  echo "make: $$bench at tt"; \
@@ -78,7 +78,7 @@ unit:
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid_tt.md --work build/gmid
 
-signoff: $(VVP)
+signoff: $(VVP) build/pex/core.spice
 	signoff run $(CONFIG)
 
 clean:
