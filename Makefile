@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff gds pex rules wiring clean
+.PHONY: all rtl synth test unit gmid signoff gds pex rules wiring plot clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -63,6 +63,10 @@ build/pex/core.spice: build/gds/core.gds ip/core.spice ip/ccii.spice ip/rect_pos
 
 rules: build/gds/core.gds layout/rules.py
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/core.gds --cell core
+
+# The committed layout picture
+plot: build/gds/core.gds layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=800
 
 wiring: build/pex/core.spice
 	$(KLAYOUT_PYTHON) layout/extract.py --netlist $< $(foreach node,$(SPLITTER_NODES),--most $(node)=10)
