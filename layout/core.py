@@ -51,7 +51,7 @@ TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VPC", "VSN", "VSP")
 
 
 def splitter_node(net):
-    return net in ("rp_z", "rn_z") or net.upper() in ("ZP1", "ZP2", "ZN1", "ZN2")
+    return net in ("ZP1", "ZP2", "ZN1", "ZN2")
 
 
 def snap(value):
@@ -197,8 +197,8 @@ def column(x, hits, ends=(), width=TRACK, net=None):
 # ------------------------------------------------------------------------------
 # Strip of devices
 # ------------------------------------------------------------------------------
-def dev(key, ng, flip=False):
-    return ("dev", key, ng, flip)
+def dev(key, ng, flip=False, raised=False):
+    return ("dev", key, ng, flip, raised)
 
 
 def tap(kind, net):
@@ -222,8 +222,9 @@ class Strip:
 
     iso_clear = 0.0
 
-    def __init__(self, units, sd, gate, alias=None, tap_height=None):
+    def __init__(self, units, sd, gate, alias=None, tap_height=None, rail=None):
         self.sd, self.gate = [self.tuple(t) for t in sd], [self.tuple(t) for t in gate]
+        self.rail = rail or self.sd[0][0]
         self.reaches = {}
         self.cells, self.wells, self.stubs, self.gates = [], [], [], []
         self.frame = None
@@ -260,8 +261,9 @@ class Strip:
                 if shared:
                     shared[0][3] = True
                 else:
-                    self.stubs.append([x + offset, cell["height"] - (0.3 if cell["type"] == "tap" else 0), net, False])
-            self.gates += [(x + offset, net, cell["l"]) for offset, net in cell["gates"]]
+                    self.stubs.append([x + offset, cell["y"] + cell["height"] - (0.3 if cell["type"] == "tap" else 0),
+                                       net, False])
+            self.gates += [(x + offset, cell["y"], net, cell["l"]) for offset, net in cell["gates"]]
         self.width = max(c["x"] + c["width"] for c in self.cells)
 
         clear = WELL + RING + SPACE if any(k == "iso" for k, _, _ in self.wells) else 0.0
@@ -283,9 +285,9 @@ class Strip:
             width = 0.78 if unit[1] == "ptap" else 1.0
             name = f"{unit[1]}_{round(width * 1000)}_{round(tap_height * 1000)}"
             VARIANTS[name] = [unit[1] + "1", {"w": f"{width:g}u", "l": f"{tap_height:g}u"}]
-            return {"type": "tap", "name": name, "width": width, "height": tap_height, "l": 0,
+            return {"type": "tap", "name": name, "width": width, "height": tap_height, "y": 0.0, "l": 0,
                     "stripes": [(width / 2, unit[2])], "gates": [], "flip": False, "net": unit[2]}
-        _, key, ng, flip = unit
+        _, key, ng, flip, raised = unit
         device = DEVICES[key]
         device["placed"] += ng
         single = device["w"] / device["ng"]
@@ -303,6 +305,7 @@ class Strip:
             stripes = [(width - x, net) for x, net in stripes]
             gates = [(width - x, net) for x, net in gates]
         return {"type": device["kind"], "name": name, "width": width, "height": single, "l": length,
+                "y": self.top - single if raised else 0.0,
                 "stripes": stripes, "gates": gates, "flip": flip, "key": key}
 
     @staticmethod
@@ -314,11 +317,11 @@ class Strip:
     def tracks(self, tracks, start, direction):
         centres, edge, quiet = {}, start, False
         for index, track in enumerate(tracks):
-            width = RAIL if index == 0 and track[0] in POWER else TRACK
+            width = RAIL if track[0] == self.rail and track[0] in POWER else TRACK
             node = any(splitter_node(net) for net in track)
             if node:
                 width = NODE_TRACK
-            if index and (node or quiet) and not (node and quiet):
+            if index and (node or quiet):
                 edge += direction * (NODE_SPACE - SPACE)
             centre = edge + direction * width / 2
             for net in track:
@@ -350,7 +353,7 @@ class Strip:
         self.frame = frame
         for cell in self.cells:
             x = cell["x"] + (cell["width"] if cell["flip"] else 0)
-            frame.place(cell["name"], x, 0, cell["flip"])
+            frame.place(cell["name"], x, cell["y"], cell["flip"])
         # a diffusion shared by a mirror and its cascode needs no stub
         for x, start, net, shared in self.stubs:
             if net in self.sd_y:
@@ -359,11 +362,11 @@ class Strip:
                 self.stub(x, 0.0, net, "gate")
             elif not shared:
                 raise KeyError(f"no track for {net}")
-        for x, net, length in self.gates:
-            frame.rect(POLY, x - length / 2, -0.53, x + length / 2, -0.18)
-            frame.rect(CONT, x - 0.08, -0.46, x + 0.08, -0.30)
-            frame.rect(M1, x - 0.13, -0.51, x + 0.13, -0.25)
-            self.stub(x, -0.51, net, "gate")
+        for x, y, net, length in self.gates:
+            frame.rect(POLY, x - length / 2, y - 0.53, x + length / 2, y - 0.18)
+            frame.rect(CONT, x - 0.08, y - 0.46, x + 0.08, y - 0.30)
+            frame.rect(M1, x - 0.13, y - 0.51, x + 0.13, y - 0.25)
+            self.stub(x, y - 0.51, net, "gate")
         self.draw_wells()
         self.draw_implants()
         STRIPS.append(self)
@@ -417,13 +420,14 @@ class Strip:
         for cell in self.cells + [None]:
             if cell is not None and cell["type"] == "p" and run and cell["x"] - run[1] <= 2 * TAP_GAP:
                 run[1] = cell["x"] + cell["width"]
-                run[2] = max(run[2], cell["height"])
+                run[2] = min(run[2], cell["y"])
+                run[3] = max(run[3], cell["y"] + cell["height"])
                 continue
             if run:
-                self.frame.rect(PSD, run[0] - 0.18, -0.4, run[1] + 0.18, run[2] + 0.4)
+                self.frame.rect(PSD, run[0] - 0.18, run[2] - 0.4, run[1] + 0.18, run[3] + 0.4)
                 run = None
             if cell is not None and cell["type"] == "p":
-                run = [cell["x"], cell["x"] + cell["width"], cell["height"]]
+                run = [cell["x"], cell["x"] + cell["width"], cell["y"], cell["y"] + cell["height"]]
 
     def label_tap(self, index, text):
         cell = self.cells[index]
@@ -521,7 +525,9 @@ def stage(frame, block, out_exit, y_exit):
 # its Z outputs, and one transresistor's drain diodes. The band above the
 # cross carries rect_pos's output mirror, the one below rect_neg's. Each mirror
 # group is split in two mirrored halves around the splitters, so it is common
-# centroid and the splitter nodes stay short.
+# centroid and the splitter nodes stay short. The node tracks come first in
+# both rows and the small splitters are raised to the track side, so that no
+# node stub climbs over other tracks. One M3 column per node joins the rows.
 
 
 def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns):
@@ -536,47 +542,47 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     n_pos, p_pos = split_pos
     n_neg, p_neg = split_neg
     k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
-    alias = {(n_pos, "s"): "rp_z", (p_pos, "s"): "rp_z", (n_neg, "s"): "rn_z", (p_neg, "s"): "rn_z"}
+    alias = {(n_pos, "s"): input_pos, (p_pos, "s"): input_pos, (n_neg, "s"): input_neg, (p_neg, "s"): input_neg}
 
     # N row: each Z mirror unit shares its drain with its cascode, and the two
     # halves of a cascode source are joined by a track; diode drains go to
     # their gate tracks
     left = [dev(f"{cc}.MNC2", 1, True), dev(f"{cc}.MND", 1), dev(f"{cc}.MNCC", 1, True), dev(f"{cc}.MNC1", 1, True),
             dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZPC", 1)]
-    right = [dev(key, ng, not flip) for _, key, ng, flip in reversed(left)]
-    n_units = [tap("ptap", "VSS")] + left + [dev(n_pos, 1), tap("ptap", "VSS"), dev(n_neg, 1)] + right
+    right = [dev(key, ng, not flip) for _, key, ng, flip, _ in reversed(left)]
+    n_units = [tap("ptap", "VSS")] + left + [dev(n_pos, 1, raised=True), tap("ptap", "VSS"), dev(n_neg, 1, raised=True)]
+    n_units += right
     n_units += [tap("ptap", "VSS"), dev(f"{tr}.MND", 2)]
     if own == "neg":
         out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
         n_units += [dev("XRN.MNK", 1, True), dev("XRN.MNO", 1), dev("XRN.MNO", 1, True), dev("XRN.MNK", 1),
                     dev("XRN.MNOC", 2)]
-        n_sd = ["VSS", cn, czn, czp, (pc, kc), (k_pos, out), zn, "rn_z", "VDD", "rp_z", zp]
+        n_sd = [zp, zn, "VSS", cn, czn, czp, (pc, kc), (k_pos, out), "VDD"]
         n_gate = [dp, nc, "VNC", "VSN", tdp, k_neg]
     else:
         out = net("XRP.MPO", "d")
-        n_sd = ["VSS", cn, czn, czp, pc, k_pos, zn, "rn_z", "VDD", "rp_z", zp]
+        n_sd = [zp, zn, "VSS", cn, czn, czp, pc, k_pos, "VDD"]
         n_gate = [dp, nc, "VNC", "VSN", tdp]
     n_units += [tap("ptap", "VSS")]
-    n_strip = Strip(n_units, n_sd, n_gate, alias=alias)
+    n_strip = Strip(n_units, n_sd, n_gate, alias=alias, rail="VSS")
 
     half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZN", f"{cc}.MPZP"]
     p_units = [well("nwell"), tap("ntap", "VDD")] + [dev(key, 2) for key in half]
-    p_units += [dev(p_pos, 1), tap("ntap", "VDD"), dev(p_neg, 1)]
+    p_units += [dev(p_pos, 1, raised=True), tap("ntap", "VDD"), dev(p_neg, 1, raised=True)]
     p_units += [dev(key, 2) for key in reversed(half)] + [dev(f"{cc}.MPCC", 4)]
     if own == "pos":
         p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
-        p_sd = ["VDD", cp, nc, (k_neg, out), zn, "rn_z", "VSS", "rp_z", zp]
+        p_sd = [zp, zn, "VDD", cp, nc, (k_neg, out), "VSS"]
         p_gate = [dn, pc, "VPC", "VSP", tdn, k_pos]
     else:
-        p_sd = ["VDD", cp, nc, k_neg, zn, "rn_z", "VSS", "rp_z", zp]
+        p_sd = [zp, zn, "VDD", cp, nc, k_neg, "VSS"]
         p_gate = [dn, pc, "VPC", "VSP", tdn]
     p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
-    p_strip = Strip(p_units, p_sd, p_gate, alias=alias)
+    p_strip = Strip(p_units, p_sd, p_gate, alias=alias, rail="VDD")
 
-    # rows, with the splitters of both rows on one vertical and the zp tracks of both meeting
+    # rows, with the splitters of both rows on one vertical
     y_n = n_strip.gate_extent
-    y_p = max(y_n + n_strip.track(zp, "sd")[0] + p_strip.track(zp, "sd")[0] + TRACK + SPACE,
-              y_n + n_strip.top + p_strip.top + 2 * WELL)
+    y_p = max(y_n + n_strip.sd_extent + SPACE + p_strip.sd_extent, y_n + n_strip.top + p_strip.top + 2 * WELL)
     split_n = [c for c in n_strip.cells if c.get("key") in (n_pos, n_neg)]
     split_p = [c for c in p_strip.cells if c.get("key") in (p_pos, p_neg)]
     middle = (split_n[0]["x"] + split_n[1]["x"] + split_n[1]["width"]) / 2
@@ -596,11 +602,10 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     def at(offset):
         return frame.point(middle + offset, 0)[0]
 
-    column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
-    for offset, alias_net, node in ((-0.9, "rp_z", input_pos), (0.9, "rn_z", input_neg)):
-        low, high = column(at(offset), [(p_strip, alias_net, "sd"), (n_strip, alias_net, "sd"), (n_strip, node, "sd")])
-        GLOBAL.label(M3, flat(node), at(offset), (low + high) / 2)
-    column(at(1.5), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
+    low, high = column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
+    GLOBAL.label(M3, flat(zp), at(-1.5), (low + high) / 2)
+    low, high = column(at(0.6), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
+    GLOBAL.label(M3, flat(zn), at(0.6), (low + high) / 2)
     column(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
     column(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
     column(at(-3.6), [(p_strip, pc, "gate"), (n_strip, pc, "sd")])
