@@ -42,6 +42,7 @@ RAIL     = 1.00     # VDD and VSS track width
 SPACE    = 0.24     # track to track
 NODE_TRACK = 0.20   # splitter node tracks, narrow and kept apart
 NODE_SPACE = 0.60
+NODE_APART = 1.20   # between the two node tracks of a row
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
 TRUNK    = 2.00     # VDD and VSS trunk width
@@ -322,7 +323,7 @@ class Strip:
             if node:
                 width = NODE_TRACK
             if index and (node or quiet):
-                edge += direction * (NODE_SPACE - SPACE)
+                edge += direction * ((NODE_APART if node and quiet else NODE_SPACE) - SPACE)
             centre = edge + direction * width / 2
             for net in track:
                 centres[net] = (centre, width)
@@ -544,11 +545,11 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
     alias = {(n_pos, "s"): input_pos, (p_pos, "s"): input_pos, (n_neg, "s"): input_neg, (p_neg, "s"): input_neg}
 
-    # N row: each Z mirror unit shares its drain with its cascode, and the two
-    # halves of a cascode source are joined by a track; diode drains go to
-    # their gate tracks
+    # N row: both Z cascodes stand next to the splitters, ZP innermost, so
+    # MNZPC no longer shares a drain with MNZP. The two halves of a cascode
+    # source are joined by a track, and diode drains go to their gate tracks.
     left = [dev(f"{cc}.MNC2", 1, True), dev(f"{cc}.MND", 1), dev(f"{cc}.MNCC", 1, True), dev(f"{cc}.MNC1", 1, True),
-            dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZPC", 1)]
+            dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZPC", 1)]
     right = [dev(key, ng, not flip) for _, key, ng, flip, _ in reversed(left)]
     n_units = [tap("ptap", "VSS")] + left + [dev(n_pos, 1, raised=True), tap("ptap", "VSS"), dev(n_neg, 1, raised=True)]
     n_units += right
@@ -566,16 +567,17 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     n_units += [tap("ptap", "VSS")]
     n_strip = Strip(n_units, n_sd, n_gate, alias=alias, rail="VSS")
 
-    half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZN", f"{cc}.MPZP"]
+    # P row: ZN innermost, so each node has one short and one long track
+    half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZP", f"{cc}.MPZN"]
     p_units = [well("nwell"), tap("ntap", "VDD")] + [dev(key, 2) for key in half]
     p_units += [dev(p_pos, 1, raised=True), tap("ntap", "VDD"), dev(p_neg, 1, raised=True)]
     p_units += [dev(key, 2) for key in reversed(half)] + [dev(f"{cc}.MPCC", 4)]
     if own == "pos":
         p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
-        p_sd = [zp, zn, "VDD", cp, nc, (k_neg, out), "VSS"]
+        p_sd = [zn, zp, "VDD", cp, nc, (k_neg, out), "VSS"]
         p_gate = [dn, pc, "VPC", "VSP", tdn, k_pos]
     else:
-        p_sd = [zp, zn, "VDD", cp, nc, k_neg, "VSS"]
+        p_sd = [zn, zp, "VDD", cp, nc, k_neg, "VSS"]
         p_gate = [dn, pc, "VPC", "VSP", tdn]
     p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
     p_strip = Strip(p_units, p_sd, p_gate, alias=alias, rail="VDD")
