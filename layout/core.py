@@ -543,6 +543,7 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     n_pos, p_pos = split_pos
     n_neg, p_neg = split_neg
     k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
+    # splitter sources land on the inputs that the caller names
     alias = {(n_pos, "s"): input_pos, (p_pos, "s"): input_pos, (n_neg, "s"): input_neg, (p_neg, "s"): input_neg}
 
     # N row: both Z cascodes stand next to the splitters, ZP innermost, so
@@ -600,7 +601,7 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
     column(columns["tr_dp"], [(n_strip, tdp, "gate")], ends=[columns["from"]])
     column(columns["tr_out"], [(p_strip if own == "pos" else n_strip, out, "sd")], ends=[columns["from"]])
 
-    # splitter nodes over the middle, the zp and zn families kept apart
+    # one column per splitter node, the zn one clear of the splitter vias
     def at(offset):
         return frame.point(middle + offset, 0)[0]
 
