@@ -86,3 +86,20 @@ which gave 0.3 % more than an exact integral of the same waveform, because
 the run's time points do not fall on the window edges. Every bench now
 writes its waveform, and tools/rectmeas.py integrates it exactly between the
 window edges.
+
+9 Test pins at the rails broke normal mode
+==========================================
+
+With TSTP on VSS and TSTN on VDD through 1 kOhm, the gain error in normal
+mode was -66.9 % at tt and -72.6 % at ss_hot (rail_normal sim), and with INP
+on VSS and INN on VDD the +50 mV test reading was 534.6 mV instead of
+49.4 mV (rail_test sim, tt). Every mux switch had its wells tied to its Y
+terminal, so the junctions of the open switches conducted whenever their
+pin sat at a rail. The NMOS bodies were moved to VSS and the PMOS n-wells to
+VDD, the isolboxes were removed, and the switches were widened to NMOS 7 um
+and PMOS 2 um against the body effect. Ron is now 1.47 kOhm at ss_hot
+(tgmux sim). With the pins at the rails the gain error equals that of
+rect_1m to 0.001 % at tt and ss_hot, and the test reading moves by less
+than 0.002 % at every corner (rail_normal and rail_test sim). An AC run of
+the mux alone in normal mode at tt shows 22 fF on each Y port, against
+88 fF before.
