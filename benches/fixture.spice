@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 * Every input is driven through 1 kOhm and every output carries the next
 * stage's 2 pF to VSS and 1 MOhm to VCM. The carrier sources inp_s and inn_s
-* and the selects are left to each deck.
+* and the selects are left to each deck. TSTP and TSTN rest 50 mV apart about
+* VCM, and a deck that ties them elsewhere sets tstp_level and tstn_level
+* again after this file.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -19,8 +21,10 @@ IBIAS  0       ibias   10u
 * ------------------------------------------------------------------------------
 RINP   inp_s   inp     1k
 RINN   inn_s   inn     1k
-VTSTP  tstp_s  0       {vdd/2 + 0.025}
-VTSTN  tstn_s  0       {vdd/2 - 0.025}
+.param tstp_level = {vdd/2 + 0.025}
+.param tstn_level = {vdd/2 - 0.025}
+VTSTP  tstp_s  0       {tstp_level}
+VTSTN  tstn_s  0       {tstn_level}
 RTSTP  tstp_s  tstp    1k
 RTSTN  tstn_s  tstn    1k
 

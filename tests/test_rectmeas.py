@@ -254,6 +254,24 @@ def test_selftest_reads_each_ready_window(tmp_path, positive, negative, expected
     assert figures["zero_mv"] == pytest.approx(2.0, rel=1e-6)
 
 
+def test_selftest_prints_both_readings_and_the_tester_figures(tmp_path):
+    name = step_wave(tmp_path, [0.0, 0.052, 0.0, 0.048, 0.0, 0.002])
+    write_window(tmp_path, "positive", name, 1.1e-6, 1.9e-6)
+    write_window(tmp_path, "negative", name, 3.1e-6, 3.9e-6)
+    runs = write_window(tmp_path, "zero", name, 5.1e-6, 5.9e-6)
+    figures = rectmeas.selftest(rectmeas.read_runs(runs))
+    assert figures["positive_mv"] == pytest.approx(52.0, rel=1e-6)
+    assert figures["negative_mv"] == pytest.approx(48.0, rel=1e-6)
+    assert figures["tester_gain_mv"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["tester_offset_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("positive, negative, gain, offset",
+                         [(0.052, 0.048, 0.05, 0.002), (0.048, 0.052, 0.05, -0.002), (0.052, -0.048, 0.05, 0.002)])
+def test_tester_readings_in_both_orders(positive, negative, gain, offset):
+    assert rectmeas.tester_readings(positive, negative) == pytest.approx((gain, offset), rel=1e-9)
+
+
 def test_selftest_without_negative_window_fails(tmp_path):
     name = step_wave(tmp_path, [0.0, 0.05, 0.0])
     write_window(tmp_path, "positive", name, 1.1e-6, 1.9e-6)
@@ -289,3 +307,38 @@ def test_label_listed_twice_fails(tmp_path):
     runs = write_window(tmp_path, "zero", name, 1.2e-6, 2e-6)
     with pytest.raises(rectmeas.MeasureError):
         rectmeas.read_runs(runs)
+
+
+# ------------------------------------------------------------------------------
+# rail_test
+# ------------------------------------------------------------------------------
+
+def rail_test_figures(tmp_path, reference, reading):
+    name = step_wave(tmp_path, [reference, reference, reading, reading])
+    write_window(tmp_path, "vcm", name, 1.1e-6, 1.9e-6)
+    runs = write_window(tmp_path, "rails", name, 3.1e-6, 3.9e-6)
+    return rectmeas.rail_test(rectmeas.read_runs(runs))
+
+
+@pytest.mark.parametrize("reference, reading, expected", [(0.050, 0.051, 2.0), (0.051, 0.050, -1.9608)])
+def test_rail_test_shift_in_both_orders(tmp_path, reference, reading, expected):
+    figures = rail_test_figures(tmp_path, reference, reading)
+    assert figures["shift_pct"] == pytest.approx(expected, abs=1e-4)
+    assert figures["vcm_mv"] == pytest.approx(reference * 1e3, rel=1e-6)
+    assert figures["rails_mv"] == pytest.approx(reading * 1e3, rel=1e-6)
+
+
+def test_rail_test_catches_a_tenfold_reading(tmp_path):
+    assert rail_test_figures(tmp_path, 0.05, 0.5)["shift_pct"] == pytest.approx(900.0, rel=1e-6)
+
+
+def test_rail_test_without_a_positive_reference_fails(tmp_path):
+    with pytest.raises(rectmeas.MeasureError):
+        rail_test_figures(tmp_path, 0.0, 0.05)
+
+
+def test_rail_test_without_rails_window_fails(tmp_path):
+    name = step_wave(tmp_path, [0.05, 0.05])
+    runs = write_window(tmp_path, "vcm", name, 1.1e-6, 1.9e-6)
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.rail_test(rectmeas.read_runs(runs))

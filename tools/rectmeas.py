@@ -6,12 +6,14 @@
 
 Usage: python3 tools/rectmeas.py BENCH [RUNS_FILE]
 
-BENCH is one of rect_1m, rect_bw, rect_lin, rect_zero, selftest or power.
+BENCH is one of rect_1m, rect_bw, rect_lin, rect_zero, selftest, power or
+rail_test.
 RUNS_FILE defaults to runs.txt in $SIGNOFF_DIR. Each of its lines names one
 waveform that the deck wrote with wrdata, and two numbers:
 
     LABEL  FILE  VPEAK  FREQUENCY     carrier runs (rect_1m, rect_bw, rect_lin)
-    LABEL  FILE  START  STOP          windowed runs (rect_zero, selftest, power)
+    LABEL  FILE  START  STOP          windowed runs (rect_zero, selftest, power,
+                                      rail_test)
 
 FILE holds time and one signal (wrdata of one vector). A carrier run is
 averaged over whole carrier periods after SETTLE_PERIODS periods, a windowed
@@ -211,18 +213,39 @@ def balance_pct(positive, negative):
     return (abs(positive) - abs(negative)) / average * 100.0
 
 
+def tester_readings(positive, negative):
+    """The tester's gain reading (|pos| + |neg|)/2 and offset reading (|pos| - |neg|)/2."""
+    return (abs(positive) + abs(negative)) / 2.0, (abs(positive) - abs(negative)) / 2.0
+
+
 def selftest(runs):
     # each window is one step's READY pulse
     positive, negative, zero = (windowed_mean(runs, label) for label in ("positive", "negative", "zero"))
-    return {"pos_neg_pct": balance_pct(positive, negative), "zero_mv": zero * 1e3}
+    gain, offset = tester_readings(positive, negative)
+    return {"pos_neg_pct": balance_pct(positive, negative), "zero_mv": zero * 1e3,
+            "positive_mv": positive * 1e3, "negative_mv": negative * 1e3,
+            "tester_gain_mv": gain * 1e3, "tester_offset_mv": offset * 1e3}
 
 
 def power(runs):
     return {"power_mw": windowed_mean(runs, "supply") * 1e3}
 
 
+def shift_pct(reference, reading):
+    """reading against a positive reference, in %."""
+    if reference <= 0:
+        raise MeasureError(f"the reference reading is {reference:g}, not positive")
+    return (reading / reference - 1.0) * 100.0
+
+
+def rail_test(runs):
+    reference, reading = (windowed_mean(runs, label) for label in ("vcm", "rails"))
+    return {"shift_pct": shift_pct(reference, reading), "vcm_mv": reference * 1e3, "rails_mv": reading * 1e3}
+
+
 BENCHES = {"rect_1m": rect_1m, "rect_bw": rect_bw, "rect_lin": rect_lin,
-           "rect_zero": rect_zero, "selftest": selftest, "power": power}
+           "rect_zero": rect_zero, "selftest": selftest, "power": power,
+           "rail_test": rail_test}
 
 
 def main(argv):
