@@ -7,7 +7,7 @@ BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power ccii rect lshift tg
 PYTHON  ?= python3
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff clean
+.PHONY: all rtl synth test unit gmid signoff mismatch crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -56,6 +56,54 @@ gmid:
 
 signoff: $(VVP)
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+# Each target runs one bench at a time, keeps going past a missed row or a
+# failed run, and writes its record in doc/ with every miss listed.
+JOBS             ?= 2
+MISMATCH_BENCHES := rect_1m selftest
+MISMATCH_SAMPLES := 30
+CROSS_BENCHES    := ccii rect lshift tgmux
+CROSS_CONFIG     := tools/crossings.toml
+
+mismatch_sim = signoff sim $(CONFIG) $(1) --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/$(1)
+
+mismatch: $(VVP)
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@for bench in $(MISMATCH_BENCHES); do \
+	  echo "make: $$bench, $(MISMATCH_SAMPLES) mismatch samples at tt"; \
+	  $(call mismatch_sim,$$bench) -j $(JOBS) > build/mismatch/$$bench.log 2>&1; \
+	done; true
+	$(PYTHON) tools/records.py mismatch build/mismatch --config $(CONFIG) \
+	  --benches "$(MISMATCH_BENCHES)" --samples $(MISMATCH_SAMPLES) \
+	  --command "$(call mismatch_sim,BENCH)" --out doc/mismatch.rst
+
+# Each crossing is a label, a configuration and its options, with + for a
+# space. The passive crossings need corners of their own (tools/crossings.toml),
+# since --at sets only vdd, temp and parameters.
+CROSSINGS := \
+  slow_cold_3v6:$(CONFIG):--corner+ss_cold:--at+vdd=3.6 \
+  fast_hot_3v0:$(CONFIG):--corner+ff_hot:--at+vdd=3.0 \
+  fast_cold_3v6:$(CONFIG):--corner+ff_hot:--at+temp=-40 \
+  slow_capbcs:$(CROSS_CONFIG):--corner+ss_hot_capbcs \
+  fast_capwcs:$(CROSS_CONFIG):--corner+ff_hot_capwcs
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':+' '  '); label=$$1; shift; \
+	  mkdir -p build/crossings/$$label; \
+	  echo "$$label signoff sim $$* BENCH --out build/crossings/$$label/BENCH" >> build/crossings/commands.txt; \
+	  for bench in $(CROSS_BENCHES); do \
+	    echo "make: $$bench at $$label"; \
+	    signoff sim $$* $$bench -j $(JOBS) --out build/crossings/$$label/$$bench \
+	      > build/crossings/$$label/$$bench.log 2>&1; \
+	  done; \
+	done; true
+	$(PYTHON) tools/records.py crossings build/crossings --config $(CROSS_CONFIG) \
+	  --benches "$(CROSS_BENCHES)" --out doc/crossings.rst
 
 clean:
 	rm -rf build
