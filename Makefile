@@ -98,7 +98,7 @@ CROSS_CONFIG     := tools/crossings.toml
 
 mismatch_sim = signoff sim $(CONFIG) $(1) --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/$(1)
 
-mismatch: $(VVP)
+mismatch: $(VVP) build/pex/core.spice
 	@rm -rf build/mismatch && mkdir -p build/mismatch
 	@for bench in $(MISMATCH_BENCHES); do \
 	  echo "make: $$bench, $(MISMATCH_SAMPLES) mismatch samples at tt"; \
@@ -118,7 +118,7 @@ CROSSINGS := \
   slow_capbcs:$(CROSS_CONFIG):--corner+ss_hot_capbcs \
   fast_capwcs:$(CROSS_CONFIG):--corner+ff_hot_capwcs
 
-crossings:
+crossings: build/pex/core.spice
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr ':+' '  '); label=$$1; shift; \

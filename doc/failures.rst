@@ -8,7 +8,8 @@ mairect design failures
 
 Each note gives the failure, the run that showed it, its cause and its fix.
 Runs named "sim" are ``signoff sim signoff/mairect.toml BENCH --corner C``
-and runs named "run" are the whole ``signoff run``, all on the schematic.
+and runs named "run" are the whole ``signoff run``. Notes 1 to 9 were met on
+the schematic, before the core was drawn.
 
 1 Follower gain below 0.98
 ==========================
@@ -100,6 +101,29 @@ VDD, the isolboxes were removed, and the switches were widened to NMOS 7 um
 and PMOS 2 um against the body effect. Ron is now 1.47 kOhm at ss_hot
 (tgmux sim). With the pins at the rails the gain error equals that of
 rect_1m to 0.001 % at tt and ss_hot, and the test reading moves by less
-than 0.002 % at every corner (rail_normal and rail_test sim). An AC run of
-the mux alone in normal mode at tt shows 22 fF on each Y port, against
-88 fF before.
+than 0.002 % at every corner (rail_normal and rail_test sim).
+
+10 Splitter nodes over their wiring bound
+=========================================
+
+The first drawn core carried 10.6 to 14.6 fF of wiring on each splitter node
+against 10 fF (``make gds pex wiring``). The node tracks were the outermost
+tracks of each row, so their stubs rose over ten other tracks, and the ZN
+outputs sat two devices away from the splitters, so the ZN tracks ran 14 to
+17 um. Narrowing the node tracks to 0.20 um with 0.60 um spacing gained
+little (10.7 to 12.7 fF) and left Metal2 notches beside the via pads that
+the kit's deck flags as M2.b. The node tracks were made the first tracks above
+the devices, the splitters were raised to meet them, the alias tracks of the
+splitter sources were dropped and the Z cascodes were placed beside the
+splitters in both halves of each mirror. The nodes now carry 8.0 to 8.5 fF.
+
+11 Isolated wells unknown to the LVS reader
+===========================================
+
+A trial cell holding one isolated NMOS with the kit's isolbox in its
+schematic failed signoff's LVS, whose schematic reader knows no isolbox
+device. The same cell drawn as nBuLay under an NWell ring with its ties,
+without the isolbox recognition layer and with no isolbox in the schematic,
+passed Magic's LVS and extraction with the body on the p-well's own net.
+The core is drawn that way, and the well junctions that Magic leaves out are
+added by layout/extract.py.

@@ -4,7 +4,9 @@ mairect is a fully differential precision full-wave rectifier for the receive ch
 
 Two class-AB second-generation current conveyors of Bruun's translinear form take the input on their Y ports with their X ports joined, so the differential input becomes a current with no resistor. A positive and a negative full-wave current rectifier follow on the conveyors' Z outputs, and two 2-MOSFET transresistors, referenced to VCM, turn the rectified currents back into voltage.
 
-The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS whose source is off VSS sits in its own isolated p-well (the kit's isolbox) and every PMOS whose source is off VDD in its own n-well, each tied to its source. The switches of the input mux have no fixed source, and their wells are tied to their Y-side terminal.
+The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS of the follower and output pairs whose source is off VSS sits in its own isolated p-well (nBuLay under an NWell ring) and every such PMOS in its own n-well, each tied to its source. The switches of the input mux have their NMOS bodies at VSS and their n-wells at VDD, so a pin tied to either rail on the board leaves the selected path alone.
+
+The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. Every whole-circuit bench simulates its extraction, while the bias block, the mux and the level shifters stay schematic with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -62,14 +64,28 @@ Rows that are not met, and every part of the specification that is not built yet
 
 The two commands are:
 
-    make          # every bench of the whole circuit at the typical corner, and the results table
-    make test     # measurement tests, the sequencer build and its synthesis check
+    make          # the core's GDS and extraction, every bench of the whole circuit at the typical corner, and the results table
+    make test     # measurement, extraction and layout-rule tests, the sequencer build and its synthesis check
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off.
+The core's layout is built from source. The targets below make it and check it.
+
+| Target | Does |
+|---|---|
+| make gds | build/gds/core.gds from layout/core.py, with the kit's device cells made by its KLayout PCells |
+| make pex | build/pex/core.spice, Magic's capacitance-only netlist of the core plus one junction capacitor per well (layout/extract.py) |
+| make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on the core by layout/rules.py |
+| make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the extraction |
+| make plot | doc/core_layout.png from the GDS |
+| make mismatch | rect_1m and selftest under 30 mismatch samples at tt, recorded in doc/mismatch.rst |
+| make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
+
+CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the core with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
 ## 4 Sign-off
 
 mairect needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/mairect.toml` runs every bench at every corner and under mismatch, judges each figure against the locked limits in signoff/mairect.limits.toml and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+`signoff run signoff/core.toml` signs off the drawn core alone, against signoff/core.limits.toml: DRC in the kit's deck, LVS and extraction through Magic and netgen, the project's own extraction as the simulated netlist, the bench core_1m at every corner, and a planted layout fault that LVS must catch. Both configurations need build/gds/core.gds and build/pex/core.spice, which `make gds pex` writes.
 
 ## 5 Repository
 
@@ -80,10 +96,11 @@ The repository is laid out by what each folder holds.
 | ip | one SPICE subcircuit per block, and the top level mairect.spice |
 | rtl | selftest_seq.sv, the self-test sequencer |
 | benches | ngspice decks of the rows and block benches, with their shared fixture |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
-| tools | the gm/ID table generator and the bench measurements |
+| layout | the gdstk script of the core, its PCell and picture helpers, the own extraction and rule checks |
+| signoff | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the pending list |
+| tools | the gm/ID table generator, the bench measurements and the record writer |
 | tests | tests of the measurements, and the planted faults |
-| doc | gm/ID tables, the design review table and the design failure notes |
+| doc | gm/ID tables, the design review table, the design failure notes, the mismatch and crossings records and the layout picture |
 | .ci | the CI script |
 
 ## 6 References
