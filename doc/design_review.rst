@@ -9,10 +9,12 @@ mairect design review
 1 Findings
 ==========
 
-The plan was reviewed twice before design work, by reading and hand
-calculation. The table below keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. Findings 1 to 9 come
-from the first review and finding 10 from the second.
+The plan was reviewed before design work by reading and hand calculation
+(findings 1 to 9). The first whole circuit was then read and run at the four
+corners (findings 10 to 13), and the plan for the drawn core was read against
+the kit (findings 14 to 18). The table below keeps each finding with its
+failing case, its severity, the fix and the test or run that covers it.
+Figures in the last column come from {run}.
 
 .. list-table::
    :header-rows: 1
@@ -63,48 +65,115 @@ from the first review and finding 10 from the second.
        1.5 times stronger than at 3.0 V, so it may not flip.
      - moderate
      - The shifter is sized at ss_cold with VDDD at 1.08 V and VDD at 3.6 V.
-     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V (8.5 ns
+     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V ({lsd}
        worst).
    * - 6
      - At 125 C the splitter node swings about 0.36 V per crossing, and 60 to
        70 fF lose 0.5 dB at 5 MHz.
      - moderate
-     - Splitter devices of 2 um wide, and Is near 0.15 uA. The splitter
-       node's capacitance is not measured on its own.
-     - Row bandwidth_5m at ss_hot (0.35 dB), which includes its effect.
+     - Splitter devices of 2 um wide, and Is near 0.15 uA. In the drawn
+       core each splitter node carries at most 10 fF of wiring.
+     - ``make wiring`` in CI (8.0 to 8.5 fF), and row bandwidth_5m on the
+       extracted core ({bw} worst), which includes the node's effect.
    * - 7
      - Under mismatch the POS and NEG readings differ by 4 % per mV of
        conveyor offset, so a 2 % screen rejects good parts.
      - moderate
      - The tester takes (POS + NEG)/2 as gain and (POS - NEG)/2 as offset.
        The locked row runs without mismatch.
-     - Row selftest_balance. The run under mismatch is a recorded make
-       target that is not built yet, listed in signoff/pending.
+     - Row selftest_balance, and the run under mismatch recorded by
+       ``make mismatch`` in doc/mismatch.rst.
    * - 8
      - The power budget left out the signal current of 90 uA.
      - moderate
      - Targets of 1.3 mW idle and 1.7 mW at full signal.
-     - Row power at 200 mV peak and 5 MHz (1.43 mW).
+     - Row power at 200 mV peak and 5 MHz ({pwr}).
    * - 9
      - About 270 runs and 70 CPU minutes put CI at 36 to 50 minutes on two
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time (107 s on eight cores for the whole
-       sign-off with its fault).
+     - .ci/run prints its wall time ({ciwall} on eight cores).
    * - 10
-     - The rows held on the extracted layout (gain_error, bandwidth_5m,
-       linearity) are measured on the schematic, so layout wiring on a
-       splitter node would go unseen.
+     - The mux switches had their wells tied to Y. With TSTP on VSS and TSTN
+       on VDD through 1 kOhm in normal mode, the open test switches'
+       junctions conducted: gain error -67 % at tt, 770 uA from VDD.
      - serious
-     - Not built yet. The core is to be one drawn cell with its own analog
-       configuration, whose extracted netlist rect_1m, rect_bw and rect_lin
-       simulate at every corner. Until then the pending key core_layout says
-       that these rows are judged on the schematic.
-     - A run of rect_bw at ss_hot with 100 fF more on each splitter node
-       gave 0.72 dB at 5 MHz (0.35 dB without) and 7.9 dB at 20 MHz. The case
-       holds in kind, so the splitter routes must stay short, though 5 MHz
-       stays inside its limit there. Listed as core_layout in signoff/pending.
+     - NMOS switch bodies at VSS and PMOS n-wells at VDD, switches widened to
+       NMOS 7 um and PMOS 2 um against the body effect.
+     - Rows rail_normal_gain and rail_test_reading at every corner
+       ({rail_normal} and {rail_test} worst), row tgmux_ron ({ron} worst).
+   * - 11
+     - The spread under mismatch was recorded nowhere, so the gain spread of
+       an untrimmed part was hidden.
+     - moderate
+     - ``make mismatch`` runs rect_1m and selftest with 30 samples at tt and
+       records gain error, worse half-cycle error, balance, the tester's
+       (POS + NEG)/2 and (POS - NEG)/2 and the zero step.
+     - doc/mismatch.rst, on the extracted core: gain error sigma
+       {mm_gain_sigma}, misses listed there.
+   * - 12
+     - signoff's LVS reader knows no isolbox device, so a core whose
+       schematic held isolboxes could not pass LVS.
+     - serious
+     - Isolated p-wells are drawn as nBuLay under an NWell ring with its
+       ties and without the isolbox recognition layer, and the core's
+       schematics hold no isolbox. Only the follower and output pairs keep
+       isolated wells.
+     - LVS and pex items of signoff/core.toml and signoff/mairect.toml.
+   * - 13
+     - The zero-input row had a thin margin (10.2 mV at ff_hot against
+       12 mV), and a layout that broke the common centroid of the Z mirrors
+       would add a gradient that no simulation shows.
+     - moderate
+     - The Z mirrors of each conveyor and the rectifier mirrors are split in
+       two mirrored halves about the splitters, and the four output pairs
+       and follower pairs form a cross of their isolated wells.
+     - Row zero_output at every corner on the extracted core
+       ({zero} worst). The gradient term itself is not simulated.
+   * - 14
+     - Once the benches simulate the extracted core, a circuit fault that
+       patches a schematic alone leaves the simulated netlist unchanged or
+       unmatched.
+     - serious
+     - The fault rect_pos_second_input edits ip/core.spice and
+       layout/core.py together, and its build remakes the GDS and the
+       extraction.
+     - Faults check of signoff/mairect.toml (function_tt fails on its
+       figure). The layout fault core_zn_column_on_zp fails LVS in
+       signoff/core.toml.
+   * - 15
+     - Drawn schematics lose their wire loads for LVS, so block benches
+       would judge bare blocks.
+     - moderate
+     - The ccii and rectifier benches add the estimated loads in
+       benches/block_loads.spice. The model is not built yet and is listed
+       in signoff/pending.
+     - Rows ccii_alpha, ccii_zp_bandwidth, ccii_zn_bandwidth and the rect
+       rows at every corner.
+   * - 16
+     - Magic extracts no well junction, so an isolated p-well's tens of fF
+       would be missing.
+     - moderate
+     - layout/extract.py adds one capacitor per well from its area and
+       perimeter at the kit's junction coefficients ({wells} in
+       {well_count} junctions). Splitters and cascodes sit in the substrate
+       with their bodies at the rails.
+     - Row bandwidth_5m on the extracted core ({bw} worst).
+   * - 17
+     - An extraction from area and perimeter alone would miss overlap and
+       sidewall coupling and could fall under half of Magic's figure.
+     - moderate
+     - layout/extract.py starts from Magic's capacitance-only netlist and
+       adds only the well junctions.
+     - Pex item of signoff/core.toml.
+   * - 18
+     - DRC, LVS, extraction and each fault's rebuild add single-threaded
+       steps to CI.
+     - moderate
+     - .ci/run prints the time of each configuration. rect_zero still runs
+       the whole circuit.
+     - .ci/run output ({ci_times}).
 
 2 Checks found sound
 ====================

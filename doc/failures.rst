@@ -127,3 +127,15 @@ without the isolbox recognition layer and with no isolbox in the schematic,
 passed Magic's LVS and extraction with the body on the p-well's own net.
 The core is drawn that way, and the well junctions that Magic leaves out are
 added by layout/extract.py.
+
+12 Standing current lost at ss_cold
+===================================
+
+With the splitter bodies moved to the rails, rect_pos_standing read
+0.081 uA at ss_cold against at least 0.2 uA (run, rect bench). Both replica
+diodes of the splitter stack in the bias block now carry their body effect,
+so at 3.0 V and -40 C the stack rose to VSN = 2.97 V and left the current
+source MPS 32 mV. The long foot diode (0.3 um by 10 um) was replaced by a
+wide one in deep weak inversion (10 um by 1 um), which lowers the stack by
+about 0.3 V and leaves MPS 0.16 V there. The standing current is now 0.28 uA
+at ss_cold (rect sim).

@@ -38,12 +38,15 @@ XMPC1  PC1   PC1   VDD  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ upper diode, as
 * Splitter stack at Is
 * ------------------------------------------------------------------------------
 * The NMOS and PMOS diodes in series set VSN - VSP to VGSn(Is) + VSGp(Is), so
-* the two halves of a splitter multiply to Is squared. The long NMOS at the
-* foot lifts the stack, and with it each splitter node, to about 1.5 V at tt.
+* the two halves of a splitter multiply to Is squared. With the splitter
+* bodies at the rails both diodes carry their body effect, which leaves
+* little room for MPS at ss_cold and 3.0 V, so the foot is a wide NMOS in
+* weak inversion. It puts each splitter node at 1.7 V at tt and 1.8 V at
+* ss_cold, where MPS keeps 0.16 V.
 XMPS   VSN   VBP   VDD  VDD  sg13_hv_pmos w=0.3u  l=4u  ng=1   $ 1/93 of MPR, Is = 0.15 uA at tt
 XMNS   VSN   VSN   SM   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1  $ replica of the splitter NMOS, body on VSS
 XMPSS  VSP   VSP   SM   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1  $ replica of the splitter PMOS
-XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=0.3u  l=10u ng=1   $ level foot, gm/ID 5.8 at Is
+XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=10u   l=1u  ng=1   $ level foot, deep weak inversion at Is
 
 * ------------------------------------------------------------------------------
 * Wire loads
