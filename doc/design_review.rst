@@ -14,7 +14,8 @@ The plan was reviewed before design work by reading and hand calculation
 corners (findings 10 to 13), and the plan for the drawn core was read against
 the kit (findings 14 to 18). The table below keeps each finding with its
 failing case, its severity, the fix and the test or run that covers it.
-Figures in the last column come from {run}.
+Figures in the last column come from the CI run ``.ci/run`` on a clean
+clone of commit 613a116, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +66,7 @@ Figures in the last column come from {run}.
        1.5 times stronger than at 3.0 V, so it may not flip.
      - moderate
      - The shifter is sized at ss_cold with VDDD at 1.08 V and VDD at 3.6 V.
-     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V ({lsd}
+     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V (8.5 ns
        worst).
    * - 6
      - At 125 C the splitter node swings about 0.36 V per crossing, and 60 to
@@ -74,7 +75,7 @@ Figures in the last column come from {run}.
      - Splitter devices of 2 um wide, and Is near 0.15 uA. In the drawn
        core each splitter node carries at most 10 fF of wiring.
      - ``make wiring`` in CI (8.0 to 8.5 fF), and row bandwidth_5m on the
-       extracted core ({bw} worst), which includes the node's effect.
+       extracted core (0.33 dB worst), which includes the node's effect.
    * - 7
      - Under mismatch the POS and NEG readings differ by 4 % per mV of
        conveyor offset, so a 2 % screen rejects good parts.
@@ -87,13 +88,13 @@ Figures in the last column come from {run}.
      - The power budget left out the signal current of 90 uA.
      - moderate
      - Targets of 1.3 mW idle and 1.7 mW at full signal.
-     - Row power at 200 mV peak and 5 MHz ({pwr}).
+     - Row power at 200 mV peak and 5 MHz (1.42 mW).
    * - 9
      - About 270 runs and 70 CPU minutes put CI at 36 to 50 minutes on two
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time ({ciwall} on eight cores).
+     - .ci/run prints its wall time (177 s on eight cores).
    * - 10
      - The mux switches had their wells tied to Y. With TSTP on VSS and TSTN
        on VDD through 1 kOhm in normal mode, the open test switches'
@@ -102,7 +103,7 @@ Figures in the last column come from {run}.
      - NMOS switch bodies at VSS and PMOS n-wells at VDD, switches widened to
        NMOS 7 um and PMOS 2 um against the body effect.
      - Rows rail_normal_gain and rail_test_reading at every corner
-       ({rail_normal} and {rail_test} worst), row tgmux_ron ({ron} worst).
+       (-1.91 % and -0.002 % worst), row tgmux_ron (1.47 kOhm worst).
    * - 11
      - The spread under mismatch was recorded nowhere, so the gain spread of
        an untrimmed part was hidden.
@@ -110,8 +111,8 @@ Figures in the last column come from {run}.
      - ``make mismatch`` runs rect_1m and selftest with 30 samples at tt and
        records gain error, worse half-cycle error, balance, the tester's
        (POS + NEG)/2 and (POS - NEG)/2 and the zero step.
-     - doc/mismatch.rst, on the extracted core: gain error sigma
-       {mm_gain_sigma}, misses listed there.
+     - doc/mismatch.rst, written by ``make mismatch`` on the extracted core,
+       with its misses listed there.
    * - 12
      - signoff's LVS reader knows no isolbox device, so a core whose
        schematic held isolboxes could not pass LVS.
@@ -130,7 +131,7 @@ Figures in the last column come from {run}.
        two mirrored halves about the splitters, and the four output pairs
        and follower pairs form a cross of their isolated wells.
      - Row zero_output at every corner on the extracted core
-       ({zero} worst). The gradient term itself is not simulated.
+       (11.66 mV worst). The gradient term itself is not simulated.
    * - 14
      - Once the benches simulate the extracted core, a circuit fault that
        patches a schematic alone leaves the simulated netlist unchanged or
@@ -156,10 +157,10 @@ Figures in the last column come from {run}.
        would be missing.
      - moderate
      - layout/extract.py adds one capacitor per well from its area and
-       perimeter at the kit's junction coefficients ({wells} in
-       {well_count} junctions). Splitters and cascodes sit in the substrate
+       perimeter at the kit's junction coefficients (1655 fF in
+       30 junctions). Splitters and cascodes sit in the substrate
        with their bodies at the rails.
-     - Row bandwidth_5m on the extracted core ({bw} worst).
+     - Row bandwidth_5m on the extracted core (0.33 dB worst).
    * - 17
      - An extraction from area and perimeter alone would miss overlap and
        sidewall coupling and could fall under half of Magic's figure.
@@ -173,7 +174,7 @@ Figures in the last column come from {run}.
      - moderate
      - .ci/run prints the time of each configuration. rect_zero still runs
        the whole circuit.
-     - .ci/run output ({ci_times}).
+     - .ci/run output (15 s for the core, 142 s for the whole circuit).
 
 2 Checks found sound
 ====================

@@ -27,38 +27,42 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the run `signoff run signoff/mairect.toml` on the commit that carries this table, on the schematic with estimated wire loads, since the core is not drawn yet.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 613a116, through `signoff run signoff/mairect.toml`. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
 
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| function_tt, worse half-cycle error | ±10 % | -1.43 % | tt |
-| function, worse half-cycle error | ±10 % | -2.05 % | ss_cold |
-| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.05 % (tt: -1.43 %) | ss_cold |
-| bandwidth_5m, drop against 100 kHz | 1 dB | 0.35 dB | ss_hot |
-| linearity, 10 to 200 mV peak | 1 % | 0.15 % | ss_cold |
-| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 10.2 mV | ff_hot |
-| selftest_balance, without mismatch | ±2 % | 0.00 % | every corner |
-| power at 200 mV peak, 5 MHz | 2 mW | 1.43 mW | tt |
-| bandwidth_20m (stretch) | 1 dB | 4.0 dB, missed | ss_hot |
-| model_agreement | ±2 % | not built | |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | |
+| Row | Limit | Worst value | Where | Source |
+|---|---|---|---|---|
+| function_tt, worse half-cycle error | ±10 % | -1.36 % | tt | extracted core |
+| function, worse half-cycle error | ±10 % | -1.91 % | ss_cold | extracted core |
+| gain_error at 1 MHz, 100 mV peak | ±8 % | -1.91 % (tt: -1.36 %) | ss_cold | extracted core |
+| bandwidth_5m, drop against 100 kHz | 1 dB | 0.33 dB | ss_hot | extracted core |
+| linearity, 10 to 200 mV peak | 1 % | 0.13 % | ff_hot | extracted core |
+| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 11.66 mV | ff_hot | extracted core |
+| selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | extracted core |
+| power at 200 mV peak, 5 MHz | 2 mW | 1.42 mW | tt | extracted core |
+| bandwidth_20m (stretch) | 1 dB | 3.84 dB, missed | ss_hot | extracted core |
+| model_agreement | ±2 % | not built | | |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | |
 
-The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (see doc/design_review.rst, finding 7).
+The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (doc/mismatch.rst, and doc/design_review.rst, finding 7). The zero-input row keeps only 0.34 mV of margin at ff_hot.
 
-The project adds block rows from the plan's budgets, also from the same run on the schematic.
+The drawn core is signed off on its own by `signoff run signoff/core.toml` in the same CI run: DRC, LVS and pex pass, and the row core_function reads -1.92 % worst (ss_cold) on the extracted core. The extraction holds 1518 fF of wiring and 1655 fF in 30 well junctions, the own rule checks find no LU.b or wide-line violation, and the splitter nodes carry 8.0 to 8.5 fF of wiring (`make gds pex rules wiring` in that run). The layout is shown in doc/core_layout.png, which `make plot` writes.
 
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.992 | ss_cold |
-| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 42.8 MHz | ss_hot |
-| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 36.4 MHz | ss_hot |
-| rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.29 to 0.39 uA | |
-| rect_pos_plus and minus, output at ±5 uA | ±2 % | 1.49 % | ff_hot |
-| rect_neg_plus and minus, output at ±5 uA | ±2 % | 1.60 % | ff_hot |
-| lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 8.5 ns | ss_hot, 3.0 V |
-| tgmux_ron at VCM | 2 kOhm | 1.46 kOhm | ss_hot |
+The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice).
 
-Rows that are not met, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
+| Row | Limit | Worst value | Where | Source |
+|---|---|---|---|---|
+| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.992 | ss_cold | schematic with loads |
+| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 42.2 MHz | ss_hot | schematic with loads |
+| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 38.0 MHz | ss_hot | schematic with loads |
+| rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.28 to 0.37 uA | | schematic with loads |
+| rect_pos_plus and minus, output at ±5 uA | ±2 % | 1.46 % | ff_hot | schematic with loads |
+| rect_neg_plus and minus, output at ±5 uA | ±2 % | 1.41 % | ff_hot | schematic with loads |
+| lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 8.5 ns | ss_hot, 3.0 V | schematic |
+| tgmux_ron at VCM | 2 kOhm | 1.47 kOhm | ss_hot | schematic |
+| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -1.91 % | ss_cold | extracted core |
+| rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | extracted core |
+
+The spread under mismatch is recorded by `make mismatch` in doc/mismatch.rst, and the block benches at the range crossings that no corner covers by `make crossings` in doc/crossings.rst. Both records lie outside CI and name their commands. Rows that are not met, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## 3 Use
 
