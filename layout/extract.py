@@ -17,6 +17,8 @@ import sys
 
 import klayout.db as db
 
+from gdsfile import read_cell
+
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
@@ -137,18 +139,7 @@ class Label:
 
 def read_layout(gds, cell_name):
     """The top cell flattened on a 1 nm grid: {layer: Region} and its own labels."""
-    path = pathlib.Path(gds)
-    if not path.is_file():
-        raise ExtractError(f"{gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtractError(f"{gds} cannot be read: {str(error).splitlines()[0]}") from None
-    top = layout.cell(cell_name) if layout.has_cell(cell_name) else None
-    if top is None:
-        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-        raise ExtractError(f"{gds} has no cell {cell_name} (top cells: {names})")
+    layout, top = read_cell(gds, cell_name, ExtractError)
     scale = db.ICplxTrans(layout.dbu / 0.001)
 
     regions, labels = {}, []

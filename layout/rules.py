@@ -11,10 +11,11 @@
 
 import argparse
 import math
-import pathlib
 import sys
 
 import klayout.db as db
+
+from gdsfile import read_cell
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -64,23 +65,7 @@ class RulesError(Exception):
 # ------------------------------------------------------------------------------
 
 def read(gds, cell_name=None):
-    path = pathlib.Path(gds)
-    if not path.is_file():
-        raise RulesError(f"{gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{gds} cannot be read: {str(error).splitlines()[0]}") from None
-    if cell_name:
-        if not layout.has_cell(cell_name):
-            raise RulesError(f"{gds} has no cell {cell_name}")
-        top = layout.cell(cell_name)
-    else:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise RulesError(f"{gds} has {len(tops)} top cells; name one with --cell")
-        top = tops[0]
+    layout, top = read_cell(gds, cell_name, RulesError)
     if top.bbox().empty():
         raise RulesError(f"{gds}: the cell {top.name} holds no shapes")
 
