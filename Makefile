@@ -50,18 +50,20 @@ synth: rtl/selftest_seq.sv
 # Each splitter node carries at most 10 fF of wiring.
 SPLITTER_NODES := zp1 zp2 zn1 zn2
 
+CORE_SOURCES := ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
+
 gds: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py layout/pcells.py ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
+build/gds/core.gds: layout/core.py layout/pcells.py layout/layers.py $(CORE_SOURCES)
 	$(PYTHON) layout/core.py $@
 
 pex: build/pex/core.spice
 
-build/pex/core.spice: build/gds/core.gds ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice layout/extract.py
+build/pex/core.spice: build/gds/core.gds $(CORE_SOURCES) layout/extract.py layout/gdsfile.py layout/layers.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/extract.py build/gds/core.gds ip/core.spice $@ --cell core
 
-rules: build/gds/core.gds layout/rules.py
+rules: build/gds/core.gds layout/rules.py layout/gdsfile.py layout/layers.py
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/core.gds --cell core
 
 # The committed layout picture

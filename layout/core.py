@@ -19,16 +19,17 @@ import sys
 
 import gdstk
 
+from layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NBULAY, NWELL, POLY, PSD, TGO, VIA1,
+                    VIA2, VIA3, label_of)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 
 # ------------------------------------------------------------------------------
 # Layers and dimensions
 # ------------------------------------------------------------------------------
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-NWELL, NBULAY, PSD, TGO = (31, 0), (32, 0), (14, 0), (44, 0)
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+M1, V1, M2, V2, M3, V3, M4 = METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4
+TEXT = {metal: label_of(metal) for metal in (M1, M2, M3, M4)}
 VIA_BELOW = {V1: M1, V2: M2, V3: M3}
 VIA_ABOVE = {V1: M2, V2: M3, V3: M4}
 

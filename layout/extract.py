@@ -18,27 +18,17 @@ import sys
 import klayout.db as db
 
 from gdsfile import read_cell
+from layers import ACTIV, CONT, NBULAY, NSD_BLOCK, NWELL, PSD, STACK
 
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 
-ACTIV       = (1, 0)
-CONT        = (6, 0)
-NSD_BLOCK   = (7, 21)
-PSD         = (14, 0)
-NWELL       = (31, 0)
-NBULAY      = (32, 0)
-
-# Metals and vias from Metal1 up, each via between the metals beside it
-STACK       = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
-               (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0)]
-
 # Texts on these layer numbers in the top cell name nets, as in the sign-off
 # extraction. Pin (2) and label (25) shapes of the metals are dropped before
 # Magic reads the layout, because Magic would take them for metal.
 LABELLED    = {1, 5, 8, 10, 30, 31, 40, 46, 50, 67, 126, 134}
-METALS      = {8, 10, 30, 50, 67, 126, 134}
+METALS      = {layer[0] for layer in STACK[::2]}
 UNPRINTED   = {2, 25}
 
 # ------------------------------------------------------------------------------

@@ -16,26 +16,19 @@ import sys
 import klayout.db as db
 
 from gdsfile import read_cell
+from layers import ACTIV, DIGISUB, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, TOP_METAL2
 
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 
-ACTIV       = (1, 0)
-NSD_BLOCK   = (7, 21)
-PSD         = (14, 0)
-IND         = (27, 0)
-NWELL       = (31, 0)
-PWELL_BLOCK = (46, 21)
-DIGISUB     = (60, 0)
-
 METAL = {
-    "M1":  (8, 0),
-    "M2":  (10, 0),
-    "M3":  (30, 0),
-    "M4":  (50, 0),
-    "M5":  (67, 0),
-    "TM2": (134, 0),
+    "M1":  METAL1,
+    "M2":  METAL2,
+    "M3":  METAL3,
+    "M4":  METAL4,
+    "M5":  METAL5,
+    "TM2": TOP_METAL2,
 }
 
 # ------------------------------------------------------------------------------
