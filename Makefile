@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff gds pex rules wiring plot mismatch crossings clean
+.PHONY: all rtl synth flow test unit gmid signoff gds pex rules wiring plot mismatch crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -43,6 +43,10 @@ synth: rtl/selftest_seq.sv
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top selftest_seq; check -assert; select -assert-none t:*DLATCH*; stat" > /dev/null
 	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -n 1 | sed "s/^ */synth: /"
+
+# Routed layout of the sequencer through the stock ORFS flow
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # ------------------------------------------------------------------------------
 # Drawn core: own extraction and rule checks

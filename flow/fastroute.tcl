@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# fastroute.tcl    global routing layers and capacity
+# ------------------------------------------------------------------------------
+
+# A capacity reduction of 0.3 in place of the platform's 0.05 spreads the
+# global routes, which leaves the detailed router less to repair.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

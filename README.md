@@ -82,6 +82,7 @@ The core's layout is built from source. The targets below make it and check it.
 | make plot | doc/core_layout.png from the GDS |
 | make mismatch | rect_1m and selftest under 30 mismatch samples at tt, recorded in doc/mismatch.rst |
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
+| make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
 
 CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the core with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
@@ -99,6 +100,7 @@ The repository is laid out by what each folder holds.
 |---|---|
 | ip | one SPICE subcircuit per block, and the top level mairect.spice |
 | rtl | selftest_seq.sv, the self-test sequencer |
+| flow | the sequencer's ORFS configuration, SDC, routing tracks and global-routing settings, and the script that runs the flow |
 | benches | ngspice decks of the rows and block benches, with their shared fixture |
 | layout | the gdstk script of the core, its PCell and picture helpers, the own extraction and rule checks |
 | signoff | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the pending list |
