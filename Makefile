@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth test unit gmid signoff gds pex rules wiring plot mismatch crossings clean
+.PHONY: all rtl synth seq test unit gmid signoff gds pex rules wiring plot mismatch crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -44,6 +44,11 @@ synth: rtl/selftest_seq.sv
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top selftest_seq; check -assert; select -assert-none t:*DLATCH*; stat" > /dev/null
 	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -n 1 | sed "s/^ */synth: /"
 
+# Testbench and reset test, each figure judged by the rows logic_bench and
+# logic_reset
+seq: rtl/selftest_seq.sv tb/seq_tb.sv tb/seq_reset_tb.sv tb/run.sh
+	bash tb/run.sh build/seq
+
 # ------------------------------------------------------------------------------
 # Drawn core: own extraction and rule checks
 # ------------------------------------------------------------------------------
@@ -76,7 +81,7 @@ wiring: build/pex/core.spice
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit rtl synth
+test: unit rtl synth seq
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

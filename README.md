@@ -69,7 +69,7 @@ The spread under mismatch is recorded by `make mismatch` in doc/mismatch.rst, an
 The two commands are:
 
     make          # the core's GDS and extraction, every bench of the whole circuit at the typical corner, and the results table
-    make test     # measurement, extraction and layout-rule tests, the sequencer build and its synthesis check
+    make test     # measurement, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
 
 The core's layout is built from source. The targets below make it and check it.
 
@@ -80,6 +80,7 @@ The core's layout is built from source. The targets below make it and check it.
 | make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on the core by layout/rules.py |
 | make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the extraction |
 | make plot | doc/core_layout.png from the GDS |
+| make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
 | make mismatch | rect_1m and selftest under 30 mismatch samples at tt, recorded in doc/mismatch.rst |
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 
@@ -99,6 +100,7 @@ The repository is laid out by what each folder holds.
 |---|---|
 | ip | one SPICE subcircuit per block, and the top level mairect.spice |
 | rtl | selftest_seq.sv, the self-test sequencer |
+| tb | the sequencer's self-checking testbench, its reset test and the script that runs both |
 | benches | ngspice decks of the rows and block benches, with their shared fixture |
 | layout | the gdstk script of the core, its PCell and picture helpers, the own extraction and rule checks |
 | signoff | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the pending list |
