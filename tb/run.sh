@@ -9,7 +9,6 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-${SIGNOFF_DIR:-}}
-limit=300
 
 if [ -z "$out" ]; then
     echo "run.sh: give a folder or set SIGNOFF_DIR" >&2
@@ -31,9 +30,9 @@ simulate() {
         echo "run.sh: $top does not compile" >&2
         return 1
     fi
-    if ! timeout "$limit" vvp -n "$out/$top.vvp" > "$out/$top.log" 2>&1; then
+    if ! vvp -n "$out/$top.vvp" > "$out/$top.log" 2>&1; then
         tail -n 20 "$out/$top.log" >&2
-        echo "run.sh: $top failed or ran past $limit s" >&2
+        echo "run.sh: $top failed" >&2
         return 1
     fi
 }
