@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/mairect.toml
-BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power ccii rect lshift tgmux
+BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power model ccii rect lshift tgmux
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot mismatch crossings clean
+.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures mismatch crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -81,6 +81,19 @@ plot: build/gds/core.gds layout/snapshot.py
 
 wiring: build/pex/core.spice
 	$(KLAYOUT_PYTHON) layout/extract.py --netlist $< $(foreach node,$(SPLITTER_NODES),--most $(node)=10)
+
+# ------------------------------------------------------------------------------
+# Datasheet records and plots
+# ------------------------------------------------------------------------------
+# RUN is a finished signoff run of signoff/mairect.toml inside a clean clone,
+# whose commit the records and every plot name.
+RUN ?= build/signoff/mairect
+
+records:
+	$(PYTHON) tools/datasheet.py collect $(RUN) --out doc/records
+
+figures: doc/records/figures.csv tools/datasheet.py model/mairect.py
+	$(PYTHON) tools/datasheet.py plots doc/records --out doc
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

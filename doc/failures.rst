@@ -139,3 +139,34 @@ source MPS 32 mV. The long foot diode (0.3 um by 10 um) was replaced by a
 wide one in deep weak inversion (10 um by 1 um), which lowers the stack by
 about 0.3 V and leaves MPS 0.16 V there. The standing current is now 0.28 uA
 at ss_cold (rect sim).
+
+13 One Z pole could not fit the crossover
+=========================================
+
+The first crossover model held one pole and a fixed loss at each zero
+crossing. At tt the core read 61.14 mV at 5 MHz and 44.63 mV at 20 MHz
+(model sim, tt), and no single pole with a loss of either sign gave both
+means, because the drop at 20 MHz is steeper than one pole allows. The Z
+mirrors and the rectifiers' own mirrors stack two poles of similar frequency
+in every path, so the model now lumps them into two equal poles, which fits
+both means with a pole near 33 MHz and a loss of 29 mV ns per crossing.
+
+14 Noise analysis found nothing saved
+=====================================
+
+The transfer deck saved only the two outputs for its DC sweep, and the
+noise analysis that followed in the same run stopped with "no data saved for
+Noise analysis" (model sim, tt). The deck now saves every vector, which the
+DC sweep of 201 points can afford, and keeps the sparse solver because KLU
+gives wrong results in .noise.
+
+15 A narrower transresistor device broke the drawn wiring
+=========================================================
+
+The first model fault gave the transresistors' output NMOS 16 um in eight
+fingers. layout/core.py drew the narrower fingers, but the rows of the stage
+no longer met their tracks, and the extraction lost a source or drain on
+OUTP and OUTN against the schematic (model sim of the patched copy, tt). The
+fault now copies the follower's line whole, 16 um in four fingers of the
+usual width, and draws four fingers for the transresistors, so that the
+extraction matches and the model's gain moves by 40 %.

@@ -130,6 +130,17 @@ def test_rect_bw_reads_each_carrier(tmp_path):
     figures = rectmeas.rect_bw(rectmeas.read_runs(runs))
     assert figures["drop_5m_db"] == pytest.approx(6.0206, abs=0.01)
     assert figures["drop_20m_db"] == pytest.approx(12.041, abs=0.01)
+    assert figures["mean_5m_mv"] == pytest.approx(0.5 * 2 / math.pi * VPEAK * 1e3, rel=1e-3)
+
+
+def test_rect_lin_prints_each_level(tmp_path):
+    for step, peak in enumerate((0.01, 0.025, 0.05, 0.1, 0.2)):
+        time, signal = carrier_wave(lambda phase: peak * np.abs(np.sin(phase)))
+        runs = write_run(tmp_path, f"amplitude_{step}", time, signal, vpeak=peak)
+    figures = rectmeas.rect_lin(rectmeas.read_runs(runs))
+    assert figures["deviation_pct"] < 0.01
+    assert figures["mean_25mv_mv"] == pytest.approx(2 / math.pi * 25, rel=1e-3)
+    assert list(figures)[1:] == [f"mean_{peak}mv_mv" for peak in (10, 25, 50, 100, 200)]
 
 
 def test_line_deviation_of_straight_line_is_zero():

@@ -168,10 +168,11 @@ def drop_db(reference, level):
 
 
 def rect_bw(runs):
-    reference = carrier_mean(runs, "f100k")[1][2]
+    means = {label: carrier_mean(runs, label)[1][2] for label in ("f100k", "f5m", "f20m")}
     return {
-        "drop_5m_db": drop_db(reference, carrier_mean(runs, "f5m")[1][2]),
-        "drop_20m_db": drop_db(reference, carrier_mean(runs, "f20m")[1][2]),
+        "drop_5m_db": drop_db(means["f100k"], means["f5m"]),
+        "drop_20m_db": drop_db(means["f100k"], means["f20m"]),
+        **{f"mean_{label[1:]}_mv": mean * 1e3 for label, mean in means.items()},
     }
 
 
@@ -198,7 +199,10 @@ def rect_lin(runs):
         levels.append(whole)
     if len(peaks) != 5:
         raise MeasureError(f"the linearity bench needs five amplitudes, got {len(peaks)}")
-    return {"deviation_pct": line_deviation_pct(peaks, levels)}
+    figures = {"deviation_pct": line_deviation_pct(peaks, levels)}
+    for peak, level in sorted(zip(peaks, levels)):
+        figures[f"mean_{round(peak * 1e3)}mv_mv"] = level * 1e3
+    return figures
 
 
 def rect_zero(runs):
