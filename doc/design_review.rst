@@ -15,7 +15,7 @@ corners (findings 10 to 13), and the plan for the drawn core was read against
 the kit (findings 14 to 18). The table below keeps each finding with its
 failing case, its severity, the fix and the test or run that covers it.
 Figures in the last column come from the CI run ``.ci/run`` on a clean
-clone of commit 613a116, except where another run is named.
+clone of commit 40dbbb9, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -137,21 +137,22 @@ clone of commit 613a116, except where another run is named.
        patches a schematic alone leaves the simulated netlist unchanged or
        unmatched.
      - serious
-     - The fault rect_pos_second_input edits ip/core.spice and
-       layout/core.py together, and its build remakes the GDS and the
-       extraction.
-     - Faults check of signoff/mairect.toml (function_tt fails on its
-       figure). The layout fault core_zn_column_on_zp fails LVS in
-       signoff/core.toml.
+     - The faults rect_pos_second_input and transres_output_width edit the
+       block's schematic and layout/core.py together, and their build
+       remakes the GDS and the extraction.
+     - Faults check of signoff/mairect.toml (function_tt fails at -74.8 %,
+       model_gain at 38.7 to 41.0 %). The layout fault core_zn_column_on_zp
+       fails LVS in signoff/core.toml.
    * - 15
      - Drawn schematics lose their wire loads for LVS, so block benches
        would judge bare blocks.
      - moderate
      - The ccii and rectifier benches add the estimated loads in
-       benches/block_loads.spice. The model is not built yet and is listed
-       in signoff/pending.
+       benches/block_loads.spice. The model is fitted at the core's ports
+       on the extracted core, with the bias block.
      - Rows ccii_alpha, ccii_zp_bandwidth, ccii_zn_bandwidth and the rect
-       rows at every corner.
+       rows at every corner. Row model_agreement at every corner (-0.17 %
+       worst).
    * - 16
      - Magic extracts no well junction, so an isolated p-well's tens of fF
        would be missing.
@@ -174,7 +175,8 @@ clone of commit 613a116, except where another run is named.
      - moderate
      - .ci/run prints the time of each configuration. rect_zero still runs
        the whole circuit.
-     - .ci/run output (15 s for the core, 142 s for the whole circuit).
+     - .ci/run output (14 s for the core, 191 s for the whole circuit with
+       the model, the sequencer's flow and three faults, 229 s wall).
 
 2 Checks found sound
 ====================

@@ -185,8 +185,8 @@ def zero_plot(name, table, path, pyplot, numpy):
     axes.axhline(12, color="0.5", linestyle="--", linewidth=0.8)
     axes.axhline(-12, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.set(ylabel="zero-input output (mV)")
-    axes.set_title(f"Zero-input output, 30 mismatch samples and mean ± 3 sigma, {name}", fontsize=9)
+    axes.set(ylabel="zero-input output (mV)", xlabel="30 samples at each corner, with mean ± 3 sigma")
+    axes.set_title(f"Zero-input output under mismatch, {name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

@@ -27,7 +27,7 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 613a116, through `signoff run signoff/mairect.toml`. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 40dbbb9, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -40,8 +40,12 @@ The table below gives the worst value of each row over the four corners (tt, ss_
 | selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | extracted core |
 | power at 200 mV peak, 5 MHz | 2 mW | 1.42 mW | tt | extracted core |
 | bandwidth_20m (stretch) | 1 dB | 3.84 dB, missed | ss_hot | extracted core |
-| model_agreement | ±2 % | not built | | |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | |
+| model_agreement, model against the whole circuit | ±2 % | -0.17 % | ss_hot | model, fitted on the extracted core |
+| logic_bench, failed checks of the sequencer testbench | 0 | 0 | Icarus | RTL |
+| logic_reset, unknown output bits after reset | 0 | 0 | Icarus | RTL |
+| logic_setup, slow and fast corners, 5 % derate | at least 0 ns | 78.96 ns | routed layout | ORFS flow |
+| logic_hold, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | routed layout | ORFS flow |
+| logic_route, violations left by the router | 0 | 0 | routed layout | ORFS flow |
 
 The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (doc/mismatch.rst, and doc/design_review.rst, finding 7). The zero-input row keeps only 0.34 mV of margin at ff_hot.
 
@@ -61,15 +65,16 @@ The project adds block rows from the plan's budgets, from the same run. The ccii
 | tgmux_ron at VCM | 2 kOhm | 1.47 kOhm | ss_hot | schematic |
 | rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -1.91 % | ss_cold | extracted core |
 | rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | extracted core |
+| model_gain, the model's static gain | ±8 % | -1.49 % | ss_cold | model, fitted on the extracted core |
 
-The spread under mismatch is recorded by `make mismatch` in doc/mismatch.rst, and the block benches at the range crossings that no corner covers by `make crossings` in doc/crossings.rst. Both records lie outside CI and name their commands. Rows that are not met, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
+The spread under mismatch is recorded by `make mismatch` in doc/mismatch.rst, and the block benches at the range crossings that no corner covers by `make crossings` in doc/crossings.rst. Both records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch row bandwidth_20m is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
 ## 3 Use
 
 The two commands are:
 
-    make          # the core's GDS and extraction, every bench of the whole circuit at the typical corner, and the results table
-    make test     # measurement, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
+    make          # the core's GDS and extraction, every bench of the whole circuit and the model at the typical corner, and the results table
+    make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
 
 The core's layout is built from source. The targets below make it and check it.
 
@@ -80,6 +85,8 @@ The core's layout is built from source. The targets below make it and check it.
 | make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on the core by layout/rules.py |
 | make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the extraction |
 | make plot | doc/core_layout.png from the GDS |
+| make records | doc/records/rows.csv and figures.csv from a finished sign-off run (RUN, by default build/signoff/mairect) inside a clean clone, naming its commit |
+| make figures | the datasheet's plots doc/transfer.png, doc/frequency.png and doc/zero_mismatch.png from those records |
 | make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
 | make mismatch | rect_1m and selftest under 30 mismatch samples at tt, recorded in doc/mismatch.rst |
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
@@ -106,9 +113,10 @@ The repository is laid out by what each folder holds.
 | benches | ngspice decks of the rows and block benches, with their shared fixture |
 | layout | the gdstk script of the core, its PCell and picture helpers, the own extraction and rule checks |
 | signoff | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the pending list |
-| tools | the gm/ID table generator, the bench measurements and the record writer |
-| tests | tests of the measurements, and the planted faults |
-| doc | gm/ID tables, the design review table, the design failure notes, the mismatch and crossings records and the layout picture |
+| model | the behavioural model (mairect.py), its characterisation script and the two decks that it runs on the core |
+| tools | the gm/ID table generator, the bench measurements, the record writer and the datasheet's records and plots |
+| tests | tests of the measurements, the model and the records, and the planted faults |
+| doc | the datasheet with its plots and records, gm/ID tables, the design review table, the design failure notes, the mismatch and crossings records and the layout picture |
 | .ci | the CI script |
 
 ## 6 References
