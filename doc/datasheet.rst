@@ -16,7 +16,8 @@ PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
 kept in doc/records/rows.csv and doc/records/figures.csv, written by
 ``make records`` from that run, and the plots are drawn from them by
 ``make figures``. Later commits change only this datasheet, its records and
-plots, the README, the design review table and the pending list.
+plots, the title of one plot in tools/datasheet.py, the README, the design
+review table and the pending list.
 
 1 Description
 =============
