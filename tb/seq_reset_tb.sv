@@ -17,18 +17,7 @@ module seq_reset_tb;
     logic       READY;
     logic       DONE;
 
-    selftest_seq dut (
-        .CLK      (CLK),
-        .RST_N    (RST_N),
-        .TEST_EN  (TEST_EN),
-        .SEL_NORM (SEL_NORM),
-        .SEL_POS  (SEL_POS),
-        .SEL_NEG  (SEL_NEG),
-        .SEL_ZERO (SEL_ZERO),
-        .STEP     (STEP),
-        .READY    (READY),
-        .DONE     (DONE)
-    );
+    selftest_seq dut (.*);
 
     // -------------------------------------------------------------------------
     // Unknown output bits

@@ -57,18 +57,7 @@ module seq_tb;
     selftest_seq #(
         .SETTLE   (SETTLE),
         .HOLD     (HOLD)
-    ) dut (
-        .CLK      (CLK),
-        .RST_N    (RST_N),
-        .TEST_EN  (TEST_EN),
-        .SEL_NORM (SEL_NORM),
-        .SEL_POS  (SEL_POS),
-        .SEL_NEG  (SEL_NEG),
-        .SEL_ZERO (SEL_ZERO),
-        .STEP     (STEP),
-        .READY    (READY),
-        .DONE     (DONE)
-    );
+    ) dut (.*);
 
     // The clock toggles on a fixed 50 ns grid while clock_run is high, so it
     // stops at whichever level it holds and restarts in phase with the grid.
@@ -559,6 +548,19 @@ module seq_tb;
         check(steps == 0, $sformatf("no step select (%s), seen one in %0d clocks", what, steps));
     endtask
 
+    // TEST_EN rises, falls at the given clock of a step, and the sequencer
+    // must return to normal
+    task automatic fall_in_step(input int code, input int cycle, input bit ready, input string what);
+        sample();
+        drive_test(1'b1);
+        reach_step(code, cycle, what);
+        if (ready)
+            check(READY === 1'b1, "READY high before TEST_EN falls, seen low");
+        drive_test(1'b0);
+        expect_normal(6, what);
+        expect_idle(5, "after the return");
+    endtask
+
     task automatic full_sequence(input string what);
         drive_test(1'b1);
         wait_done(3 * (LENGTH + 1) + 8, what);
@@ -619,31 +621,13 @@ module seq_tb;
 
         // TEST_EN falls in every step, settling and READY
         for (int code = POSITIVE; code <= ZERO; code++) begin
-            sample();
-            drive_test(1'b1);
-            reach_step(code, 5, $sformatf("fall while settling in the %s step", code_name(code)));
-            drive_test(1'b0);
-            expect_normal(6, $sformatf("fall while settling in the %s step", code_name(code)));
-            expect_idle(5, "after the return");
-
-            sample();
-            drive_test(1'b1);
-            reach_step(code, SETTLE + 3, $sformatf("fall while READY in the %s step", code_name(code)));
-            check(READY === 1'b1, "READY high before TEST_EN falls, seen low");
-            drive_test(1'b0);
-            expect_normal(6, $sformatf("fall while READY in the %s step", code_name(code)));
-            expect_idle(5, "after the return");
+            fall_in_step(code, 5, 1'b0, $sformatf("fall while settling in the %s step", code_name(code)));
+            fall_in_step(code, SETTLE + 3, 1'b1, $sformatf("fall while READY in the %s step", code_name(code)));
         end
 
         // TEST_EN falls in the last clock of each step
-        for (int code = POSITIVE; code <= NEGATIVE; code++) begin
-            sample();
-            drive_test(1'b1);
-            reach_step(code, LENGTH - 1, $sformatf("fall in the last clock of the %s step", code_name(code)));
-            drive_test(1'b0);
-            expect_normal(6, $sformatf("fall in the last clock of the %s step", code_name(code)));
-            expect_idle(5, "after the return");
-        end
+        for (int code = POSITIVE; code <= NEGATIVE; code++)
+            fall_in_step(code, LENGTH - 1, 1'b0, $sformatf("fall in the last clock of the %s step", code_name(code)));
 
         // TEST_EN falls at the pin during each break
         for (int code = POSITIVE; code <= ZERO; code++) begin
