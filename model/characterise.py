@@ -45,13 +45,12 @@ class BenchError(Exception):
 # Decks
 # ------------------------------------------------------------------------------
 
-def absolute_includes(text):
-    """Point every relative .include at the project's root."""
+def absolute_includes(text, swap):
+    """Point every relative .include at the project's root, and swap the files named in swap."""
     def fix(match):
-        path = match[2].strip("\"'")
-        if not os.path.isabs(path):
-            path = str(ROOT / path)
-        return f"{match[1]}{path}"
+        path = pathlib.Path(match[2].strip("\"'"))
+        path = path if path.is_absolute() else ROOT / path
+        return f"{match[1]}{swap.get(path, path)}"
     return re.sub(r"(?im)^(\.include\s+)(\S+)", fix, text)
 
 
@@ -65,11 +64,10 @@ def top_level(folder):
     return path
 
 
-def deck(source, folder, header, netlist, extra=()):
-    """A run deck: the source's title, the corner's header, the cells, then the source."""
+def deck(source, folder, includes, swap=None):
+    """A run deck: the source's title, the given includes, then the source."""
     title, _, body = source.read_text().partition("\n")
-    includes = [header, netlist, *extra]
-    text = title + "\n" + "".join(f".include {path}\n" for path in includes) + absolute_includes(body)
+    text = title + "\n" + "".join(f".include {path}\n" for path in includes) + absolute_includes(body, swap or {})
     path = folder / source.name
     path.write_text(text)
     return path
@@ -87,37 +85,21 @@ def simulate(path):
         raise BenchError(f"{path.name}: ngspice failed ({reason}); see {log}")
 
 
-def spice_init(folder):
-    """ngspice's start-up file with the kit's compiled models, unless one is given."""
-    if "SPICE_USERINIT_DIR" in os.environ:
-        return
-    osdi = sorted(pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-
-def columns(path, count):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected {count} finite columns, got {data.shape}")
-    return data.T
-
 
 def carrier_mean(path, frequency):
     return rectmeas.period_means(*rectmeas.load_wave(path), frequency)[2]
 
 
 def noise_figures(path, p):
-    frequency, density = columns(path, 2)
+    frequency, density = rectmeas.load_wave(path)
     low, high = NOISE_BAND
     inside = (frequency >= low) & (frequency <= high)
     total = math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
     at_1m = float(np.exp(np.interp(math.log(1e6), np.log(frequency), np.log(density))))
-    slope = float(np.gradient(mairect.static(p, [0.049, 0.05, 0.051]))[1] / 0.001)
+    slope = float(mairect.static(p, 0.051) - mairect.static(p, 0.049)) / 0.002
     return at_1m, at_1m / slope, total
 
 
@@ -126,19 +108,16 @@ def noise_figures(path, p):
 # ------------------------------------------------------------------------------
 
 def characterise(folder, header, netlist):
-    spice_init(folder)
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / STDCELLS
-    runs = [deck(ROOT / "model" / "transfer.sp", folder, header, netlist),
-            deck(ROOT / "model" / "carrier.sp", folder, header, netlist),
-            deck(ROOT / "benches" / "rect_1m.sp", folder, header, netlist, [stdcells])]
-    top = top_level(folder)
-    whole = runs[2].read_text().replace(str(ROOT / "ip" / "mairect.spice"), str(top))
-    runs[2].write_text(whole)
+    top = {ROOT / "ip" / "mairect.spice": top_level(folder)}
+    runs = [deck(ROOT / "model" / "transfer.sp", folder, [header, netlist]),
+            deck(ROOT / "model" / "carrier.sp", folder, [header, netlist]),
+            deck(ROOT / "benches" / "rect_1m.sp", folder, [header, netlist, stdcells], top)]
     for path in runs:
         simulate(path)
 
     # static transfer and noise
-    sweep, vout = columns(folder / "transfer.txt", 2)
+    sweep, vout = rectmeas.load_wave(folder / "transfer.txt")
     fitted, worst_residual = mairect.fit_static(2.0 * sweep, vout)
 
     # crossover from 5 and 20 MHz
