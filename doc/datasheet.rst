@@ -147,7 +147,7 @@ After reset the sequencer selects SEL_NORM, and the mux connects INP to Y1
 and INN to Y2. OUTP rises and OUTN falls by half the rectified input each, so
 that VOUTP - VOUTN follows the full-wave rectified input. At zero input the
 output stands at 4 Is RT, which is 1.6 to 2.9 mV over the corners (model
-parameter G Vs in section 9). The output's mean over whole carrier periods
+parameter G Vs in section 9, fitted on the extracted core). The output's mean over whole carrier periods
 is the rectified mean that the rows judge.
 
 3.2 Test operation
@@ -208,8 +208,8 @@ The tester takes (POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the
 input offset. An input offset vos gives POS = 50 mV + vos and NEG = 50 mV -
 vos, so it moves POS against NEG by about 4 % for each mV while leaving their
 mean alone. Without mismatch the self-test readings at every corner are
-49.17 to 49.62 mV for both POS and NEG (selftest bench, whole circuit with
-the sequencer in co-simulation), and the zero step reads 1.74 to 3.27 mV.
+49.17 to 49.62 mV for both POS and NEG (selftest bench, whole circuit on
+the extracted core with the sequencer in co-simulation), and the zero step reads 1.74 to 3.27 mV.
 
 4 Electrical characteristics
 ============================
@@ -414,7 +414,7 @@ run. They are listed below with the figure that each one gave.
 
 The rectified mean against the input peak at 1 MHz is shown in
 doc/transfer.png. The circles are the whole circuit at 10, 25, 50, 100 and
-200 mV peak (rect_lin bench), and the lines are the model at 1 mV steps,
+200 mV peak (rect_lin bench, extracted core), and the lines are the model at 1 mV steps,
 which no bench simulates. Below about 20 mV the mean rises above (2/π) Vpeak
 because the standing current adds sqrt(iX² + 4 Is²) - abs(iX). The
 deviation from the best-fit line is at most 0.132 % of the 200 mV mean.
@@ -423,7 +423,7 @@ deviation from the best-fit line is at most 0.132 % of the 200 mV mean.
 
 The drop of the rectified mean against frequency is shown in
 doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and
-20 MHz (rect_bw bench), and the lines are the model from 100 kHz to 50 MHz.
+20 MHz (rect_bw bench, extracted core), and the lines are the model from 100 kHz to 50 MHz.
 The model's two poles and crossing loss are fitted at 5 and 20 MHz, so the
 curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is 0.18 to
 0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.4 to 2.8 dB.
@@ -434,7 +434,7 @@ curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is 0.18 to
 ==========
 
 The zero-input output under the kit's mismatch models is judged by the row
-zero_output at every corner, 30 samples each. Its mean and three sigma lie
+zero_output at every corner, 30 samples each, on the extracted core. Its mean and three sigma lie
 inside ±12 mV at every corner, as doc/zero_mismatch.png shows, with only
 0.34 mV of margin at ff_hot. The spread of each corner is given below.
 
@@ -509,7 +509,8 @@ the conveyors' offset at about 4 % for each mV, which is why the tester reads
 
 The block benches run once at each crossing of the supply, temperature and
 process ranges that no sign-off corner covers, recorded by ``make
-crossings`` in doc/crossings.rst (run at commit 920e413 on the same blocks).
+crossings`` in doc/crossings.rst (run at commit 920e413 on the same block
+schematics).
 Every block row is met at all five crossings. The closest is
 rect_neg_standing at 0.472 uA against its 0.5 uA limit, at fast transistors,
 3.6 V and -40 C.
@@ -518,7 +519,8 @@ rect_neg_standing at 0.472 uA against its 0.5 uA limit, at fast transistors,
 =======
 
 The power row takes every supply at tt, 3.3 V and 27 C, with a 200 mV peak
-carrier at 5 MHz and the clock running: 1.42 mW against 2 mW. The sequencer
+carrier at 5 MHz and the clock running: 1.42 mW against 2 mW, on the
+extracted core. The sequencer
 runs in co-simulation there and draws no current, so its own power is taken
 from the flow's estimate of its routed layout: 16.4 uW at the flow's
 default switching activity (finish report of the seq_flow run), above the
@@ -625,7 +627,7 @@ rectifier's switching at each crossing is not included. Offset and
 asymmetry are zero without mismatch because the circuit is symmetric.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
-whole circuit below. This is the row model_agreement. The model's drop at
+whole circuit on the extracted core below. This is the row model_agreement. The model's drop at
 5 MHz, on the core alone, is given beside the whole circuit's.
 
 .. list-table::
