@@ -10,14 +10,14 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit 40dbbb9, made by the CI script ``.ci/run`` on a
+the signoff run of commit ee3d97d, made by the CI script ``.ci/run`` on a
 clean clone of that commit (``signoff run signoff/mairect.toml``, SIGNOFF
 PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
 kept in doc/records/rows.csv and doc/records/figures.csv, written by
 ``make records`` from that run, and the plots are drawn from them by
-``make figures``. Later commits change only this datasheet, its records and
-plots, the title of one plot in tools/datasheet.py, the README, the design
-review table and the pending list.
+``make figures``. The commit after that run changes only the records, the
+plots and the name of the run in this datasheet, the README and the design
+review table.
 
 1 Description
 =============

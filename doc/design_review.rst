@@ -15,7 +15,7 @@ corners (findings 10 to 13), and the plan for the drawn core was read against
 the kit (findings 14 to 18). The table below keeps each finding with its
 failing case, its severity, the fix and the test or run that covers it.
 Figures in the last column come from the CI run ``.ci/run`` on a clean
-clone of commit 40dbbb9, except where another run is named.
+clone of commit ee3d97d, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ clone of commit 40dbbb9, except where another run is named.
      - moderate
      - .ci/run prints the time of each configuration. rect_zero still runs
        the whole circuit.
-     - .ci/run output (14 s for the core, 191 s for the whole circuit with
-       the model, the sequencer's flow and three faults, 229 s wall).
+     - .ci/run output (14 s for the core, 196 s for the whole circuit with
+       the model, the sequencer's flow and three faults, 232 s wall).
 
 2 Checks found sound
 ====================

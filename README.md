@@ -27,7 +27,7 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 40dbbb9, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit ee3d97d, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
