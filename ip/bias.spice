@@ -2,11 +2,11 @@
 * bias.spice    bias lines from the 10 uA reference
 * ------------------------------------------------------------------------------
 * VBN and VBP set IB = 10 uA in every follower and replica current source.
-* VNC and VPC hold the cascodes of the conveyors and of rect_neg. VSN and VSP
+* VNC holds the NMOS cascodes of the conveyors and of rect_neg. VSN and VSP
 * set the rectifier splitters, whose complementary common-gate pairs copy the
 * stack at the foot of this file at the standing current Is.
 
-.subckt bias VDD VSS IBIAS VBN VBP VSN VSP VNC VPC
+.subckt bias VDD VSS IBIAS VBN VBP VSN VSP VNC
 
 * ------------------------------------------------------------------------------
 * Reference and follower lines
@@ -26,13 +26,6 @@ XMNN   VBN   VBN   VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ master of every
 XMPC   VNC   VBP   VDD  VDD  sg13_hv_pmos w=14u   l=4u  ng=2   $ half of MPR, 5 uA
 XMNC1  VNC   VNC   NC1  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ upper diode, body on VSS as the cascodes
 XMNC2  NC1   NC1   VSS  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ lower diode, as XMNC1
-
-* ------------------------------------------------------------------------------
-* PMOS cascode line
-* ------------------------------------------------------------------------------
-XMNPC  VPC   VBN   VSS  VSS  sg13_hv_nmos w=4u    l=4u  ng=1   $ half of MNN, 5 uA
-XMPC2  VPC   VPC   PC1  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ lower diode, n-well on VDD as MPCC
-XMPC1  PC1   PC1   VDD  VDD  sg13_hv_pmos w=14u   l=2u  ng=2   $ upper diode, as XMPC2
 
 * ------------------------------------------------------------------------------
 * Splitter stack at Is
@@ -56,8 +49,6 @@ XCVBP  VBP   VSS   cparasitic c=2.5f
 XCVBN  VBN   VSS   cparasitic c=1.5f
 XCVNC  VNC   VSS   cparasitic c=1.5f
 XCNC1  NC1   VSS   cparasitic c=2.5f
-XCVPC  VPC   VSS   cparasitic c=1.5f
-XCPC1  PC1   VSS   cparasitic c=2.5f
 XCVSN  VSN   VSS   cparasitic c=1.5f
 XCSM   SM    VSS   cparasitic c=2f
 XCVSP  VSP   VSS   cparasitic c=1.5f

@@ -10,7 +10,7 @@
 * wells have no isolbox recognition layer, so no isolbox appears here and
 * the well junctions come from the extraction. Cascodes sit on the rails.
 
-.subckt ccii VDD VSS Y X ZP ZN VBN VBP VNC VPC
+.subckt ccii VDD VSS Y X ZP ZN VBN VBP VNC
 
 * ------------------------------------------------------------------------------
 * Follower pair
@@ -46,18 +46,12 @@ XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_P, 1:1 wi
 XMNZPC ZP   VNC  CZP  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, gm/ID 9.7, holds CZP near DP
 
 * ------------------------------------------------------------------------------
-* ZN output, double mirrors
+* ZN output, a second Z+ copy
 * ------------------------------------------------------------------------------
-* The turn-round copies are cascoded too. A bare copy would see 1.9 V more
-* drain than its diode, which put 3 to 4 % of IQ as offset on ZN.
-XMNC1  CN   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ copies I_P into the P turn-round
-XMNCC  PC   VNC  CN   VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, holds CN near DP
-XMPC1  PC   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ turn-round diode, as MPD
-XMPZN  ZN   PC   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_P
-XMPC2  CP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ copies I_N into the N turn-round
-XMPCC  NC   VPC  CP   VDD  sg13_hv_pmos w=28u  l=2u   ng=4   $ cascode, gm/ID 6, holds CP near DN
-XMNC2  NC   NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ turn-round diode, as MND
-XMNZN  CZN  NC   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_N
-XMNZNC ZN   VNC  CZN  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, as MNZPC
+* ZN repeats ZP, so ZN1 = +iX and ZN2 = -iX. An error of MPD or MND then moves
+* ZP and ZN alike and cancels between OUTP and OUTN in the rectified mean.
+XMPZN  ZN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as MPZP
+XMNZN  CZN  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as MNZP
+XMNZNC ZN   VNC  CZN  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ as MNZPC
 
 .ends ccii

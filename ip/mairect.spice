@@ -17,9 +17,16 @@
 + SEL_NORM SEL_POS SEL_NEG SEL_ZERO OUTP OUTN
 
 * ------------------------------------------------------------------------------
+* Drawn core
+* ------------------------------------------------------------------------------
+* XCORE comes first because ngspice deals mismatch draws in netlist order, so
+* a change to another leaf leaves the core's draws alone.
+XCORE  VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC OUTP OUTN        core
+
+* ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC VPC                  bias
+XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC                      bias
 
 * ------------------------------------------------------------------------------
 * Select level shifters and input mux
@@ -30,11 +37,6 @@ XLSM   VDDD VDD VSS SEL_NEG  NEG  NEGB                        lshift
 XLSZ   VDDD VDD VSS SEL_ZERO ZERO ZEROB                       lshift
 XMUX   VDD VSS INP INN TSTP TSTN VCM Y1 Y2
 +      NORM NORMB POS POSB NEG NEGB ZERO ZEROB                tgmux
-
-* ------------------------------------------------------------------------------
-* Drawn core
-* ------------------------------------------------------------------------------
-XCORE  VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC VPC OUTP OUTN    core
 
 * ------------------------------------------------------------------------------
 * Route loads between blocks
@@ -49,7 +51,6 @@ XWVBP  VBP   VSS cparasitic c=10f
 XWVSN  VSN   VSS cparasitic c=10f
 XWVSP  VSP   VSS cparasitic c=10f
 XWVNC  VNC   VSS cparasitic c=10f
-XWVPC  VPC   VSS cparasitic c=10f
 XWN    NORM  VSS cparasitic c=10f
 XWNB   NORMB VSS cparasitic c=10f
 XWP    POS   VSS cparasitic c=10f

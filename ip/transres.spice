@@ -1,15 +1,17 @@
 * ------------------------------------------------------------------------------
-* transres.spice    2-MOSFET transresistor referenced to VCM
+* transres.spice    2-MOSFET transresistor pair referenced to VCM
 * ------------------------------------------------------------------------------
-* The conveyor's own output pair, with its drain diodes, wells and ties, and
-* its gates held by a replica of the follower pair at VCM. OUT then obeys the
-* X-port V-I function with the gates fixed instead of X, so every size and
-* every well tie here must stay equal to its ccii counterpart.
+* Each output is the conveyor's own output pair with its drain diodes, wells
+* and ties, its gates held by one replica of the follower pair at VCM. OUTA
+* and OUTB then obey the X-port V-I function with the gates fixed instead of
+* X, so every size and every well tie of an output pair must stay equal to
+* its ccii counterpart. The two outputs share the replica, so its offset is
+* common to both and cancels between OUTP and OUTN.
 
-.subckt transres VDD VSS OUT VCM VBN VBP
+.subckt transres VDD VSS OUTA OUTB VCM VBN VBP
 
 * ------------------------------------------------------------------------------
-* Replica follower pair
+* Shared replica follower pair
 * ------------------------------------------------------------------------------
 XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=16u  l=4u   ng=4   $ as ccii MN1
 XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=26u  l=2u   ng=4   $ as ccii MP1
@@ -17,11 +19,19 @@ XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u   l=4u   ng=2   $ as ccii MNB
 XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ as ccii MPB
 
 * ------------------------------------------------------------------------------
-* Output pair and drain diodes
+* Output pair A and its drain diodes
 * ------------------------------------------------------------------------------
-XMN2   DN   GN   OUT  OUT  sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
-XMP2   DP   GP   OUT  OUT  sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, so MN2 sees the same drain
-XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, so MP2 sees the same drain
+XMN2A  DNA  GN   OUTA OUTA sg13_hv_nmos w=32u  l=4u   ng=8   $ as ccii MN2
+XMP2A  DPA  GP   OUTA OUTA sg13_hv_pmos w=52u  l=2u   ng=8   $ as ccii MP2
+XMPDA  DNA  DNA  VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as ccii MPD, so MN2A sees the same drain
+XMNDA  DPA  DPA  VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as ccii MND, so MP2A sees the same drain
+
+* ------------------------------------------------------------------------------
+* Output pair B and its drain diodes
+* ------------------------------------------------------------------------------
+XMN2B  DNB  GN   OUTB OUTB sg13_hv_nmos w=32u  l=4u   ng=8   $ as MN2A
+XMP2B  DPB  GP   OUTB OUTB sg13_hv_pmos w=52u  l=2u   ng=8   $ as MP2A
+XMPDB  DNB  DNB  VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as MPDA
+XMNDB  DPB  DPB  VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as MNDA
 
 .ends transres
