@@ -2,8 +2,11 @@
 * ccii.spice    class-AB second-generation current conveyor
 * ------------------------------------------------------------------------------
 * Sizes follow doc/gmid_tt.md at the typical corner. The translinear loop of
-* MN1, MP1, MN2 and MP2 sets IQ = 2 IB = 20 uA through the 2:1 aspect ratios,
-* all four near gm/ID = 7.7, so Rx = 1 / (gm_n + gm_p) is about 3.2 kOhm.
+* MN1, MP1, MN2 and MP2 sets IQ = 4 IB = 40 uA through the 4:1 aspect ratios,
+* all four near gm/ID = 7.7, so Rx = 1 / (gm_n + gm_p) is about 1.6 kOhm.
+* The output pair and every Z mirror run at twice the current of the first
+* design with twice the fingers at the same L, which keeps the poles and
+* halves the mismatch variance of the Z copies.
 * The followers and the output pair keep their sources on their own wells,
 * an isolated p-well (nBuLay under an NWell ring at VDD) for each NMOS and an
 * n-well for each PMOS, because their V-I function sets the gain. The drawn
@@ -25,33 +28,33 @@ XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u  l=4u   ng=4   $ IB source, gm/ID 
 * ------------------------------------------------------------------------------
 * Output pair at X
 * ------------------------------------------------------------------------------
-XMN2   DN   GN   X    X    sg13_hv_nmos w=32u  l=4u   ng=8   $ 2 x MN1, IQ = 20 uA, gm 154 uS
-XMP2   DP   GP   X    X    sg13_hv_pmos w=52u  l=2u   ng=8   $ 2 x MP1, IQ = 20 uA, gm 156 uS
+XMN2   DN   GN   X    X    sg13_hv_nmos w=64u  l=4u   ng=16  $ 4 x MN1, IQ = 40 uA, gm 308 uS
+XMP2   DP   GP   X    X    sg13_hv_pmos w=104u l=2u   ng=16  $ 4 x MP1, IQ = 40 uA, gm 312 uS
 
 * ------------------------------------------------------------------------------
 * Drain diodes
 * ------------------------------------------------------------------------------
-* MPD is wide for a low VSG, so MN2 keeps 100 mV over Vdsat at 40 uA,
+* MPD is wide for a low VSG, so MN2 keeps 100 mV over Vdsat at 80 uA,
 * ss_cold and 3.0 V
-XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ carries I_N, gm/ID 7.7, master of the P mirrors
-XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ carries I_P, gm/ID 5.9, master of the N mirrors
+XMPD   DN   DN   VDD  VDD  sg13_hv_pmos w=48u  l=1u   ng=8   $ carries I_N, gm/ID 7.7, master of the P mirrors
+XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=24u  l=3u   ng=4   $ carries I_P, gm/ID 5.9, master of the N mirrors
 
 * ------------------------------------------------------------------------------
 * ZP output, single mirrors
 * ------------------------------------------------------------------------------
 * The NMOS copy is cascoded because sg13_hv NMOS gain 2 to 4 % per volt of
 * drain from barrier lowering, and the splitter node swings by 0.8 V.
-XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ sources I_N, 1:1 with MPD
-XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ sinks I_P, 1:1 with MND
-XMNZPC ZP   VNC  CZP  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ cascode, gm/ID 9.7, holds CZP near DP
+XMPZP  ZP   DN   VDD  VDD  sg13_hv_pmos w=48u  l=1u   ng=8   $ sources I_N, 1:1 with MPD
+XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=24u  l=3u   ng=4   $ sinks I_P, 1:1 with MND
+XMNZPC ZP   VNC  CZP  VSS  sg13_hv_nmos w=24u  l=1u   ng=4   $ cascode, gm/ID 9.7, holds CZP near DP
 
 * ------------------------------------------------------------------------------
 * ZN output, a second Z+ copy
 * ------------------------------------------------------------------------------
 * ZN repeats ZP, so ZN1 = +iX and ZN2 = -iX. An error of MPD or MND then moves
 * ZP and ZN alike and cancels between OUTP and OUTN in the rectified mean.
-XMPZN  ZN   DN   VDD  VDD  sg13_hv_pmos w=24u  l=1u   ng=4   $ as MPZP
-XMNZN  CZN  DP   VSS  VSS  sg13_hv_nmos w=12u  l=3u   ng=2   $ as MNZP
-XMNZNC ZN   VNC  CZN  VSS  sg13_hv_nmos w=12u  l=1u   ng=2   $ as MNZPC
+XMPZN  ZN   DN   VDD  VDD  sg13_hv_pmos w=48u  l=1u   ng=8   $ as MPZP
+XMNZN  CZN  DP   VSS  VSS  sg13_hv_nmos w=24u  l=3u   ng=4   $ as MNZP
+XMNZNC ZN   VNC  CZN  VSS  sg13_hv_nmos w=24u  l=1u   ng=4   $ as MNZPC
 
 .ends ccii

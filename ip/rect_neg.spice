@@ -7,7 +7,7 @@
 *
 * The mirror output is cascoded because a bare NMOS copy gained 10 % over the
 * 0.9 V between its diode and OUT, from drain-induced barrier lowering at low
-* current. VNC puts MNO at the diode's own drain voltage at 15 uA.
+* current. VNC puts MNO at the diode's own drain voltage near 30 uA.
 
 .subckt rect_neg VDD VSS ZA ZB OUT VSN VSP VNC
 
@@ -22,8 +22,8 @@ XMPB   K    VSP  ZB   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
-XMNK   K    K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ gm/ID 5 at 33 uA full scale
-XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ 1:1 with MNK
-XMNOC  OUT  VNC  KC   VSS  sg13_hv_nmos w=12u  l=2u   ng=2   $ cascode, gm/ID near that of the VNC diodes
+XMNK   K    K    VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=4   $ gm/ID 5 at 66 uA full scale, twice the first area for matching
+XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=4   $ 1:1 with MNK
+XMNOC  OUT  VNC  KC   VSS  sg13_hv_nmos w=12u  l=2u   ng=4   $ cascode at half the mirror's width, so KC sits low enough for 5 uA
 
 .ends rect_neg

@@ -23,7 +23,7 @@ XMPB   VSS  VSP  ZB   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
-XMPK   K    K    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2   $ gm/ID 5 at 33 uA full scale
-XMPO   OUT  K    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2   $ 1:1 with MPK, sources into OUT
+XMPK   K    K    VDD  VDD  sg13_hv_pmos w=32u  l=1u   ng=4   $ gm/ID 5 at 66 uA full scale, twice the first area for matching
+XMPO   OUT  K    VDD  VDD  sg13_hv_pmos w=32u  l=1u   ng=4   $ 1:1 with MPK, sources into OUT
 
 .ends rect_pos
