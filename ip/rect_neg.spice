@@ -14,16 +14,16 @@
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
-XMNA   VDD  VSN  ZA   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ dump half, matches the bias replica
-XMPA   K    VSP  ZA   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ weak inversion at Is, small for the splitter node
-XMNB   VDD  VSN  ZB   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ as MNA
-XMPB   K    VSP  ZB   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
+XMNA   VDD  VSN  ZA   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1   $ dump half, matches the bias replica
+XMPA   K    VSP  ZA   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1   $ weak inversion at Is, small for the splitter node
+XMNB   VDD  VSN  ZB   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1   $ as MNA
+XMPB   K    VSP  ZB   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1   $ as MPA
 
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
-XMNK   K    K    VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=4   $ gm/ID 5 at 66 uA full scale, twice the first area for matching
-XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=4   $ 1:1 with MNK
-XMNOC  OUT  VNC  KC   VSS  sg13_hv_nmos w=12u  l=2u   ng=4   $ cascode at half the mirror's width, so KC sits low enough for 5 uA
+XMNK   K    K    VSS  VSS  sg13_hv_nmos w=24u   l=4u   ng=4   $ four times the first area at 66 uA full scale, long against DIBL
+XMNO   KC   K    VSS  VSS  sg13_hv_nmos w=24u   l=4u   ng=4   $ 1:1 with MNK
+XMNOC  OUT  VNC  KC   VSS  sg13_hv_nmos w=12u   l=2u   ng=2   $ cascode at the density of the VNC diodes near 15 uA
 
 .ends rect_neg

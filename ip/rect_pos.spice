@@ -15,15 +15,15 @@
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
-XMNA   K    VSN  ZA   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ weak inversion at Is, small for the splitter node
-XMPA   VSS  VSP  ZA   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ dump half, matches the bias replica
-XMNB   K    VSN  ZB   VSS  sg13_hv_nmos w=2u   l=0.6u ng=1   $ as MNA
-XMPB   VSS  VSP  ZB   VDD  sg13_hv_pmos w=2u   l=0.5u ng=1   $ as MPA
+XMNA   K    VSN  ZA   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1   $ weak inversion at Is, small for the splitter node
+XMPA   VSS  VSP  ZA   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1   $ dump half, matches the bias replica
+XMNB   K    VSN  ZB   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1   $ as MNA
+XMPB   VSS  VSP  ZB   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1   $ as MPA
 
 * ------------------------------------------------------------------------------
 * Output mirror
 * ------------------------------------------------------------------------------
-XMPK   K    K    VDD  VDD  sg13_hv_pmos w=32u  l=1u   ng=4   $ gm/ID 5 at 66 uA full scale, twice the first area for matching
-XMPO   OUT  K    VDD  VDD  sg13_hv_pmos w=32u  l=1u   ng=4   $ 1:1 with MPK, sources into OUT
+XMPK   K    K    VDD  VDD  sg13_hv_pmos w=32u   l=2u   ng=4   $ four times the first area at 66 uA full scale, for matching
+XMPO   OUT  K    VDD  VDD  sg13_hv_pmos w=32u   l=2u   ng=4   $ 1:1 with MPK, sources into OUT
 
 .ends rect_pos
