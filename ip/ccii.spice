@@ -8,8 +8,8 @@
 * design. The Z mirrors have twice the fingers at the same L, which keeps
 * their poles and halves the mismatch variance of the copies. The output
 * pair keeps the first design's gate area at twice its W/L, because the
-* followers drive its gates at IB and a larger area lowered their pole to
-* under 10 MHz.
+* followers drive its gates at IB. Twice the area at the same L raised the
+* 5 MHz drop at ss_hot from 0.25 to 0.70 dB on the schematic.
 * The followers and the output pair keep their sources on their own wells,
 * an isolated p-well (nBuLay under an NWell ring at VDD) for each NMOS and an
 * n-well for each PMOS, because their V-I function sets the gain. The drawn
