@@ -170,3 +170,39 @@ OUTP and OUTN against the schematic (model sim of the patched copy, tt). The
 fault now copies the follower's line whole, 16 um in four fingers of the
 usual width, and draws four fingers for the transresistors, so that the
 extraction matches and the model's gain moves by 40 %.
+
+16 Twice the output pair slowed the followers
+=============================================
+
+The first resize for matching doubled the current of the output pairs and
+the Z mirrors, each with twice the fingers at the same L (sim, schematic).
+The 5 MHz drop at ss_hot rose from 0.25 to 0.70 dB and the 20 MHz drop from
+3.0 to 6.1 dB, against a target of 0.6 dB at 5 MHz. The followers still run
+at IB and drive the output pairs' gates, whose area had doubled. A higher
+standing current, a smaller Z cascode and the first rectifier mirrors each
+moved the drop by under 0.01 dB, which ruled out the crossing charge. The
+output pair now keeps its first gate area at twice the W/L, which gives
+0.27 dB.
+
+17 rect_neg 2.2 % high at 5 uA
+==============================
+
+With its mirror at twice the width and the same L, rect_neg delivered
+2.17 % too much at 5 uA (rect sim, tt and ff_hot) against the 2 % of its
+row. At 5 uA the wider mirror sits at a lower current density than the VNC
+line assumes, so its cascode held the output drain further above the
+diode's and barrier lowering added current. Lowering VNC for the rectifier
+pulled the conveyors' Z cascodes too low (gain error -3.1 % at tt), and a
+cascode of half the mirror's width passed at 1.92 % but cost 0.2 % of gain.
+The mirror now has twice the width and twice the L at the first current
+density of its diode, which reads 0.76 to 0.82 %.
+
+18 A cheaper point with a slower output pair
+============================================
+
+A point at 1.5 times the current, with the output pairs and Z mirrors at
+the same L and the rectifier mirrors at four times their area, gave the same
+gain error sigma at ss_cold (1.37 % against 1.40 %, 30 samples, schematic)
+at 1.43 mW instead of 1.85 mW. Its 5 MHz drop at ss_hot was 0.45 dB on the
+schematic, too close to the 0.6 dB target once the extraction adds its
+wiring, so the point at twice the current was kept.
