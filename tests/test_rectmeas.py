@@ -108,6 +108,27 @@ def test_rect_1m_reports_worse_half_with_its_sign(tmp_path, positive_gain, negat
     assert rect_1m_figures(tmp_path, shape)["half_error_pct"] == pytest.approx(expected, abs=0.05)
 
 
+# halves at 1.05 and 0.97 of the ideal give errors of +5 and -3 %, so the
+# asymmetry is 4 % and the worse half is the gain of 1 % plus 4
+@pytest.mark.parametrize("positive_gain, negative_gain, asymmetry, gain",
+                         [(1.05, 0.97, 4.0, 1.0), (0.97, 1.05, -4.0, 1.0), (1.02, 0.94, 4.0, -2.0)])
+def test_rect_1m_asymmetry_is_half_the_difference_of_the_halves(tmp_path, positive_gain, negative_gain,
+                                                                asymmetry, gain):
+    def shape(phase):
+        scale = np.where(np.sin(phase) > 0, positive_gain, negative_gain)
+        return scale * VPEAK * np.abs(np.sin(phase))
+    figures = rect_1m_figures(tmp_path, shape)
+    assert figures["asymmetry_pct"] == pytest.approx(asymmetry, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(gain, abs=0.05)
+    worse_half = figures["gain_error_pct"] + np.sign(figures["gain_error_pct"]) * abs(figures["asymmetry_pct"])
+    assert figures["half_error_pct"] == pytest.approx(worse_half, abs=1e-9)
+
+
+def test_rect_1m_ideal_rectifier_has_no_asymmetry(tmp_path):
+    figures = rect_1m_figures(tmp_path, lambda phase: VPEAK * np.abs(np.sin(phase)))
+    assert abs(figures["asymmetry_pct"]) < 0.05
+
+
 @pytest.mark.parametrize("first, second, expected", [(1, -3, -3), (-3, 1, -3), (2, -1, 2), (-1, 2, 2)])
 def test_worse_keeps_sign_in_both_orders(first, second, expected):
     assert rectmeas.worse(first, second) == expected
@@ -232,7 +253,7 @@ def test_command_line_prints_figures(tmp_path, capsys):
     runs = write_run(tmp_path, "carrier", time, signal)
     assert rectmeas.main(["rectmeas.py", "rect_1m", str(runs)]) == 0
     out = capsys.readouterr().out
-    assert "half_error_pct = " in out and "gain_error_pct = " in out
+    assert "half_error_pct = " in out and "gain_error_pct = " in out and "asymmetry_pct = " in out
 
 
 # ------------------------------------------------------------------------------

@@ -152,12 +152,19 @@ def windowed_mean(runs, label):
 # Figures of each bench
 # ------------------------------------------------------------------------------
 
+def asymmetry_pct(positive_error, negative_error):
+    """Half the difference of the half-cycle errors, so that the worse half is gain ± |asymmetry|."""
+    return (positive_error - negative_error) / 2.0
+
+
 def rect_1m(runs):
     vpeak, (positive, negative, whole) = carrier_mean(runs, "carrier")
     ideal = ideal_mean(vpeak)
+    positive_error, negative_error = error_pct(positive, ideal), error_pct(negative, ideal)
     return {
-        "half_error_pct": worse(error_pct(positive, ideal), error_pct(negative, ideal)),
+        "half_error_pct": worse(positive_error, negative_error),
         "gain_error_pct": error_pct(whole, ideal),
+        "asymmetry_pct": asymmetry_pct(positive_error, negative_error),
     }
 
 
