@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures mismatch crossings clean
+.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures mismatch mismatch-budget crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -131,6 +131,16 @@ mismatch: $(VVP) build/pex/core.spice
 	$(PYTHON) tools/records.py mismatch build/mismatch --config $(CONFIG) \
 	  --benches "$(MISMATCH_BENCHES)" --samples $(MISMATCH_SAMPLES) \
 	  --command "$(call mismatch_sim,BENCH)" --out doc/mismatch.rst
+
+# Spread by device group on the schematic at tt, one run of both benches for
+# each group with every device outside it at mm_ok=0, and one with every
+# device mismatched. LABEL names the record doc/records/budget_LABEL.csv.
+BUDGET_SAMPLES := 30
+BUDGET_JOBS    ?= 4
+LABEL          ?=
+
+mismatch-budget:
+	$(PYTHON) tools/budget.py run --label "$(LABEL)" --samples $(BUDGET_SAMPLES) --jobs $(BUDGET_JOBS)
 
 # Each crossing is a label, a configuration and its options, with + for a
 # space. The passive crossings need corners of their own (tools/crossings.toml),
