@@ -115,22 +115,31 @@ signoff: $(VVP) build/pex/core.spice
 # Each target runs one bench at a time, keeps going past a missed row or a
 # failed run, and writes its record in doc/ with every miss listed.
 JOBS             ?= 2
-MISMATCH_BENCHES := rect_1m selftest
-MISMATCH_SAMPLES := 30
+SAMPLES          ?= 300
+SELFTEST_SAMPLES ?= 30
+MISMATCH_RECORD  ?= doc/mismatch.rst
 CROSS_BENCHES    := ccii rect lshift tgmux
 CROSS_CONFIG     := tools/crossings.toml
 
-mismatch_sim = signoff sim $(CONFIG) $(1) --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/$(1)
+# Each mismatch run is a netlist, a bench and its sample count. The gain and
+# the zero-input output run on the extraction and on the schematic, side by
+# side, and the self-test on the extraction alone.
+MISMATCH_RUNS := \
+  extracted:rect_1m:$(SAMPLES) schematic:rect_1m:$(SAMPLES) \
+  extracted:rect_zero:$(SAMPLES) schematic:rect_zero:$(SAMPLES) \
+  extracted:selftest:$(SELFTEST_SAMPLES)
 
 mismatch: $(VVP) build/pex/core.spice
-	@rm -rf build/mismatch && mkdir -p build/mismatch
-	@for bench in $(MISMATCH_BENCHES); do \
-	  echo "make: $$bench, $(MISMATCH_SAMPLES) mismatch samples at tt"; \
-	  $(call mismatch_sim,$$bench) -j $(JOBS) > build/mismatch/$$bench.log 2>&1; \
+	@rm -rf build/mismatch && mkdir -p build/mismatch/extracted build/mismatch/schematic
+	@for run in $(MISMATCH_RUNS); do \
+	  set -- $$(echo $$run | tr ':' ' '); netlist=$$1; bench=$$2; samples=$$3; \
+	  flag=; [ $$netlist = schematic ] && flag=" --schematic"; \
+	  command="signoff sim $(CONFIG) $$bench --corner tt$$flag --samples $$samples -j $(JOBS) --out build/mismatch/$$netlist/$$bench"; \
+	  echo "$$netlist $$bench $$samples $$command" >> build/mismatch/commands.txt; \
+	  echo "make: $$bench on the $$netlist netlist, $$samples mismatch samples at tt"; \
+	  $$command > build/mismatch/$$netlist/$$bench.log 2>&1; \
 	done; true
-	$(PYTHON) tools/records.py mismatch build/mismatch --config $(CONFIG) \
-	  --benches "$(MISMATCH_BENCHES)" --samples $(MISMATCH_SAMPLES) \
-	  --command "$(call mismatch_sim,BENCH)" --out doc/mismatch.rst
+	$(PYTHON) tools/records.py mismatch build/mismatch --config $(CONFIG) --out $(MISMATCH_RECORD)
 
 # Spread by device group on the schematic at tt, one run of both benches for
 # each group with every device outside it at mm_ok=0, and one with every

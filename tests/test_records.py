@@ -113,28 +113,98 @@ def make_samples(folder, bench, figures_by_sample):
         (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def test_mismatch_record_gives_spread_and_lists_misses(tmp_path):
-    make_samples(tmp_path, "rect_1m", {1: {"gain_error_pct": 1.0, "half_error_pct": 2.0},
-                                       2: {"gain_error_pct": 9.0, "half_error_pct": 4.0},
-                                       3: {"gain_error_pct": 2.0, "half_error_pct": 3.0}})
-    values, failures = records.collect_samples(tmp_path, ["rect_1m"], 4)
-    assert values["rect_1m.gain_error_pct"] == {1: 1.0, 2: 9.0, 3: 2.0}
-    assert len(failures) == 1 and "sample 4" in failures[0]
-    rows = [{"figure": "rect_1m.gain_error_pct", "min": -8, "max": 8}]
-    text = records.mismatch_record(values, failures, rows, 4, "signoff sim X BENCH", ["rect_1m"])
-    assert "4.000" in text and "4.359" in text  # mean and sigma of 1, 9 and 2
-    assert "sample 2, 9.000 % against ±8" in text
-    assert "1 of 3" in text
+COMMANDS = """extracted rect_1m 4 signoff sim signoff/mairect.toml rect_1m --corner tt --samples 4 --out build/mismatch/extracted/rect_1m
+schematic rect_1m 4 signoff sim signoff/mairect.toml rect_1m --corner tt --schematic --samples 4 --out build/mismatch/schematic/rect_1m
+extracted selftest 2 signoff sim signoff/mairect.toml selftest --corner tt --samples 2 --out build/mismatch/extracted/selftest
+"""
+
+
+def make_mismatch_folder(folder):
+    (folder / "commands.txt").write_text(COMMANDS)
+    make_samples(folder / "extracted", "rect_1m",
+                 {1: {"gain_error_pct": 1.0, "half_error_pct": 2.0, "asymmetry_pct": 1.0},
+                  2: {"gain_error_pct": 9.0, "half_error_pct": 4.0, "asymmetry_pct": -5.0},
+                  3: {"gain_error_pct": 2.0, "half_error_pct": 3.0, "asymmetry_pct": 1.0}})
+    make_samples(folder / "schematic", "rect_1m",
+                 {sample: {"gain_error_pct": value, "half_error_pct": value, "asymmetry_pct": 0.0}
+                  for sample, value in {1: 0.0, 2: 2.0, 3: 4.0, 4: -9.0}.items()})
+    make_samples(folder / "extracted", "selftest",
+                 {1: {"pos_neg_pct": 1.0, "zero_mv": 2.0}, 2: {"pos_neg_pct": 3.0}})
+    (folder / "extracted" / "rect_1m.log").write_text("SIGNOFF ERROR: broken\n")
+
+
+def test_read_mismatch_runs_known_answer(tmp_path):
+    (tmp_path / "commands.txt").write_text(COMMANDS)
+    runs = records.read_mismatch_runs(tmp_path / "commands.txt")
+    assert [run[:3] for run in runs] == [("extracted", "rect_1m", 4), ("schematic", "rect_1m", 4),
+                                         ("extracted", "selftest", 2)]
+    assert runs[1][3].endswith("--schematic --samples 4 --out build/mismatch/schematic/rect_1m")
+
+
+@pytest.mark.parametrize("text", ["", "extracted rect_1m 300\n", "layout rect_1m 300 signoff sim x\n",
+                                  "extracted rect_1m many signoff sim x\n", "extracted rect_1m 300 make x\n",
+                                  "extracted rect_1m 1 signoff sim x\n", COMMANDS + COMMANDS.splitlines()[0] + "\n"])
+def test_read_mismatch_runs_garbled_fails(tmp_path, text):
+    (tmp_path / "commands.txt").write_text(text)
+    with pytest.raises(records.RecordError):
+        records.read_mismatch_runs(tmp_path / "commands.txt")
+
+
+def test_mismatch_record_sets_the_netlists_side_by_side_and_lists_misses(tmp_path):
+    make_mismatch_folder(tmp_path)
+    runs = records.read_mismatch_runs(tmp_path / "commands.txt")
+    values, failures = records.collect_runs(tmp_path, runs)
+    assert values[("extracted", "rect_1m.gain_error_pct")] == {1: 1.0, 2: 9.0, 3: 2.0}
+    assert values[("schematic", "rect_1m.gain_error_pct")] == {1: 0.0, 2: 2.0, 3: 4.0, 4: -9.0}
+    assert any(text.startswith("extracted core, rect_1m sample 4: no run folder (SIGNOFF ERROR: broken)")
+               for text in failures)
+    assert "extracted core, selftest sample 2: tester_gain_mv not printed" in failures
+    assert not any("rect_1m sample 4: gain_error_pct" in text for text in failures)
+
+    rows = [{"figure": "rect_1m.gain_error_pct", "min": -8, "max": 8},
+            {"figure": "rect_1m.half_error_pct", "min": -10, "max": 10}]
+    text = records.mismatch_record(runs, values, failures, rows)
+    lines = text.splitlines()
+    gain = [line for line in lines if line.startswith("Gain error at 1 MHz")]
+    # extracted 1, 9 and 2 give 4.000 and 4.359, schematic 0, 2, 4 and -9 give -0.750 and 5.737
+    assert gain[0].split()[9:] == ["extracted", "core", "4.000", "4.359", "-9.077", "17.077", "±8", "1", "of", "3"]
+    assert gain[1].split()[9:] == ["schematic", "-0.750", "5.737", "-17.962", "16.462", "±8", "1", "of", "4"]
+    assert "Gain error at 1 MHz, 100 mV peak, extracted core: sample 2, 9.000 % against ±8" in text
+    assert "Gain error at 1 MHz, 100 mV peak, schematic: sample 4, -9.000 % against ±8" in text
+    assert "Worse half-cycle error, schematic: sample 4" not in text
+    assert COMMANDS.splitlines()[1][len("schematic rect_1m 4 "):] in text
+    assert "The extracted core gave these figures in 4 samples of rect_1m." in text
+    assert "The extracted core gave these figures in 2 samples of selftest." in text
 
 
 def test_mismatch_without_any_value_fails_and_keeps_the_record(tmp_path):
     out = tmp_path / "mismatch.rst"
     out.write_text("kept\n")
     (tmp_path / "signoff.toml").write_text("")
+    (tmp_path / "commands.txt").write_text(COMMANDS)
     status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
-                           "--benches", "rect_1m", "--samples", "3", "--command", "x", "--out", str(out)])
+                           "--out", str(out)])
     assert status == 1
     assert out.read_text() == "kept\n"
+
+
+def test_mismatch_without_commands_fails(tmp_path):
+    (tmp_path / "signoff.toml").write_text("")
+    status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
+                           "--out", str(tmp_path / "mismatch.rst")])
+    assert status == 1
+    assert not (tmp_path / "mismatch.rst").exists()
+
+
+def test_mismatch_record_is_written_with_misses_and_fails(tmp_path):
+    make_mismatch_folder(tmp_path)
+    (tmp_path / "signoff.toml").write_text('[[spec]]\nname = "gain_error"\nfigure = "rect_1m.gain_error_pct"\n'
+                                           'min = -8\nmax = 8\n')
+    out = tmp_path / "mismatch.rst"
+    status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
+                           "--out", str(out)])
+    assert status == 1
+    assert "1 of 3" in out.read_text() and "1 of 4" in out.read_text()
 
 
 def test_crossings_record_lists_missed_rows_and_failed_runs(tmp_path):

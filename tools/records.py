@@ -5,13 +5,14 @@
 """Write the record of make mismatch or make crossings from the sim folders.
 
 Usage:
-    python3 tools/records.py mismatch FOLDER --config CONFIG --benches "A B"
-                             --samples N --command TEXT --out FILE
+    python3 tools/records.py mismatch FOLDER --config CONFIG --out FILE
     python3 tools/records.py crossings FOLDER --config CONFIG --benches "A B"
                              --out FILE
 
-mismatch reads FOLDER/BENCH/spec/BENCH/*_sample_N/post.log, the figures that
-the bench's post-processing printed for each sample. crossings reads
+mismatch reads FOLDER/commands.txt (the netlist, extracted or schematic, the
+bench, the sample count and the command of each run) and
+FOLDER/NETLIST/BENCH/spec/BENCH/*_sample_N/post.log, the figures that the
+bench's post-processing printed for each sample. crossings reads
 FOLDER/commands.txt (a label and the command of each crossing) and the table
 that signoff sim left in FOLDER/LABEL/BENCH/spec/table.md.
 
@@ -215,22 +216,29 @@ def table(header, rows):
 # ------------------------------------------------------------------------------
 # make mismatch
 # ------------------------------------------------------------------------------
-# Each entry is the figure, its words in the table, and its unit.
+NETLISTS = {"extracted": "extracted core", "schematic": "schematic"}
+
+# Each entry is the bench, the figure, its words in the table, and its unit.
 MISMATCH_FIGURES = [
-    ("rect_1m.gain_error_pct",    "Gain error at 1 MHz, 100 mV peak",      "%"),
-    ("rect_1m.half_error_pct",    "Worse half-cycle error",                "%"),
-    ("selftest.pos_neg_pct",      "Self-test balance, POS against NEG",    "%"),
-    ("selftest.tester_gain_mv",   "Tester gain reading, (POS + NEG)/2",    "mV"),
-    ("selftest.tester_offset_mv", "Tester offset reading, (POS - NEG)/2",  "mV"),
-    ("selftest.zero_mv",          "Zero step",                             "mV"),
+    ("rect_1m",   "gain_error_pct",   "Gain error at 1 MHz, 100 mV peak",     "%"),
+    ("rect_1m",   "half_error_pct",   "Worse half-cycle error",               "%"),
+    ("rect_1m",   "asymmetry_pct",    "Half-cycle asymmetry",                 "%"),
+    ("rect_zero", "output_mv",        "Zero-input output",                    "mV"),
+    ("selftest",  "pos_neg_pct",      "Self-test balance, POS against NEG",   "%"),
+    ("selftest",  "tester_gain_mv",   "Tester gain reading, (POS + NEG)/2",   "mV"),
+    ("selftest",  "tester_offset_mv", "Tester offset reading, (POS - NEG)/2", "mV"),
+    ("selftest",  "zero_mv",          "Zero step",                            "mV"),
 ]
+# Each entry is the bench, the figure, and its column in the sample tables.
 SAMPLE_COLUMNS = [
-    ("rect_1m.gain_error_pct",    "Gain (%)"),
-    ("rect_1m.half_error_pct",    "Half-cycle (%)"),
-    ("selftest.positive_mv",      "POS (mV)"),
-    ("selftest.negative_mv",      "NEG (mV)"),
-    ("selftest.pos_neg_pct",      "Balance (%)"),
-    ("selftest.zero_mv",          "Zero (mV)"),
+    ("rect_1m",   "gain_error_pct", "Gain (%)"),
+    ("rect_1m",   "half_error_pct", "Half-cycle (%)"),
+    ("rect_1m",   "asymmetry_pct",  "Asymmetry (%)"),
+    ("rect_zero", "output_mv",      "Zero (mV)"),
+    ("selftest",  "positive_mv",    "POS (mV)"),
+    ("selftest",  "negative_mv",    "NEG (mV)"),
+    ("selftest",  "pos_neg_pct",    "Balance (%)"),
+    ("selftest",  "zero_mv",        "Zero step (mV)"),
 ]
 
 
@@ -255,45 +263,107 @@ def collect_samples(folder, benches, samples):
     return values, failures
 
 
-def mismatch_record(values, failures, rows, samples, command, benches):
+def read_mismatch_runs(path):
+    """[(netlist, bench, samples, command)] of the mismatch runs, in the order run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    runs = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split(maxsplit=3)
+        if (len(fields) != 4 or fields[0] not in NETLISTS or not re.fullmatch(r"\w+", fields[1])
+                or not re.fullmatch(r"\d+", fields[2]) or not fields[3].startswith("signoff sim ")):
+            raise RecordError(f"{path}: {line!r} is not a netlist, a bench, a sample count and a signoff sim command")
+        if int(fields[2]) < 2:
+            raise RecordError(f"{path}: {line!r} runs fewer than two samples")
+        if any(run[:2] == (fields[0], fields[1]) for run in runs):
+            raise RecordError(f"{path}: {fields[1]} on the {NETLISTS[fields[0]]} is listed twice")
+        runs.append((fields[0], fields[1], int(fields[2]), fields[3]))
+    if not runs:
+        raise RecordError(f"{path}: no run listed")
+    return runs
+
+
+def collect_runs(folder, runs):
+    """({(netlist, bench.figure): {sample: value}}, [failure text]) over every run."""
+    values, failures = {}, []
+    for netlist, bench, samples, _ in runs:
+        found, failed = collect_samples(pathlib.Path(folder) / netlist, [bench], samples)
+        failures += [f"{NETLISTS[netlist]}, {text}" for text in failed]
+        for figure, by_sample in found.items():
+            values[(netlist, figure)] = by_sample
+        reported = {int(re.search(r" sample (\d+):", text)[1]) for text in failed}
+        for listed_bench, name, _, _ in MISMATCH_FIGURES:
+            if listed_bench != bench:
+                continue
+            got = found.get(f"{bench}.{name}", {})
+            failures += [f"{NETLISTS[netlist]}, {bench} sample {sample}: {name} not printed"
+                         for sample in range(1, samples + 1) if sample not in got and sample not in reported]
+    return values, failures
+
+
+def mismatch_record(runs, values, failures, rows):
+    """runs: [(netlist, bench, samples, command)]; values: {(netlist, figure): {sample: value}}."""
     lines = banner("mismatch.rst", "spread of mairect under mismatch at tt")
     lines += title("mairect under mismatch")
     lines += [
         "This file is generated by ``make mismatch`` through tools/records.py. Do",
-        f"not edit it by hand. It records the benches {joined(benches)} with the",
-        f"kit's mismatch models at the typical corner (tt, 3.3 V, 27 C), {samples}",
-        "samples with signoff's fixed seeds each. The core is its extraction,",
-        "and the bias block, the mux and the level shifters are schematics with",
-        "estimated wire loads. Each bench is run by::",
+        "not edit it by hand. It records the benches with the kit's mismatch",
+        "models at the typical corner (tt, 3.3 V, 27 C), with signoff's fixed",
+        "seeds. rect_1m and rect_zero run on the extracted core and on the",
+        "schematic, so that the two spreads can be compared. On the extracted",
+        "core the bias block, the mux and the level shifters are schematics with",
+        "estimated wire loads. The extraction lists the core's devices in another",
+        "order and one for each finger, and ngspice deals the draws in netlist",
+        "order, so sample N of the two netlists holds different draws and only",
+        "the populations compare.",
         "",
-        f"    {command}",
+        "The table below gives the sample count of each run.",
         "",
-        "No sign-off row judges these figures. The specification holds the gain and",
-        "the self-test balance without mismatch, so the limits shown are those of",
-        "the rows on the same figure, and a sample outside one is listed, not judged.",
-        "The self-test balance moves by about 4 % for each mV of conveyor offset, so",
-        "a tester takes (POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the",
-        "input offset instead.",
+    ]
+    lines += table(["Bench", "Netlist", "Samples"], [[bench, NETLISTS[netlist], samples]
+                                                     for netlist, bench, samples, _ in runs])
+    lines += ["Each run is made by the command on its line::", ""]
+    lines += [f"    {command}" for _, _, _, command in runs] + [""]
+    lines += [
+        "No sign-off row judges this record. The specification holds the gain,",
+        "the half-cycle error and the self-test balance without mismatch, and the",
+        "zero-input output at mean plus and minus three sigma of 30 samples. The",
+        "limits shown are those of the rows on the same figure, and a sample",
+        "outside one is listed, not judged. The asymmetry is half the positive",
+        "half-cycle error minus the negative one, so the worse half-cycle error",
+        "is the gain error plus or minus its magnitude. The self-test balance",
+        "moves by about 4 % for each mV of conveyor offset, so a tester takes",
+        "(POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the input offset",
+        "instead.",
         "",
     ]
 
     lines += section("1 Spread")
     lines += ["The table gives the mean, the sample standard deviation and the mean",
-              "plus and minus three of them over every sample that gave a value.", ""]
+              "plus and minus three of them over every sample that gave a value,",
+              "with the rows of each figure side by side.", ""]
     summary, misses = [], []
-    for figure, words, unit in MISMATCH_FIGURES:
-        found = values.get(figure, {})
-        if len(found) < 2:
-            summary.append([words, unit, "", "", "", "", "", "", limit_text(row_limits(rows, figure)), "no values"])
-            continue
-        numbers = list(found.values())
-        mean, sigma = spread(numbers)
+    for bench, name, words, unit in MISMATCH_FIGURES:
+        figure = f"{bench}.{name}"
         limits = row_limits(rows, figure)
-        out = [list(found)[index] for index in outside(numbers, limits)]
-        summary.append([words, unit, f"{mean:.3f}", f"{sigma:.3f}", f"{mean - 3 * sigma:.3f}", f"{mean + 3 * sigma:.3f}",
-                        f"{min(numbers):.3f}", f"{max(numbers):.3f}", limit_text(limits), f"{len(out)} of {len(numbers)}"])
-        misses += [f"{words}: sample {sample}, {found[sample]:.3f} {unit} against {limit_text(limits)}" for sample in out]
-    lines += table(["Figure", "Unit", "Mean", "Sigma", "-3 sigma", "+3 sigma", "Least", "Greatest", "Limit", "Outside"],
+        for netlist, run_bench, samples, _ in runs:
+            if run_bench != bench:
+                continue
+            found = values.get((netlist, figure), {})
+            if len(found) < 2:
+                summary.append([words, unit, NETLISTS[netlist], "", "", "", "", limit_text(limits), "no values"])
+                continue
+            numbers = list(found.values())
+            mean, sigma = spread(numbers)
+            out = [list(found)[index] for index in outside(numbers, limits)]
+            summary.append([words, unit, NETLISTS[netlist], f"{mean:.3f}", f"{sigma:.3f}", f"{mean - 3 * sigma:.3f}",
+                            f"{mean + 3 * sigma:.3f}", limit_text(limits), f"{len(out)} of {len(numbers)}"])
+            misses += [f"{words}, {NETLISTS[netlist]}: sample {sample}, {found[sample]:.3f} {unit} against "
+                       f"{limit_text(limits)}" for sample in out]
+    lines += table(["Figure", "Unit", "Netlist", "Mean", "Sigma", "-3 sigma", "+3 sigma", "Limit", "Outside"],
                    summary)
 
     lines += section("2 Misses")
@@ -304,24 +374,32 @@ def mismatch_record(values, failures, rows, samples, command, benches):
         lines += ["Every sample gave a value, and none lies outside a limit.", ""]
 
     lines += section("3 Samples")
-    lines += ["The figures of each sample follow. A blank marks a run that gave no value.", ""]
-    sample_rows = []
-    for sample in range(1, samples + 1):
-        row = [str(sample)]
-        for figure, _ in SAMPLE_COLUMNS:
-            value = values.get(figure, {}).get(sample)
-            row.append("" if value is None else f"{value:.3f}")
-        sample_rows.append(row)
-    lines += table(["Sample", *(words for _, words in SAMPLE_COLUMNS)], sample_rows)
+    lines += ["The figures of each sample follow, one table for each netlist and",
+              "sample count. A blank marks a run that gave no value.", ""]
+    groups = {}
+    for netlist, bench, samples, _ in runs:
+        groups.setdefault((netlist, samples), []).append(bench)
+    for (netlist, samples), benches in groups.items():
+        columns = [(f"{bench}.{name}", words) for bench, name, words in SAMPLE_COLUMNS if bench in benches]
+        lines += [f"The {NETLISTS[netlist]} gave these figures in {samples} samples of {joined(benches)}.", ""]
+        sample_rows = []
+        for sample in range(1, samples + 1):
+            row = [str(sample)]
+            for figure, _ in columns:
+                value = values.get((netlist, figure), {}).get(sample)
+                row.append("" if value is None else f"{value:.3f}")
+            sample_rows.append(row)
+        lines += table(["Sample", *(words for _, words in columns)], sample_rows)
     return "\n".join(lines).rstrip() + "\n"
 
 
 def mismatch(arguments):
-    benches = arguments.benches.split()
-    values, failures = collect_samples(arguments.folder, benches, arguments.samples)
+    folder = pathlib.Path(arguments.folder)
+    runs = read_mismatch_runs(folder / "commands.txt")
+    values, failures = collect_runs(folder, runs)
     if not values:
-        raise RecordError(f"no sample in {arguments.folder} gave a value, so the record is left as it was")
-    text = mismatch_record(values, failures, config_rows(arguments.config), arguments.samples, arguments.command, benches)
+        raise RecordError(f"no sample in {folder} gave a value, so the record is left as it was")
+    text = mismatch_record(runs, values, failures, config_rows(arguments.config))
     pathlib.Path(arguments.out).write_text(text)
     return failures
 
@@ -419,9 +497,6 @@ def main(argv):
     one = kinds.add_parser("mismatch")
     one.add_argument("folder")
     one.add_argument("--config", required=True)
-    one.add_argument("--benches", required=True)
-    one.add_argument("--samples", type=int, required=True)
-    one.add_argument("--command", required=True)
     one.add_argument("--out", required=True)
     other = kinds.add_parser("crossings")
     other.add_argument("folder")
