@@ -92,3 +92,14 @@ The idle current is about 25 uA in the bias block, 2 x (2 IB + 3 IQ) in the
 conveyors and 2 IB + 2 IQ in the transresistors, 405 uA or 1.34 mW at
 3.3 V. The signal adds about 3.4 times the mean of abs(iX) at 200 mV peak.
 The power bench gave 1.85 mW at tt (schematic), under the 1.9 mW target.
+
+1.6 Check against the record
+----------------------------
+
+The second design's record below gives a root sum of squares of 1.33 %
+over the groups and 1.41 % with every device mismatched, against the
+1.32 % worked above. The transresistor output pairs are now the largest
+term (0.87 %), followed by the two Z copies (0.51 and 0.56 %), the shared
+replica (0.43 %, since its offset moves the quiescent current of both
+output pairs and so the transresistance) and the rectifier mirrors
+(0.40 %). The zero-input sigma is 1.01 mV against 1.85 mV before.
