@@ -49,7 +49,8 @@ RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both side
 TRUNK    = 2.00     # VDD and VSS trunk width
 WIDE     = 0.50     # bias trunk width
 POWER    = ("VDD", "VSS")
-TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VPC", "VSN", "VSP")
+TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VSN", "VSP")
+RUN      = 36.0     # longest run of one device between two ties (LU.b)
 
 
 def splitter_node(net):
@@ -381,6 +382,9 @@ class Strip:
         self.frame.via(V1, x, y)
         self.reaches.setdefault((net, side), []).append(x)
 
+    def uses(self, net):
+        return any(net == n for cell in self.cells for _, n in cell["stripes"]) or any(g[2] == net for g in self.gates)
+
     def reach(self, net, x, side="sd"):
         y, _ = self.track(net, side)
         self.reaches.setdefault((net, side), []).append(x)
@@ -452,150 +456,229 @@ class Strip:
 STRIPS = []
 
 # ------------------------------------------------------------------------------
-# Conveyor and transresistor stage
+# Finger counts
 # ------------------------------------------------------------------------------
-# The four stages (ccii 1, ccii 2, transres A, transres B) are one drawing,
-# mirrored into the quadrants of a cross: ccii 1 and 2 on one diagonal, the
-# transresistors on the other. Local y = 0 faces the centre, local x = 0 the
-# outer trunks. The spine of M3 columns runs along the inner edge.
+def fingers(key):
+    return DEVICES[key]["ng"]
 
 
-def stage(frame, block, out_exit, y_exit):
-    def net(device, terminal):
-        return DEVICES[f"{block}.{device}"][terminal]
+def halves(key):
+    """Fingers of the two common-centroid halves of a device."""
+    count = fingers(key)
+    if count < 2:
+        raise SystemExit(f"core: {key} has {count} finger and cannot be drawn in two halves")
+    return count // 2, count - count // 2
 
-    gp, gn, out = net("MN1", "s"), net("MP1", "s"), net("MN2", "s")
-    y_in, dn, dp = net("MN1", "g"), net("MN2", "d"), net("MP2", "d")
 
-    # rows from the centre outwards
-    a = Strip([well("iso"), tap("ptap", out), dev(f"{block}.MN2", 8), endwell()],
-              sd=[dn, out, "VDD"], gate=[gn])
-    b = Strip([well("iso"), tap("ptap", gp), dev(f"{block}.MN1", 4), endwell(),
-               gap(2 * WELL + RING), dev(f"{block}.MNB", 2), tap("ptap", "VSS")],
-              sd=[gp, "VSS", "VDD"], gate=[y_in, "VBN"])
-    c = Strip([well("nwell"), tap("ntap", "VDD"), dev(f"{block}.MPB", 4), endwell()],
-              sd=["VDD", gn], gate=["VBP"])
-    d = Strip([well("nwell"), tap("ntap", out), dev(f"{block}.MP2", 8), endwell(), gap(2 * WELL + 1.8),
-               well("nwell"), dev(f"{block}.MP1", 4), tap("ntap", gn), endwell()],
-              sd=["VSS", dp, out, gn], gate=[gp, y_in])
+def half(key, side, flip=False, raised=False):
+    return dev(key, halves(key)[side], flip, raised)
 
-    # the last tracks of rows a and b are both VDD and are drawn as one; c and d
-    # share gn the same way unless the well spacing pushes d further out
-    ya = a.gate_extent + SPACE
-    yb = ya + a.track("VDD", "sd")[0] + b.track("VDD", "sd")[0]
-    yc = yb + b.gate_extent + SPACE + c.gate_extent
-    yd = yc + c.track(gn, "sd")[0] + d.track(gn, "sd")[0]
-    wells = yc + c.top + d.top + 2 * WELL + 1.8
-    if yd < wells:
-        yd = max(wells, yc + c.sd_extent + SPACE + d.sd_extent)
-    height = yd + d.gate_extent + SPACE
-    a.place(frame.at(a.left, ya))
-    b.place(frame.at(b.left, yb, fy=-1))
-    c.place(frame.at(c.left, yc))
-    d.place(frame.at(d.left, yd, fy=-1))
 
-    # spine along the inner edge
-    right = max(a.left + a.width + WELL + RING, b.left + b.width, c.left + c.width + WELL,
-                d.left + d.width + WELL)
-    names = ("gn", "gp", "dp", "dn", "y", "out")
-    x = {name: frame.point(right + 0.6 + 0.6 * i, 0)[0] for i, name in enumerate(names)}
-    top_y, bottom_y = frame.point(0, height)[1], frame.point(0, 0)[1]
-    column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")])
-    column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")])
-    column(x["dp"], [(d, dp, "sd")], ends=[top_y])
-    column(x["dn"], [(a, dn, "sd")], ends=[top_y])
-    low, high = column(x["y"], [(b, y_in, "gate"), (d, y_in, "gate")], ends=[bottom_y] if y_exit else [])
-    GLOBAL.label(M3, y_in, x["y"], (low + high) / 2)
-    low, high = column(x["out"], [(a, out, "sd"), (d, out, "sd")], ends=[top_y if out_exit == "up" else bottom_y])
-    GLOBAL.label(M3, out, x["out"], (low + high) / 2)
+def runs(key, kind, net, count=None):
+    """A device in runs of at most RUN um, with a tie between two runs."""
+    count = fingers(key) if count is None else count
+    pitch = DEVICES[key]["l"] + FINGER
+    pieces = max(1, math.ceil(count * pitch / (RUN - END)))
+    base, extra = divmod(count, pieces)
+    units = []
+    for index in range(pieces):
+        if units:
+            units.append(tap(kind, net))
+        units.append(dev(key, base + (index < extra)))
+    return units
 
-    # well labels on the tie metal, by the flat names of the extraction
-    a.label_tap(0, flat(out))
-    b.label_tap(0, flat(gp))
-    d.label_tap(len(d.cells) - 1, flat(gn))
 
-    rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (c, "VDD", "sd"), (d, "VSS", "sd"),
-             (b, "VBN", "gate"), (c, "VBP", "gate")]
-    return {"x": x, "width": right + 0.6 * len(names) + 0.3, "height": height, "rails": rails,
-            "top": top_y, "bottom": bottom_y}
+def alike(groups):
+    """Stop unless the devices of each group share w, l and ng."""
+    for keys in groups:
+        sizes = {key: (DEVICES[key]["w"], DEVICES[key]["l"], DEVICES[key]["ng"]) for key in keys}
+        if len(set(sizes.values())) > 1:
+            listed = ", ".join(f"{key} w={w:g} l={l:g} ng={ng}" for key, (w, l, ng) in sizes.items())
+            raise SystemExit(f"core: the cross needs like devices in every quadrant: {listed}")
+
+
+# ------------------------------------------------------------------------------
+# Output pair and follower quadrant
+# ------------------------------------------------------------------------------
+# The four quadrants (ccii 1, ccii 2, output A, output B) are one drawing,
+# mirrored into a cross: the conveyors on one diagonal and the transresistor
+# outputs on the other. The shared replica is split in halves between the two
+# transresistor quadrants, so its centroid is the centre of the cross. Local
+# y = 0 faces the centre, local x = 0 the outer trunks, and the spine of M3
+# columns runs along the inner edge.
+SPINE = ("gn", "gp", "dp", "dn", "y", "out")
+
+
+class Quadrant:
+    def __init__(self, keys, share=None):
+        def count(role):
+            return fingers(keys[role]) if share is None else halves(keys[role])[share]
+
+        def net(role, terminal):
+            return DEVICES[keys[role]][terminal]
+
+        self.gp, self.gn, self.out = net("MN1", "s"), net("MP1", "s"), net("MN2", "s")
+        self.y_in, self.dn, self.dp = net("MN1", "g"), net("MN2", "d"), net("MP2", "d")
+        gp, gn, out, y_in = self.gp, self.gn, self.out, self.y_in
+
+        # rows from the centre outwards
+        self.a = Strip([well("iso"), tap("ptap", out), *runs(keys["MN2"], "ptap", out), tap("ptap", out), endwell()],
+                       sd=[self.dn, out, "VDD"], gate=[gn])
+        self.b = Strip([well("iso"), tap("ptap", gp), dev(keys["MN1"], count("MN1")), endwell(),
+                        gap(2 * WELL + RING), dev(keys["MNB"], count("MNB")), tap("ptap", "VSS")],
+                       sd=[gp, "VSS", "VDD"], gate=[y_in, "VBN"])
+        self.c = Strip([well("nwell"), tap("ntap", "VDD"), dev(keys["MPB"], count("MPB")), endwell()],
+                       sd=["VDD", gn], gate=["VBP"])
+        self.d = Strip([well("nwell"), tap("ntap", out), *runs(keys["MP2"], "ntap", out), tap("ntap", out), endwell(),
+                        gap(2 * WELL + 1.8), well("nwell"), dev(keys["MP1"], count("MP1")), tap("ntap", gn), endwell()],
+                       sd=["VSS", self.dp, out, gn], gate=[gp, y_in])
+
+    @property
+    def right(self):
+        a, b, c, d = self.a, self.b, self.c, self.d
+        return max(a.left + a.width + WELL + RING, b.left + b.width, c.left + c.width + WELL, d.left + d.width + WELL)
+
+    def draw(self, frame, right, links):
+        """Place the rows; links maps a spine column to the y of its centre line."""
+        a, b, c, d, gn, gp = self.a, self.b, self.c, self.d, self.gn, self.gp
+
+        # the last tracks of rows a and b are both VDD and are drawn as one; c and d
+        # share gn the same way unless the well spacing pushes d further out
+        ya = a.gate_extent + SPACE
+        yb = ya + a.track("VDD", "sd")[0] + b.track("VDD", "sd")[0]
+        yc = yb + b.gate_extent + SPACE + c.gate_extent
+        yd = yc + c.track(gn, "sd")[0] + d.track(gn, "sd")[0]
+        wells = yc + c.top + d.top + 2 * WELL + 1.8
+        if yd < wells:
+            yd = max(wells, yc + c.sd_extent + SPACE + d.sd_extent)
+        self.height = yd + d.gate_extent + SPACE
+        a.place(frame.at(a.left, ya))
+        b.place(frame.at(b.left, yb, fy=-1))
+        c.place(frame.at(c.left, yc))
+        d.place(frame.at(d.left, yd, fy=-1))
+
+        # spine along the inner edge
+        self.x = {name: frame.point(right + 0.6 + 0.6 * i, 0)[0] for i, name in enumerate(SPINE)}
+        self.top = frame.point(0, self.height)[1]
+        self.width = right + 0.6 * len(SPINE) + 0.3
+
+        def ends(name):
+            if name in links:
+                GLOBAL.via(V3, self.x[name], links[name])
+                return [links[name]]
+            return [self.top]
+
+        x = self.x
+        column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")], ends=ends("gn") if "gn" in links else [])
+        column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")], ends=ends("gp") if "gp" in links else [])
+        column(x["dp"], [(d, self.dp, "sd")], ends=[self.top])
+        column(x["dn"], [(a, self.dn, "sd")], ends=[self.top])
+        low, high = column(x["y"], [(b, self.y_in, "gate"), (d, self.y_in, "gate")],
+                           ends=ends("y") if "y" in links else [])
+        GLOBAL.label(M3, self.y_in, x["y"], (low + high) / 2)
+        low, high = column(x["out"], [(a, self.out, "sd"), (d, self.out, "sd")], ends=ends("out"))
+        GLOBAL.label(M3, self.out, x["out"], (low + high) / 2)
+
+        # well labels on the tie metal, by the flat names of the extraction
+        a.label_tap(0, flat(self.out))
+        b.label_tap(0, flat(gp))
+        d.label_tap(len(d.cells) - 1, flat(gn))
+
+        self.rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (c, "VDD", "sd"), (d, "VSS", "sd"),
+                      (b, "VBN", "gate"), (c, "VBP", "gate")]
+        return self
 
 
 # ------------------------------------------------------------------------------
 # Mirror band
 # ------------------------------------------------------------------------------
-# A band holds one conveyor's Z mirrors, cascodes and the rectifier splitters on
-# its Z outputs, and one transresistor's drain diodes. The band above the
-# cross carries rect_pos's output mirror, the one below rect_neg's. Each mirror
-# group is split in two mirrored halves around the splitters, so it is common
-# centroid and the splitter nodes stay short. The node tracks come first in
-# both rows and the small splitters are raised to the track side, so that no
-# node stub climbs over other tracks. One M3 column per node joins the rows.
+# A band holds one conveyor's Z mirrors and cascodes, the rectifier splitters
+# on its Z outputs, one transresistor output's drain diodes and one
+# rectifier's output mirror. Each mirror group is split in two mirrored halves
+# around the splitters, so it is common centroid and the splitter nodes stay
+# short. The node tracks come first in both rows and the small splitters are
+# raised to the track side, so that no node stub climbs over other tracks.
+# One M3 column per node joins the rows.
 
 
-def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns):
+def band(frame, cc, diodes, splitters, own, columns):
+    """splitters lists (NMOS, PMOS, input node) of each splitter pair, drawn in that order."""
     def net(device, terminal):
         return DEVICES[device][terminal]
 
-    dn, dp = net(f"{cc}.MPD", "d"), net(f"{cc}.MND", "d")
-    cp, pc, nc = net(f"{cc}.MPC2", "d"), net(f"{cc}.MPC1", "d"), net(f"{cc}.MNC2", "d")
-    zp, zn = net(f"{cc}.MPZP", "d"), net(f"{cc}.MPZN", "d")
-    czp, cn, czn = net(f"{cc}.MNZP", "d"), net(f"{cc}.MNC1", "d"), net(f"{cc}.MNZN", "d")
-    tdn, tdp = net(f"{tr}.MPD", "d"), net(f"{tr}.MND", "d")
-    n_pos, p_pos = split_pos
-    n_neg, p_neg = split_neg
-    k_pos, k_neg = net(n_pos, "d"), net(p_neg, "d")
-    # splitter sources land on the inputs that the caller names
-    alias = {(n_pos, "s"): input_pos, (p_pos, "s"): input_pos, (n_neg, "s"): input_neg, (p_neg, "s"): input_neg}
+    def key(name):
+        return f"{cc}.{name}"
 
-    # N row: both Z cascodes stand next to the splitters, ZP innermost, so
-    # MNZPC no longer shares a drain with MNZP. The two halves of a cascode
-    # source are joined by a track, and diode drains go to their gate tracks.
-    left = [dev(f"{cc}.MNC2", 1, True), dev(f"{cc}.MND", 1), dev(f"{cc}.MNCC", 1, True), dev(f"{cc}.MNC1", 1, True),
-            dev(f"{cc}.MNZP", 1), dev(f"{cc}.MNZN", 1), dev(f"{cc}.MNZNC", 1), dev(f"{cc}.MNZPC", 1)]
-    right = [dev(key, ng, not flip) for _, key, ng, flip, _ in reversed(left)]
-    n_units = [tap("ptap", "VSS")] + left + [dev(n_pos, 1, raised=True), tap("ptap", "VSS"), dev(n_neg, 1, raised=True)]
-    n_units += right
-    n_units += [tap("ptap", "VSS"), dev(f"{tr}.MND", 2)]
+    dn, dp = net(key("MPD"), "d"), net(key("MND"), "d")
+    zp, zn = net(key("MPZP"), "d"), net(key("MPZN"), "d")
+    czp, czn = net(key("MNZP"), "d"), net(key("MNZN"), "d")
+    tr_n, tr_p = diodes
+    tdn, tdp = net(tr_p, "d"), net(tr_n, "d")
+    k_pos, k_neg = net("XRP.MPK", "d"), net("XRN.MNK", "d")
+
+    # splitter sources land on the inputs that the caller names
+    alias = {}
+    for n_key, p_key, node in splitters:
+        alias[(n_key, "s")] = alias[(p_key, "s")] = node
+
+    def middle(kind, column):
+        units = []
+        for n_key, p_key, _ in splitters:
+            if units:
+                units.append(tap(kind, "VSS" if kind == "ptap" else "VDD"))
+            units.append(dev(n_key if column == "n" else p_key, fingers(n_key if column == "n" else p_key),
+                             raised=True))
+        return units
+
+    # N row: both Z cascodes stand next to the splitters, ZP innermost. The
+    # diode drains go to their gate tracks.
+    left = [key("MND"), key("MNZP"), key("MNZN"), key("MNZNC"), key("MNZPC")]
+    n_units = [tap("ptap", "VSS")] + [half(name, 0) for name in left] + middle("ptap", "n")
+    n_units += [half(name, 1, True) for name in reversed(left)]
+    n_units += [tap("ptap", "VSS"), *runs(tr_n, "ptap", "VSS"), tap("ptap", "VSS")]
+    n_sd = [zp, zn, "VSS", czn, czp]
+    n_gate = [dp, "VNC", "VSN", tdp]
+    out = None
     if own == "neg":
         out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
-        n_units += [dev("XRN.MNK", 1, True), dev("XRN.MNO", 1), dev("XRN.MNO", 1, True), dev("XRN.MNK", 1),
-                    dev("XRN.MNOC", 2)]
-        n_sd = [zp, zn, "VSS", cn, czn, czp, (pc, kc), (k_pos, out), "VDD"]
-        n_gate = [dp, nc, "VNC", "VSN", tdp, k_neg]
+        n_units += [half("XRN.MNK", 0, True), half("XRN.MNO", 0), half("XRN.MNO", 1, True), half("XRN.MNK", 1),
+                    dev("XRN.MNOC", fingers("XRN.MNOC")), tap("ptap", "VSS")]
+        n_sd += [kc, k_pos, out]
+        n_gate += [k_neg]
     else:
-        out = net("XRP.MPO", "d")
-        n_sd = [zp, zn, "VSS", cn, czn, czp, pc, k_pos, "VDD"]
-        n_gate = [dp, nc, "VNC", "VSN", tdp]
-    n_units += [tap("ptap", "VSS")]
-    n_strip = Strip(n_units, n_sd, n_gate, alias=alias, rail="VSS")
+        n_sd += [k_pos]
+    n_strip = Strip(n_units, n_sd + ["VDD"], n_gate, alias=alias, rail="VSS")
 
     # P row: ZN innermost, so each node has one short and one long track
-    half = [f"{cc}.MPD", f"{cc}.MPC2", f"{cc}.MPC1", f"{cc}.MPZP", f"{cc}.MPZN"]
-    p_units = [well("nwell"), tap("ntap", "VDD")] + [dev(key, 2) for key in half]
-    p_units += [dev(p_pos, 1, raised=True), tap("ntap", "VDD"), dev(p_neg, 1, raised=True)]
-    p_units += [dev(key, 2) for key in reversed(half)] + [dev(f"{cc}.MPCC", 4)]
+    left = [key("MPD"), key("MPZP"), key("MPZN")]
+    p_units = [well("nwell"), tap("ntap", "VDD")] + [half(name, 0) for name in left] + middle("ntap", "p")
+    p_units += [half(name, 1, True) for name in reversed(left)]
+    p_units += [tap("ntap", "VDD"), *runs(tr_p, "ntap", "VDD")]
+    p_sd = [zn, zp, "VDD", k_neg]
+    p_gate = [dn, "VSP", tdn]
     if own == "pos":
-        p_units += [dev("XRP.MPK", 1, True), dev("XRP.MPO", 1), dev("XRP.MPO", 1, True), dev("XRP.MPK", 1)]
-        p_sd = [zn, zp, "VDD", cp, nc, (k_neg, out), "VSS"]
-        p_gate = [dn, pc, "VPC", "VSP", tdn, k_pos]
-    else:
-        p_sd = [zn, zp, "VDD", cp, nc, k_neg, "VSS"]
-        p_gate = [dn, pc, "VPC", "VSP", tdn]
-    p_units += [dev(f"{tr}.MPD", 4), tap("ntap", "VDD"), endwell()]
-    p_strip = Strip(p_units, p_sd, p_gate, alias=alias, rail="VDD")
+        out = net("XRP.MPO", "d")
+        p_units += [half("XRP.MPK", 0, True), half("XRP.MPO", 0), half("XRP.MPO", 1, True), half("XRP.MPK", 1)]
+        p_sd += [out]
+        p_gate += [k_pos]
+    p_units += [tap("ntap", "VDD"), endwell()]
+    p_strip = Strip(p_units, p_sd + ["VSS"], p_gate, alias=alias, rail="VDD")
 
-    # rows, with the splitters of both rows on one vertical
+    # rows, with the splitters of both rows centred on one vertical
     y_n = n_strip.gate_extent
     y_p = max(y_n + n_strip.sd_extent + SPACE + p_strip.sd_extent, y_n + n_strip.top + p_strip.top + 2 * WELL)
-    split_n = [c for c in n_strip.cells if c.get("key") in (n_pos, n_neg)]
-    split_p = [c for c in p_strip.cells if c.get("key") in (p_pos, p_neg)]
-    middle = (split_n[0]["x"] + split_n[1]["x"] + split_n[1]["width"]) / 2
-    shift = middle - (split_p[0]["x"] + split_p[1]["x"] + split_p[1]["width"]) / 2
+    names = {name for names in splitters for name in names[:2]}
+
+    def centre(strip):
+        cells = [cell for cell in strip.cells if cell.get("key") in names]
+        return (cells[0]["x"] + cells[-1]["x"] + cells[-1]["width"]) / 2
+
+    mid = centre(n_strip)
     n_strip.place(frame.at(0, y_n))
-    p_strip.place(frame.at(shift, y_p, fy=-1))
+    p_strip.place(frame.at(mid - centre(p_strip), y_p, fy=-1))
     height = y_p + p_strip.gate_extent
 
-    # columns from the stages
+    # columns from the quadrants
     column(columns["cc_dn"], [(p_strip, dn, "gate")], ends=[columns["from"]])
     column(columns["cc_dp"], [(n_strip, dp, "gate")], ends=[columns["from"]])
     column(columns["tr_dn"], [(p_strip, tdn, "gate")], ends=[columns["from"]])
@@ -604,20 +687,25 @@ def band(frame, cc, tr, split_pos, split_neg, input_pos, input_neg, own, columns
 
     # one column per splitter node, the zn one clear of the splitter vias
     def at(offset):
-        return frame.point(middle + offset, 0)[0]
+        return frame.point(mid + offset, 0)[0]
 
     low, high = column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
     GLOBAL.label(M3, flat(zp), at(-1.5), (low + high) / 2)
     low, high = column(at(0.6), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
     GLOBAL.label(M3, flat(zn), at(0.6), (low + high) / 2)
-    column(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
-    column(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
-    column(at(-3.6), [(p_strip, pc, "gate"), (n_strip, pc, "sd")])
-    column(at(3.6), [(p_strip, nc, "sd"), (n_strip, nc, "gate")])
+    join(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
+    join(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
 
     rails = [(n_strip, "VSS", "sd"), (p_strip, "VDD", "sd"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
-             (p_strip, "VPC", "gate"), (p_strip, "VSP", "gate")]
+             (p_strip, "VSP", "gate")]
     return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg}
+
+
+def join(x, hits):
+    """Column over the rows that have a device on the net; nothing for fewer than two."""
+    used = [hit for hit in hits if hit[0].uses(hit[1])]
+    if len(used) > 1:
+        column(x, used)
 
 
 # ------------------------------------------------------------------------------
@@ -657,51 +745,62 @@ def pcells(path):
     return gdstk.read_gds(str(path)).cells
 
 
+def quadrant_keys(block, suffix=""):
+    keys = {role: f"{block}.{role}" for role in ("MN1", "MP1", "MNB", "MPB")}
+    keys.update({role: f"{block}.{role}{suffix}" for role in ("MN2", "MP2")})
+    return keys
+
+
 def main():
     out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
-    middle, centre_gap = 1.6, 2.4
 
-    # cross of stages: ccii 1 and 2 on one diagonal, transres A and B on the other
-    cc1 = stage(Frame(0, middle / 2), "XCC1", "down", False)
-    width = 2 * cc1["width"] + centre_gap
-    ta = stage(Frame(width, middle / 2, -1, 1), "XTA", "up", True)
-    tb = stage(Frame(0, -middle / 2, 1, -1), "XTB", "up", True)
-    cc2 = stage(Frame(width, -middle / 2, -1, -1), "XCC2", "down", False)
+    # cross of quadrants: ccii 1 and 2 on one diagonal, outputs A and B on the other
+    alike([[f"{block}.{role}" for block in ("XCC1", "XCC2")] + [f"XT.{role}A", f"XT.{role}B"]
+           for role in ("MN2", "MP2")])
+    alike([[f"{block}.{role}" for block in ("XCC1", "XCC2", "XT")] for role in ("MN1", "MP1", "MNB", "MPB")])
+    cc1, cc2 = Quadrant(quadrant_keys("XCC1")), Quadrant(quadrant_keys("XCC2"))
+    ta, tb = Quadrant(quadrant_keys("XT", "A"), share=0), Quadrant(quadrant_keys("XT", "B"), share=1)
+    right = max(quadrant.right for quadrant in (cc1, cc2, ta, tb))
+
+    # centre lines: X between the conveyors, the replica's VCM, GP and GN between the outputs
+    lines = {"X": 0.9, "VCM": 0.3, "GP": -0.3, "GN": -0.9}
+    middle, centre_gap = 2.4, 2.4
+    width = 2 * (right + 0.6 * len(SPINE) + 0.3) + centre_gap
+    cc1.draw(Frame(0, middle / 2), right, {"out": lines["X"]})
+    cc2.draw(Frame(width, -middle / 2, -1, -1), right, {"out": lines["X"]})
+    replica = {"y": lines["VCM"], "gp": lines["GP"], "gn": lines["GN"]}
+    ta.draw(Frame(width, middle / 2, -1, 1), right, replica)
+    tb.draw(Frame(0, -middle / 2, 1, -1), right, replica)
     centre = width / 2
-
-    def first_edge(name):
-        # stage edge that the first end of each centre link leaves from
-        return middle / 2 if name == "X" else -middle / 2
-
-    # X between the conveyors and VCM between the transresistors, in M4 across the centre
-    for name, first, second, y in (("X", cc1["x"]["out"], cc2["x"]["out"], 0.4),
-                                   ("VCM", tb["x"]["y"], ta["x"]["y"], -0.4)):
-        for x, edge in ((first, first_edge(name)), (second, -first_edge(name))):
-            column(x, [], ends=[edge, y], net=name)
-            GLOBAL.via(V3, x, y)
-        GLOBAL.rect(M4, min(first, second) - 0.15, y - 0.13, max(first, second) + 0.15, y + 0.13)
+    for name, first, second in (("X", cc1, cc2), ("VCM", tb, ta), ("GP", tb, ta), ("GN", tb, ta)):
+        role = {"X": "out", "VCM": "y"}.get(name, name.lower())
+        x0, x1 = sorted((first.x[role], second.x[role]))
+        GLOBAL.rect(M4, x0 - 0.15, lines[name] - 0.13, x1 + 0.15, lines[name] + 0.13)
 
     # mirror bands above and below
-    rise = middle / 2 + cc1["height"]
-    upper = band(Frame(0, rise + SPACE), "XCC1", "XTA", ("XRP.MNA", "XRP.MPA"), ("XRN.MNA", "XRN.MPA"),
-                 "ZP1", "ZN1", "pos",
-                 {"cc_dn": cc1["x"]["dn"], "cc_dp": cc1["x"]["dp"], "tr_dn": ta["x"]["dn"],
-                  "tr_dp": ta["x"]["dp"], "tr_out": ta["x"]["out"], "from": rise})
-    lower = band(Frame(width, -rise - SPACE, -1, -1), "XCC2", "XTB", ("XRP.MNB", "XRP.MPB"),
-                 ("XRN.MNB", "XRN.MPB"), "ZP2", "ZN2", "neg",
-                 {"cc_dn": cc2["x"]["dn"], "cc_dp": cc2["x"]["dp"], "tr_dn": tb["x"]["dn"],
-                  "tr_dp": tb["x"]["dp"], "tr_out": tb["x"]["out"], "from": -rise})
+    rise = middle / 2 + max(cc1.height, ta.height)
+    upper = band(Frame(0, rise + SPACE), "XCC1", ("XT.MNDA", "XT.MPDA"),
+                 [("XRP.MNA", "XRP.MPA", "ZP1"), ("XRN.MNA", "XRN.MPA", "ZN1")], "pos",
+                 {"cc_dn": cc1.x["dn"], "cc_dp": cc1.x["dp"], "tr_dn": ta.x["dn"],
+                  "tr_dp": ta.x["dp"], "tr_out": ta.x["out"], "from": rise})
+    lower = band(Frame(width, -rise - SPACE, -1, -1), "XCC2", ("XT.MNDB", "XT.MPDB"),
+                 [("XRP.MNB", "XRP.MPB", "ZP2"), ("XRN.MNB", "XRN.MPB", "ZN2")], "neg",
+                 {"cc_dn": cc2.x["dn"], "cc_dp": cc2.x["dp"], "tr_dn": tb.x["dn"],
+                  "tr_dp": tb.x["dp"], "tr_out": tb.x["out"], "from": -rise})
 
     # rectifier mirror nodes through the centre gap
-    column(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["n"], upper["k_pos"], "sd"),
-                          (lower["n"], lower["k_pos"], "sd")])
-    column(centre + 0.6, [(upper["p"], upper["k_neg"], "sd"), (lower["p"], lower["k_neg"], "sd"),
-                          (lower["n"], lower["k_neg"], "gate")])
+    join(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["n"], upper["k_pos"], "sd"),
+                        (lower["n"], lower["k_pos"], "sd")])
+    join(centre + 0.6, [(upper["p"], upper["k_neg"], "sd"), (lower["p"], lower["k_neg"], "sd"),
+                        (lower["n"], lower["k_neg"], "gate")])
 
     # trunks on both sides, joined in M4 over the upper band
     left, right = trunk_positions(width)
-    for block in (cc1, ta, tb, cc2, upper, lower):
+    for block in (cc1, ta, tb, cc2):
+        for strip, net, side in block.rails:
+            trunk_tap(strip, net, side, left, right)
+    for block in (upper, lower):
         for strip, net, side in block["rails"]:
             trunk_tap(strip, net, side, left, right)
     bottom, ceiling = -rise - SPACE - lower["height"], rise + SPACE + upper["height"]
