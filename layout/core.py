@@ -42,8 +42,8 @@ TRACK    = 0.26     # signal track and column width
 RAIL     = 1.00     # VDD and VSS track width
 SPACE    = 0.24     # track to track
 NODE_TRACK = 0.20   # splitter node tracks, narrow and kept apart
-NODE_SPACE = 0.60
-NODE_APART = 1.20   # between the two node tracks of a row
+NODE_SPACE = 1.20
+NODE_APART = 2.00   # between the two node tracks of a row
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
 TRUNK    = 2.00     # VDD and VSS trunk width
@@ -163,7 +163,7 @@ class Frame:
                 self.rect(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         half_x, half_y = (columns - 1) * pitch / 2, (rows - 1) * pitch / 2
         for metal in (VIA_BELOW[layer], VIA_ABOVE[layer]):
-            along, across = (0.145, 0.13) if metal in (M2, M4) else (0.13, 0.145) if metal == M3 else (0.145, 0.145)
+            along, across = (0.145, 0.13) if metal in (M2, M4) else (0.13, 0.145)
             self.rect(metal, x - half_x - along, y - half_y - across, x + half_x + along, y + half_y + across)
 
     def place(self, name, x, y, flip=False):
@@ -225,9 +225,10 @@ class Strip:
 
     iso_clear = 0.0
 
-    def __init__(self, units, sd, gate, alias=None, tap_height=None, rail=None):
+    def __init__(self, units, sd, gate, alias=None, tap_height=None, rail=None, raised=False):
         self.sd, self.gate = [self.tuple(t) for t in sd], [self.tuple(t) for t in gate]
         self.rail = rail or self.sd[0][0]
+        self.raised = raised
         self.reaches = {}
         self.cells, self.wells, self.stubs, self.gates = [], [], [], []
         self.frame = None
@@ -262,10 +263,10 @@ class Strip:
             for offset, net in cell["stripes"]:
                 shared = [s for s in self.stubs if abs(s[0] - (x + offset)) < 0.01]
                 if shared:
-                    shared[0][3] = True
+                    shared[0][4] = True
                 else:
-                    self.stubs.append([x + offset, cell["y"] + cell["height"] - (0.3 if cell["type"] == "tap" else 0),
-                                       net, False])
+                    inset = 0.3 if cell["type"] == "tap" else 0.0
+                    self.stubs.append([x + offset, cell["y"] + cell["height"] - inset, cell["y"] + inset, net, False])
             self.gates += [(x + offset, cell["y"], net, cell["l"]) for offset, net in cell["gates"]]
         self.width = max(c["x"] + c["width"] for c in self.cells)
 
@@ -308,7 +309,7 @@ class Strip:
             stripes = [(width - x, net) for x, net in stripes]
             gates = [(width - x, net) for x, net in gates]
         return {"type": device["kind"], "name": name, "width": width, "height": single, "l": length,
-                "y": self.top - single if raised else 0.0,
+                "y": self.top - single if raised or self.raised else 0.0,
                 "stripes": stripes, "gates": gates, "flip": flip, "key": key}
 
     @staticmethod
@@ -358,11 +359,11 @@ class Strip:
             x = cell["x"] + (cell["width"] if cell["flip"] else 0)
             frame.place(cell["name"], x, cell["y"], cell["flip"])
         # a diffusion shared by a mirror and its cascode needs no stub
-        for x, start, net, shared in self.stubs:
+        for x, upper, lower, net, shared in self.stubs:
             if net in self.sd_y:
-                self.stub(x, start, net, "sd")
+                self.stub(x, upper, net, "sd")
             elif net in self.gate_y:
-                self.stub(x, 0.0, net, "gate")
+                self.stub(x, lower, net, "gate")
             elif not shared:
                 raise KeyError(f"no track for {net}")
         for x, y, net, length in self.gates:
@@ -379,8 +380,18 @@ class Strip:
         y, _ = self.track(net, side)
         low, high = sorted((start, y))
         self.frame.rect(M1, x - 0.13, low, x + 0.13, high)
-        self.frame.via(V1, x, y)
         self.reaches.setdefault((net, side), []).append(x)
+
+        # Two rows that share a track can land stubs a hair apart, and their
+        # vias would merge into one too wide. The later stub then steps over
+        # to the earlier via in M1.
+        here = self.frame.point(x, y)
+        for other in LANDINGS.setdefault((net, round(here[1], 3)), []):
+            if abs(other - here[0]) < 0.41:
+                GLOBAL.rect(M1, min(other, here[0]) - 0.13, here[1] - 0.13, max(other, here[0]) + 0.13, here[1] + 0.13)
+                return
+        LANDINGS[(net, round(here[1], 3))].append(here[0])
+        self.frame.via(V1, x, y)
 
     def uses(self, net):
         return any(net == n for cell in self.cells for _, n in cell["stripes"]) or any(g[2] == net for g in self.gates)
@@ -454,6 +465,7 @@ class Strip:
 
 
 STRIPS = []
+LANDINGS = {}
 
 # ------------------------------------------------------------------------------
 # Finger counts
@@ -630,43 +642,39 @@ def band(frame, cc, diodes, splitters, own, columns):
                              raised=True))
         return units
 
-    # N row: both Z cascodes stand next to the splitters, ZP innermost. The
-    # diode drains go to their gate tracks.
-    left = [key("MND"), key("MNZP"), key("MNZN"), key("MNZNC"), key("MNZPC")]
+    # N row: both Z cascodes stand next to the splitters, ZN innermost. Only
+    # the node tracks lie on the side that faces the P row, and every other
+    # net, diode drains included, goes down to the gate side.
+    left = [key("MND"), key("MNZP"), key("MNZN"), key("MNZPC"), key("MNZNC")]
     n_units = [tap("ptap", "VSS")] + [half(name, 0) for name in left] + middle("ptap", "n")
     n_units += [half(name, 1, True) for name in reversed(left)]
     n_units += [tap("ptap", "VSS"), *runs(tr_n, "ptap", "VSS"), tap("ptap", "VSS")]
-    n_sd = [zp, zn, "VSS", czn, czp]
-    n_gate = [dp, "VNC", "VSN", tdp]
+    n_gate = ["VSS", czn, czp, dp, "VNC", "VSN", tdp, k_pos]
     out = None
     if own == "neg":
         out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
         n_units += [half("XRN.MNK", 0, True), half("XRN.MNO", 0), half("XRN.MNO", 1, True), half("XRN.MNK", 1),
                     dev("XRN.MNOC", fingers("XRN.MNOC")), tap("ptap", "VSS")]
-        n_sd += [kc, k_pos, out]
-        n_gate += [k_neg]
-    else:
-        n_sd += [k_pos]
-    n_strip = Strip(n_units, n_sd + ["VDD"], n_gate, alias=alias, rail="VSS")
+        n_gate += [k_neg, kc, out]
+    n_strip = Strip(n_units, [zn, zp], n_gate + ["VDD"], alias=alias, rail="VSS", raised=True)
 
-    # P row: ZN innermost, so each node has one short and one long track
+    # P row: ZN innermost as well
     left = [key("MPD"), key("MPZP"), key("MPZN")]
     p_units = [well("nwell"), tap("ntap", "VDD")] + [half(name, 0) for name in left] + middle("ntap", "p")
     p_units += [half(name, 1, True) for name in reversed(left)]
     p_units += [tap("ntap", "VDD"), *runs(tr_p, "ntap", "VDD")]
-    p_sd = [zn, zp, "VDD", k_neg]
-    p_gate = [dn, "VSP", tdn]
+    p_gate = ["VDD", dn, "VSP", tdn, k_neg]
     if own == "pos":
         out = net("XRP.MPO", "d")
         p_units += [half("XRP.MPK", 0, True), half("XRP.MPO", 0), half("XRP.MPO", 1, True), half("XRP.MPK", 1)]
-        p_sd += [out]
-        p_gate += [k_pos]
+        p_gate += [k_pos, out]
     p_units += [tap("ntap", "VDD"), endwell()]
-    p_strip = Strip(p_units, p_sd + ["VSS"], p_gate, alias=alias, rail="VDD")
+    p_strip = Strip(p_units, [zn, zp], p_gate + ["VSS"], alias=alias, rail="VDD", raised=True)
 
-    # rows, with the splitters of both rows centred on one vertical
+    # rows, with the splitters of both rows centred on one vertical and the
+    # outer ZP tracks of both rows drawn as one
     y_n = n_strip.gate_extent
-    y_p = max(y_n + n_strip.sd_extent + SPACE + p_strip.sd_extent, y_n + n_strip.top + p_strip.top + 2 * WELL)
+    y_p = y_n + n_strip.track(zp, "sd")[0] + p_strip.track(zp, "sd")[0]
     names = {name for names in splitters for name in names[:2]}
 
     def centre(strip):
@@ -683,20 +691,20 @@ def band(frame, cc, diodes, splitters, own, columns):
     column(columns["cc_dp"], [(n_strip, dp, "gate")], ends=[columns["from"]])
     column(columns["tr_dn"], [(p_strip, tdn, "gate")], ends=[columns["from"]])
     column(columns["tr_dp"], [(n_strip, tdp, "gate")], ends=[columns["from"]])
-    column(columns["tr_out"], [(p_strip if own == "pos" else n_strip, out, "sd")], ends=[columns["from"]])
+    column(columns["tr_out"], [(p_strip if own == "pos" else n_strip, out, "gate")], ends=[columns["from"]])
 
-    # one column per splitter node, the zn one clear of the splitter vias
+    # the ZN tracks joined by a column clear of the splitter vias
     def at(offset):
         return frame.point(mid + offset, 0)[0]
 
-    low, high = column(at(-1.5), [(p_strip, zp, "sd"), (n_strip, zp, "sd")])
-    GLOBAL.label(M3, flat(zp), at(-1.5), (low + high) / 2)
+    x, y = frame.point(mid, n_strip.track(zp, "sd")[0] + y_n)
+    GLOBAL.label(M2, flat(zp), x, y)
     low, high = column(at(0.6), [(p_strip, zn, "sd"), (n_strip, zn, "sd")])
     GLOBAL.label(M3, flat(zn), at(0.6), (low + high) / 2)
-    join(at(-3.0), [(p_strip, "VSS", "sd"), (n_strip, "VSS", "sd")])
-    join(at(3.0), [(p_strip, "VDD", "sd"), (n_strip, "VDD", "sd")])
+    join(at(-3.0), [(p_strip, "VSS", "gate"), (n_strip, "VSS", "gate")])
+    join(at(3.0), [(p_strip, "VDD", "gate"), (n_strip, "VDD", "gate")])
 
-    rails = [(n_strip, "VSS", "sd"), (p_strip, "VDD", "sd"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
+    rails = [(n_strip, "VSS", "gate"), (p_strip, "VDD", "gate"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
              (p_strip, "VSP", "gate")]
     return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg}
 
@@ -790,9 +798,9 @@ def main():
                   "tr_dp": tb.x["dp"], "tr_out": tb.x["out"], "from": -rise})
 
     # rectifier mirror nodes through the centre gap
-    join(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["n"], upper["k_pos"], "sd"),
-                        (lower["n"], lower["k_pos"], "sd")])
-    join(centre + 0.6, [(upper["p"], upper["k_neg"], "sd"), (lower["p"], lower["k_neg"], "sd"),
+    join(centre - 0.6, [(upper["p"], upper["k_pos"], "gate"), (upper["n"], upper["k_pos"], "gate"),
+                        (lower["n"], lower["k_pos"], "gate")])
+    join(centre + 0.6, [(upper["p"], upper["k_neg"], "gate"), (lower["p"], lower["k_neg"], "gate"),
                         (lower["n"], lower["k_neg"], "gate")])
 
     # trunks on both sides, joined in M4 over the upper band
