@@ -764,9 +764,12 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
 
     # cross of quadrants: ccii 1 and 2 on one diagonal, outputs A and B on the other
-    alike([[f"{block}.{role}" for block in ("XCC1", "XCC2")] + [f"XT.{role}A", f"XT.{role}B"]
-           for role in ("MN2", "MP2")])
-    alike([[f"{block}.{role}" for block in ("XCC1", "XCC2", "XT")] for role in ("MN1", "MP1", "MNB", "MPB")])
+    alike([["XCC1.MN2", "XCC2.MN2", "XT.MN2A", "XT.MN2B"],
+           ["XCC1.MP2", "XCC2.MP2", "XT.MP2A", "XT.MP2B"],
+           ["XCC1.MN1", "XCC2.MN1", "XT.MN1"],
+           ["XCC1.MP1", "XCC2.MP1", "XT.MP1"],
+           ["XCC1.MNB", "XCC2.MNB", "XT.MNB"],
+           ["XCC1.MPB", "XCC2.MPB", "XT.MPB"]])
     cc1, cc2 = Quadrant(quadrant_keys("XCC1")), Quadrant(quadrant_keys("XCC2"))
     ta, tb = Quadrant(quadrant_keys("XT", "A"), share=0), Quadrant(quadrant_keys("XT", "B"), share=1)
     right = max(quadrant.right for quadrant in (cc1, cc2, ta, tb))
