@@ -22,7 +22,8 @@ XCY    Y    VSS  cparasitic c=11f
 XCX    X    VSS  cparasitic c=12.5f
 XCZP   ZP   VSS  cparasitic c=11f
 XCZN   ZN   VSS  cparasitic c=11f
-XISOX  X    VDD  VSS       isolbox      w=35u  l=8u
+* outline of MN2's isolation ring in the drawn core
+XISOX  X    VDD  VSS       isolbox      w=79.86u l=8.44u
 .ends ccii_loaded
 
 * ------------------------------------------------------------------------------

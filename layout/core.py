@@ -42,8 +42,8 @@ TRACK    = 0.26     # signal track and column width
 RAIL     = 1.00     # VDD and VSS track width
 SPACE    = 0.24     # track to track
 NODE_TRACK = 0.20   # splitter node tracks, narrow and kept apart
-NODE_SPACE = 1.20
-NODE_APART = 2.00   # between the two node tracks of a row
+NODE_SPACE = 0.60
+NODE_APART = 1.20   # between the two node tracks of a row
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both sides (NW.e1)
 TRUNK    = 2.00     # VDD and VSS trunk width
@@ -482,13 +482,13 @@ def halves(key):
     return count // 2, count - count // 2
 
 
-def half(key, side, flip=False, raised=False):
-    return dev(key, halves(key)[side], flip, raised)
+def half(key, side, flip=False):
+    return dev(key, halves(key)[side], flip)
 
 
-def runs(key, kind, net, count=None):
+def runs(key, kind, net):
     """A device in runs of at most RUN um, with a tie between two runs."""
-    count = fingers(key) if count is None else count
+    count = fingers(key)
     pitch = DEVICES[key]["l"] + FINGER
     pieces = max(1, math.ceil(count * pitch / (RUN - END)))
     base, extra = divmod(count, pieces)
@@ -574,21 +574,20 @@ class Quadrant:
         self.top = frame.point(0, self.height)[1]
         self.width = right + 0.6 * len(SPINE) + 0.3
 
-        def ends(name):
-            if name in links:
-                GLOBAL.via(V3, self.x[name], links[name])
-                return [links[name]]
-            return [self.top]
+        def link(name, otherwise):
+            if name not in links:
+                return otherwise
+            GLOBAL.via(V3, self.x[name], links[name])
+            return [links[name]]
 
         x = self.x
-        column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")], ends=ends("gn") if "gn" in links else [])
-        column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")], ends=ends("gp") if "gp" in links else [])
+        column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")], ends=link("gn", []))
+        column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")], ends=link("gp", []))
         column(x["dp"], [(d, self.dp, "sd")], ends=[self.top])
         column(x["dn"], [(a, self.dn, "sd")], ends=[self.top])
-        low, high = column(x["y"], [(b, self.y_in, "gate"), (d, self.y_in, "gate")],
-                           ends=ends("y") if "y" in links else [])
+        low, high = column(x["y"], [(b, self.y_in, "gate"), (d, self.y_in, "gate")], ends=link("y", []))
         GLOBAL.label(M3, self.y_in, x["y"], (low + high) / 2)
-        low, high = column(x["out"], [(a, self.out, "sd"), (d, self.out, "sd")], ends=ends("out"))
+        low, high = column(x["out"], [(a, self.out, "sd"), (d, self.out, "sd")], ends=link("out", [self.top]))
         GLOBAL.label(M3, self.out, x["out"], (low + high) / 2)
 
         # well labels on the tie metal, by the flat names of the extraction
@@ -608,9 +607,10 @@ class Quadrant:
 # on its Z outputs, one transresistor output's drain diodes and one
 # rectifier's output mirror. Each mirror group is split in two mirrored halves
 # around the splitters, so it is common centroid and the splitter nodes stay
-# short. The node tracks come first in both rows and the small splitters are
-# raised to the track side, so that no node stub climbs over other tracks.
-# One M3 column per node joins the rows.
+# short. The two rows face each other with every device raised to that side,
+# and only the node tracks lie between them: ZN next to each row, joined by
+# one M3 column, and ZP in the middle, one track for both rows. No stub but a
+# node's crosses a node track.
 
 
 def band(frame, cc, diodes, splitters, own, columns):
@@ -642,9 +642,8 @@ def band(frame, cc, diodes, splitters, own, columns):
                              raised=True))
         return units
 
-    # N row: both Z cascodes stand next to the splitters, ZN innermost. Only
-    # the node tracks lie on the side that faces the P row, and every other
-    # net, diode drains included, goes down to the gate side.
+    # N row: both Z cascodes stand next to the splitters, ZN innermost, and
+    # every net but the nodes, diode drains included, goes to the gate side
     left = [key("MND"), key("MNZP"), key("MNZN"), key("MNZPC"), key("MNZNC")]
     n_units = [tap("ptap", "VSS")] + [half(name, 0) for name in left] + middle("ptap", "n")
     n_units += [half(name, 1, True) for name in reversed(left)]
