@@ -188,7 +188,10 @@ def column(x, hits, ends=(), width=TRACK, net=None):
         y = strip.reach(track, strip.frame.local_x(x), side)
         ys.append(y)
         GLOBAL.via(V2, x, y)
+    # at least 0.6 um long for the M3 area rule
     low, high = min(ys) - 0.2, max(ys) + 0.2
+    if high - low < 0.6:
+        low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
     for other_x, other_low, other_high, other in COLUMNS:
         if other != net and abs(other_x - x) < width + 0.25 and low < other_high + 0.25 and other_low < high + 0.25:
             raise ValueError(f"columns of {net} and {other} collide at x = {x:.2f}")
@@ -537,37 +540,33 @@ class Quadrant:
         self.a = Strip([well("iso"), tap("ptap", out), *runs(keys["MN2"], "ptap", out), tap("ptap", out), endwell()],
                        sd=[self.dn, out, "VDD"], gate=[gn])
         self.b = Strip([well("iso"), tap("ptap", gp), dev(keys["MN1"], count("MN1")), endwell(),
-                        gap(2 * WELL + RING), dev(keys["MNB"], count("MNB")), tap("ptap", "VSS")],
-                       sd=[gp, "VSS", "VDD"], gate=[y_in, "VBN"])
-        self.c = Strip([well("nwell"), tap("ntap", "VDD"), dev(keys["MPB"], count("MPB")), endwell()],
-                       sd=["VDD", gn], gate=["VBP"])
+                        gap(2 * WELL + RING), dev(keys["MNB"], count("MNB")), tap("ptap", "VSS"),
+                        gap(2 * WELL), well("nwell"), tap("ntap", "VDD"), dev(keys["MPB"], count("MPB")), endwell()],
+                       sd=[gp, "VSS", gn, "VDD"], gate=["VBN", "VBP", y_in])
         self.d = Strip([well("nwell"), tap("ntap", out), *runs(keys["MP2"], "ntap", out), tap("ntap", out), endwell(),
                         gap(2 * WELL + 1.8), well("nwell"), dev(keys["MP1"], count("MP1")), tap("ntap", gn), endwell()],
                        sd=["VSS", self.dp, out, gn], gate=[gp, y_in])
 
     @property
     def right(self):
-        a, b, c, d = self.a, self.b, self.c, self.d
-        return max(a.left + a.width + WELL + RING, b.left + b.width, c.left + c.width + WELL, d.left + d.width + WELL)
+        a, b, d = self.a, self.b, self.d
+        return max(a.left + a.width + WELL + RING, b.left + b.width + WELL, d.left + d.width + WELL)
 
     def draw(self, frame, right, links):
         """Place the rows; links maps a spine column to the y of its centre line."""
-        a, b, c, d, gn, gp = self.a, self.b, self.c, self.d, self.gn, self.gp
+        a, b, d, gn, gp = self.a, self.b, self.d, self.gn, self.gp
 
-        # the last tracks of rows a and b are both VDD and are drawn as one; c and d
-        # share gn the same way unless the well spacing pushes d further out
+        # the last tracks of rows a and b are both VDD and are drawn as one; b and d
+        # share Y the same way unless the well spacing pushes d further out
         ya = a.gate_extent + SPACE
         yb = ya + a.track("VDD", "sd")[0] + b.track("VDD", "sd")[0]
-        yc = yb + b.gate_extent + SPACE + c.gate_extent
-        yd = yc + c.track(gn, "sd")[0] + d.track(gn, "sd")[0]
-        wells = yc + c.top + d.top + 2 * WELL + 1.8
-        if yd < wells:
-            yd = max(wells, yc + c.sd_extent + SPACE + d.sd_extent)
-        self.height = yd + d.gate_extent + SPACE
+        yd = yb - b.track(self.y_in, "gate")[0] - d.track(self.y_in, "gate")[0]
+        if yd < yb + 2 * WELL + RING + 1.8:
+            yd = yb + b.gate_extent + SPACE + d.gate_extent
+        self.height = yd + d.sd_extent + SPACE
         a.place(frame.at(a.left, ya))
         b.place(frame.at(b.left, yb, fy=-1))
-        c.place(frame.at(c.left, yc))
-        d.place(frame.at(d.left, yd, fy=-1))
+        d.place(frame.at(d.left, yd))
 
         # spine along the inner edge
         self.x = {name: frame.point(right + 0.6 + 0.6 * i, 0)[0] for i, name in enumerate(SPINE)}
@@ -581,7 +580,7 @@ class Quadrant:
             return [links[name]]
 
         x = self.x
-        column(x["gn"], [(a, gn, "gate"), (c, gn, "sd"), (d, gn, "sd")], ends=link("gn", []))
+        column(x["gn"], [(a, gn, "gate"), (b, gn, "sd"), (d, gn, "sd")], ends=link("gn", []))
         column(x["gp"], [(b, gp, "sd"), (d, gp, "gate")], ends=link("gp", []))
         column(x["dp"], [(d, self.dp, "sd")], ends=[self.top])
         column(x["dn"], [(a, self.dn, "sd")], ends=[self.top])
@@ -595,8 +594,8 @@ class Quadrant:
         b.label_tap(0, flat(gp))
         d.label_tap(len(d.cells) - 1, flat(gn))
 
-        self.rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (c, "VDD", "sd"), (d, "VSS", "sd"),
-                      (b, "VBN", "gate"), (c, "VBP", "gate")]
+        self.rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (d, "VSS", "sd"),
+                      (b, "VBN", "gate"), (b, "VBP", "gate")]
         return self
 
 
