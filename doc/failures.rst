@@ -170,3 +170,50 @@ OUTP and OUTN against the schematic (model sim of the patched copy, tt). The
 fault now copies the follower's line whole, 16 um in four fingers of the
 usual width, and draws four fingers for the transresistors, so that the
 extraction matches and the model's gain moves by 40 %.
+
+16 Splitter nodes over their bound with the doubled Z mirrors
+=============================================================
+
+The first core redrawn with the Z mirrors and output pairs at twice their
+fingers carried 10.3 to 12.6 fF of wiring on the splitter nodes against
+10 fF (``make gds pex wiring``). Magic counts the Metal1 of every drain
+stripe as wiring. The stripe of a 6 um finger couples about 0.76 fF to its
+source stripes, its gate fingers and its well, so the doubled copies and
+cascodes put some 4.7 fF on each node before any wire. The halves of the
+eight-finger copies also stretched the outer node track of the P row to
+about 25 um. Moving the node tracks 1.2 um away from their neighbours and
+2.0 um from each other gained only 0.5 fF.
+
+17 Node tracks face to face
+===========================
+
+With every other net of the mirror bands moved to the gate side of its row,
+only the node tracks lay between the two rows, but the nodes rose to 10.3 to
+12.7 fF (``make gds pex wiring``). The outer node tracks of the two rows ran
+0.24 um apart, which put 3.9 fF between ZP1 and ZN1, and the 8 um fingers of
+rect_pos's mirror set the height of the P row, so the 6 um Z copies sat 2 um
+short of their tracks. Every band device was raised to the track side, ZN
+was made the inner track of both rows with one column between them, and ZP
+became one track that both rows share. With 1.2 um between the node tracks
+the nodes carry 7.7 to 8.7 fF.
+
+18 Vias merged on the shared ZP track
+=====================================
+
+The first core with the shared ZP track failed the kit's DRC on V1.a and
+M1.b (``signoff run signoff/core.toml --only drc``). The ZP splitters of the
+two rows landed their vias 10 nm apart, and the two vias merged into one
+too wide. A raised splitter's drain stub, which now runs to the gate side,
+passed its own gate stub 0.44 um away, where the 0.29 um Metal1 pad of a via
+left 0.165 um of space. A stub that lands within 0.41 um of a via on its
+track now steps over to that via in Metal1, and the Metal1 pad of a via was
+narrowed to the 0.26 um of a stub.
+
+19 Metal3 column under the area rule
+====================================
+
+Once the follower NMOS and the PMOS current source of each quadrant shared
+one row, the Y tracks of that row and of the output PMOS row were drawn as
+one, and each conveyor's Y column, which joins only those two rows, shrank
+to 0.4 um of Metal3, under the 0.144 um2 of M3.d (``signoff run
+signoff/core.toml --only drc``). A column is now at least 0.6 um long.
