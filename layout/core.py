@@ -651,8 +651,9 @@ def band(frame, cc, diodes, splitters, own, columns):
     out = None
     if own == "neg":
         out, kc = net("XRN.MNOC", "d"), net("XRN.MNO", "d")
-        n_units += [half("XRN.MNK", 0, True), half("XRN.MNO", 0), half("XRN.MNO", 1, True), half("XRN.MNK", 1),
-                    dev("XRN.MNOC", fingers("XRN.MNOC")), tap("ptap", "VSS")]
+        # a tie at the centre keeps the long mirror fingers within LU.b of the substrate
+        n_units += [half("XRN.MNK", 0, True), half("XRN.MNO", 0), tap("ptap", "VSS"), half("XRN.MNO", 1, True),
+                    half("XRN.MNK", 1), dev("XRN.MNOC", fingers("XRN.MNOC")), tap("ptap", "VSS")]
         n_gate += [k_neg, kc, out]
     n_strip = Strip(n_units, [zn, zp], n_gate + ["VDD"], alias=alias, rail="VSS", raised=True)
 
