@@ -253,3 +253,12 @@ one row, the Y tracks of that row and of the output PMOS row were drawn as
 one, and each conveyor's Y column, which joins only those two rows, shrank
 to 0.4 um of Metal3, under the 0.144 um2 of M3.d (``signoff run
 signoff/core.toml --only drc``). A column is now at least 0.6 um long.
+
+23 Mismatch rows at the typical corner alone
+============================================
+
+The first CI run of the project rows gain_error_mismatch and
+function_mismatch (commit e6626dd) judged them at tt alone. signoff runs a
+row with samples at the typical corner unless the row lists its corners,
+and the two rows listed none, although the rows are meant for every
+corner, as zero_output is. Both rows now list the four corners.
