@@ -10,14 +10,14 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit ee3d97d, made by the CI script ``.ci/run`` on a
+the signoff run of commit 8beee04, made by the CI script ``.ci/run`` on a
 clean clone of that commit (``signoff run signoff/mairect.toml``, SIGNOFF
 PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
-kept in doc/records/rows.csv and doc/records/figures.csv, written by
-``make records`` from that run, and the plots are drawn from them by
-``make figures``. The commit after that run changes only the records, the
-plots and the name of the run in this datasheet, the README and the design
-review table.
+kept in doc/records/rows.csv and doc/records/figures.csv, written by ``make
+records`` from that run, and the plots are drawn from them by ``make
+figures``. The commits after that run change only documents: the records,
+the plots, and the text and figures of this datasheet, the README and the
+design review table.
 
 1 Description
 =============
@@ -31,13 +31,17 @@ its mid-supply reference VCM and its 10 MHz clock from the system.
 Two class-AB second-generation current conveyors of Bruun's translinear form
 take the input on their Y ports with their X ports joined, so the input
 becomes the current iX = (VY1 - VY2) / (Rx1 + Rx2) with no resistor. Each
-conveyor copies iX to a Z+ and a Z- output. A positive and a negative current
-rectifier each split their two Z inputs with a complementary common-gate pair
-at a standing current Is and deliver sqrt(iX² + 4 Is²). Two 2-MOSFET
+conveyor copies iX to two Z+ outputs of the same kind, ZP and ZN. The
+positive rectifier takes the two ZP copies and the negative rectifier the
+two ZN copies; each splits its two inputs with a complementary common-gate
+pair at a standing current Is and delivers sqrt(iX² + 4 Is²). Since ZP and
+ZN share their conveyor's diode masters, a master's error reaches OUTP and
+OUTN alike and cancels in the differential output. Two 2-MOSFET
 transresistors, built as the conveyors' own output pairs with their gates
-held by a replica follower at VCM, turn the rectified currents back into
-voltage. The transresistance equals the conveyors' X-port resistance by a
-ratio of like devices, so the gain tracks process and temperature. Every
+held by one shared replica follower pair at VCM, turn the rectified currents
+back into voltage; the replica's offset is common to OUTP and OUTN and
+cancels too. The transresistance equals the conveyors' X-port resistance by
+a ratio of like devices, so the gain tracks process and temperature. Every
 follower and output device whose source is off its rail sits in its own
 isolated well tied to its source, which removes the body effect from that
 ratio.
@@ -50,10 +54,11 @@ level shifters run from VDDD and everything else from VDD.
     INP INN TSTP TSTN VCM ──► tgmux ──► Y1, Y2
 
     Y1 ──► ccii 1 ── X ──┬── X ── ccii 2 ◄── Y2
-           ZP1  ZN1      │        ZP2  ZN2      (ZP1 = +iX, ZP2 = -iX)
+           ZP1  ZN1      │        ZP2  ZN2      (ZP1 = ZN1 = +iX, ZP2 = ZN2 = -iX)
 
     ZP1, ZP2 ──► rect_pos ── +sqrt(iX²+4Is²) ──► transres A ──► OUTP
     ZN1, ZN2 ──► rect_neg ── -sqrt(iX²+4Is²) ──► transres B ──► OUTN
+                                     (A and B share one replica follower pair)
 
     CLK RST_N TEST_EN ──► selftest_seq ──► lshift x4 ──► tgmux selects
     IBIAS ──► bias ──► bias nets of every block
@@ -144,11 +149,12 @@ selftest_seq has the pins below.
 --------------------
 
 After reset the sequencer selects SEL_NORM, and the mux connects INP to Y1
-and INN to Y2. OUTP rises and OUTN falls by half the rectified input each, so
-that VOUTP - VOUTN follows the full-wave rectified input. At zero input the
-output stands at 4 Is RT, which is 1.6 to 2.9 mV over the corners (model
-parameter G Vs in section 9, fitted on the extracted core). The output's mean over whole carrier periods
-is the rectified mean that the rows judge.
+and INN to Y2. OUTP rises and OUTN falls by half the rectified input each,
+so that VOUTP - VOUTN follows the full-wave rectified input. At zero input
+the output stands at 4 Is RT, which is 0.57 to 1.82 mV over the corners
+(model parameter G Vs in section 9, fitted on the extracted core). The
+output's mean over whole carrier periods is the rectified mean that the rows
+judge.
 
 3.2 Test operation
 ------------------
@@ -156,9 +162,9 @@ is the rectified mean that the rows judge.
 When TEST_EN rises the sequencer steps the mux through three DC stimuli, and
 a tester reads the output at each. Every step is entered through one break
 cycle with all selects low, waits SETTLE clocks and then asserts READY for
-HOLD clocks. After the zero step DONE is asserted and the zero state is held.
-When TEST_EN falls at any time, the sequencer returns through a break cycle
-to SEL_NORM. The steps are listed below.
+HOLD clocks. After the zero step DONE is asserted and the zero state is
+held. When TEST_EN falls at any time, the sequencer returns through a break
+cycle to SEL_NORM. The steps are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -206,24 +212,25 @@ The timing of a step at the 10 MHz clock is given below.
 
 The tester takes (POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the
 input offset. An input offset vos gives POS = 50 mV + vos and NEG = 50 mV -
-vos, so it moves POS against NEG by about 4 % for each mV while leaving their
-mean alone. Without mismatch the self-test readings at every corner are
-49.17 to 49.62 mV for both POS and NEG (selftest bench, whole circuit on
-the extracted core with the sequencer in co-simulation), and the zero step reads 1.74 to 3.27 mV.
+vos, so it moves POS against NEG by about 4 % for each mV while leaving
+their mean alone. Without mismatch the self-test readings at every corner
+are 48.92 to 49.35 mV for both POS and NEG (selftest bench, whole circuit on
+the extracted core with the sequencer in co-simulation), and the zero step
+reads 0.89 to 2.47 mV.
 
 4 Electrical characteristics
 ============================
 
 The table below gives every row of the specification with its limit, its
 worst value over the four corners and where it occurs. The corners are tt
-(3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot
-(3.6 V, 125 C), with the kit's worst-case or best-case resistors and
-capacitors at the slow and fast corners. The source column says which
-netlist carries the figure. "Extracted core" means that the drawn core is
-simulated from its extraction (Magic's capacitance-only netlist plus the well
-junctions), with the bias block, the mux and the level shifters as
-schematics with estimated wire loads. signoff prints these rows as met on
-the schematic, because those three blocks are not drawn.
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6
+V, 125 C), with the kit's worst-case or best-case resistors and capacitors
+at the slow and fast corners. The source column says which netlist carries
+the figure. "Extracted core" means that the drawn core is simulated from its
+extraction (Magic's capacitance-only netlist plus the well junctions), with
+the bias block, the mux and the level shifters as schematics with estimated
+wire loads. signoff prints these rows as met on the schematic, because those
+three blocks are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -236,17 +243,17 @@ the schematic, because those three blocks are not drawn.
      - Source
    * - function_tt, worse half-cycle error, 1 MHz, 100 mV peak
      - ±10 %
-     - -1.36 %
+     - -1.75 %
      - tt
      - extracted core
    * - function, the same at every corner
      - ±10 %
-     - -1.91 %
+     - -2.29 %
      - ss_cold
      - extracted core
    * - gain_error, rectified mean, 1 MHz, 100 mV peak
      - ±8 %
-     - -1.91 %
+     - -2.29 %
      - ss_cold
      - extracted core
    * - bandwidth_5m, drop at 5 MHz against 100 kHz
@@ -256,12 +263,12 @@ the schematic, because those three blocks are not drawn.
      - extracted core
    * - linearity, 10 to 200 mV peak, share of the 200 mV mean
      - 1 %
-     - 0.13 %
-     - ff_hot
+     - 0.29 %
+     - ss_cold
      - extracted core
    * - zero_output, mean and 3 sigma of 30 mismatch samples
      - ±12 mV
-     - 11.66 mV
+     - 5.57 mV
      - ff_hot
      - extracted core
    * - selftest_balance, +50 against -50 mV, no mismatch
@@ -271,17 +278,17 @@ the schematic, because those three blocks are not drawn.
      - extracted core
    * - power, 200 mV peak, 5 MHz, clock running
      - 2 mW
-     - 1.42 mW
+     - 1.84 mW
      - tt
      - extracted core
    * - model_agreement, model against whole circuit, 1 MHz, 100 mV peak
      - ±2 %
-     - -0.17 %
+     - -0.16 %
      - ss_hot
      - model and extracted core
    * - bandwidth_20m (stretch), drop at 20 MHz
      - 1 dB
-     - 3.84 dB, missed
+     - 3.74 dB, missed
      - ss_hot
      - extracted core
    * - logic_bench, failed checks of the sequencer testbench
@@ -325,32 +332,32 @@ and the core's own configuration simulates the drawn core at every corner.
      - Source
    * - ccii_alpha, Y-to-X voltage gain
      - at least 0.98
-     - 0.992
+     - 0.991
      - ss_cold
      - schematic with loads
    * - ccii_zp_bandwidth, X to ZP
      - at least 30 MHz
-     - 42.2 MHz
+     - 51.7 MHz
      - ss_hot
      - schematic with loads
    * - ccii_zn_bandwidth, X to ZN
      - at least 30 MHz
-     - 38.0 MHz
+     - 51.7 MHz
      - ss_hot
      - schematic with loads
    * - rect_pos_standing, rect_neg_standing (2 Is)
      - 0.2 to 0.5 uA
-     - 0.276 to 0.366 uA
+     - 0.272 to 0.360 uA
      - ss_cold, tt
      - schematic with loads
    * - rect_pos_plus and minus, output at ±5 uA
      - ±2 %
-     - 1.46 %
+     - 0.66 %
      - ff_hot
      - schematic with loads
    * - rect_neg_plus and minus, output at ±5 uA
      - ±2 %
-     - 1.41 %
+     - 0.82 %
      - ff_hot
      - schematic with loads
    * - lshift_delay, VDD 3.0 and 3.6 V
@@ -365,7 +372,7 @@ and the core's own configuration simulates the drawn core at every corner.
      - schematic
    * - rail_normal_gain, TSTP on VSS and TSTN on VDD
      - ±8 %
-     - -1.91 %
+     - -2.29 %
      - ss_cold
      - extracted core
    * - rail_test_reading, INP on VSS and INN on VDD
@@ -375,12 +382,23 @@ and the core's own configuration simulates the drawn core at every corner.
      - extracted core
    * - model_gain, the model's static gain
      - ±8 %
-     - -1.49 %
-     - ss_cold
+     - -1.81 %
+     - ss_hot
      - model, fitted on the extracted core
    * - core_function (core configuration), half-cycle error
      - ±10 %
-     - -1.92 %
+     - -2.30 %
+     - ss_cold
+     - extracted core
+   * - gain_error_mismatch, gain error under mismatch, mean ± 3 sigma of 30
+       samples
+     - ±8 %
+     - -5.69 %
+     - ss_cold
+     - extracted core
+   * - function_mismatch (stretch), worse half-cycle error, the same
+     - ±10 %
+     - -12.16 %, missed
      - ss_cold
      - extracted core
 
@@ -395,13 +413,15 @@ run. They are listed below with the figure that each one gave.
      - Slip
      - Caught by
    * - rect_pos_second_input
-     - rect_pos takes its second input from ZN2, in the schematic and the
-       drawing alike
-     - function_tt, -74.8 %
+     - rect_pos takes its second input from ZN1, the copy of the same sign
+       as its first input, in place of ZP2, in the schematic and the drawing
+       alike
+     - function_tt, -74.5 %
    * - transres_output_width
-     - the transresistors' output NMOS copies the follower's 16 um in four
-       fingers, in the schematic and the drawing alike
-     - model_gain, 38.7 to 41.0 %
+     - the output NMOS of both transresistor outputs, MN2A and MN2B, has
+       four of its conveyor twin's sixteen fingers (11.2 um by 2.8 um), in
+       the schematic and the drawing alike
+     - model_gain, 99.4 to 103.1 %
    * - seq_no_break
      - the sequencer drops the break cycle between two steps
      - logic_bench, 502 failed checks
@@ -414,125 +434,203 @@ run. They are listed below with the figure that each one gave.
 
 The rectified mean against the input peak at 1 MHz is shown in
 doc/transfer.png. The circles are the whole circuit at 10, 25, 50, 100 and
-200 mV peak (rect_lin bench, extracted core), and the lines are the model at 1 mV steps,
-which no bench simulates. Below about 20 mV the mean rises above (2/π) Vpeak
-because the standing current adds sqrt(iX² + 4 Is²) - abs(iX). The
-deviation from the best-fit line is at most 0.132 % of the 200 mV mean.
+200 mV peak (rect_lin bench, extracted core), and the lines are the model at
+1 mV steps, which no bench simulates. Below about 20 mV the mean rises above
+(2/π) Vpeak because the standing current adds sqrt(iX² + 4 Is²) - abs(iX).
+The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
 
 .. image:: transfer.png
 
 The drop of the rectified mean against frequency is shown in
-doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and
-20 MHz (rect_bw bench, extracted core), and the lines are the model from 100 kHz to 50 MHz.
-The model's two poles and crossing loss are fitted at 5 and 20 MHz, so the
-curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is 0.18 to
-0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.4 to 2.8 dB.
+doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and 20
+MHz (rect_bw bench, extracted core), and the lines are the model from 100
+kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
+20 MHz, so the curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is
+0.18 to 0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.3 to
+2.7 dB.
 
 .. image:: frequency.png
 
 6 Mismatch
 ==========
 
-The zero-input output under the kit's mismatch models is judged by the row
-zero_output at every corner, 30 samples each, on the extracted core. Its mean and three sigma lie
-inside ±12 mV at every corner, as doc/zero_mismatch.png shows, with only
-0.34 mV of margin at ff_hot. The spread of each corner is given below.
+Under the kit's mismatch models three rows judge the whole circuit at
+every corner from 30 samples on the extracted core, each at mean ± 3
+sigma: zero_output (±12 mV, a row of the specification), gain_error_mismatch
+(±8 %, a project row) and function_mismatch (±10 %, a stretch row that
+gates nothing). The table gives mean - 3 sigma and mean + 3 sigma of each
+at each corner, and doc/zero_mismatch.png shows the zero-input output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 28 28 28
 
    * - Corner
-     - Mean - 3 sigma
-     - Mean + 3 sigma
+     - Gain error (%)
+     - Worse half-cycle error (%)
+     - Zero-input output (mV)
    * - tt
-     - -3.48 mV
-     - 11.09 mV
+     - -5.11 to 1.90
+     - -11.91 to 4.79
+     - 0.11 to 4.89
    * - ss_cold
-     - -4.11 mV
-     - 10.74 mV
+     - -5.69 to 1.38
+     - -12.16 to 3.71
+     - -0.24 to 4.63
    * - ss_hot
-     - -3.38 mV
-     - 11.16 mV
+     - -5.59 to 1.32
+     - -11.88 to 3.58
+     - 0.18 to 4.94
    * - ff_hot
-     - -2.62 mV
-     - 11.66 mV
+     - -4.80 to 2.14
+     - -12.00 to 5.84
+     - 0.67 to 5.57
 
 .. image:: zero_mismatch.png
 
-The other figures under mismatch are recorded at tt by ``make mismatch`` in
-doc/mismatch.rst (30 samples on the extracted core, run at commit 0209bc0,
-whose core, bias, mux and shifters are those of this datasheet). No row
-judges them. The table below gives their spread.
+``make mismatch`` records 300 samples of rect_1m and rect_zero at tt on
+the extracted core and on the schematic side by side, and 30 samples of
+the self-test, in doc/mismatch.rst (run on the circuit and layout of
+commit c55be00, which are those of this datasheet, and recorded in commit
+e6626dd). No row judges it. Its spread is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 30 16 11 11 11 11 10
 
    * - Figure
+     - Netlist
      - Mean
      - Sigma
-     - Samples outside the row's limit
-   * - gain error, 1 MHz, 100 mV peak
-     - -0.16 %
-     - 3.73 %
-     - 3 of 30 outside ±8 %
-   * - worse half-cycle error
-     - 0.16 %
-     - 5.76 %
-     - 4 of 30 outside ±10 %
-   * - self-test balance, POS against NEG
-     - 2.23 %
-     - 7.44 %
-     - 26 of 30 outside ±2 %
-   * - tester gain reading, (POS + NEG)/2
-     - 50.14 mV
-     - 2.31 mV
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Outside the limit
+   * - gain error (%)
+     - extracted core
+     - -1.61
+     - 1.25
+     - -5.34
+     - 2.13
+     - 0 of 300
+   * - gain error (%)
+     - schematic
+     - -1.87
+     - 1.33
+     - -5.86
+     - 2.13
+     - 0 of 300
+   * - worse half-cycle error (%)
+     - extracted core
+     - -2.84
+     - 2.45
+     - -10.20
+     - 4.52
+     - 0 of 300
+   * - worse half-cycle error (%)
+     - schematic
+     - -3.23
+     - 2.13
+     - -9.61
+     - 3.14
+     - 1 of 300
+   * - half-cycle asymmetry (%)
+     - extracted core
+     - -0.01
+     - 2.03
+     - -6.11
+     - 6.10
      - no row
-   * - tester offset reading, (POS - NEG)/2
-     - 0.55 mV
-     - 1.89 mV
+   * - zero-input output (mV)
+     - extracted core
+     - 2.13
+     - 0.87
+     - -0.49
+     - 4.74
+     - 0 of 300
+   * - zero-input output (mV)
+     - schematic
+     - 2.04
+     - 0.98
+     - -0.89
+     - 4.98
+     - 0 of 300
+   * - tester gain reading, (POS + NEG)/2 (mV)
+     - extracted core, 30 samples
+     - 49.26
+     - 0.73
+     - 47.07
+     - 51.45
      - no row
-   * - zero step
-     - 3.80 mV
-     - 2.43 mV
+   * - tester offset reading, (POS - NEG)/2 (mV)
+     - extracted core, 30 samples
+     - -1.03
+     - 1.67
+     - -6.04
+     - 3.98
      - no row
+   * - self-test balance, POS against NEG (%)
+     - extracted core, 30 samples
+     - -4.20
+     - 6.82
+     - -24.66
+     - 16.26
+     - 23 of 30 outside ±2 %
 
-The specification holds the gain error at every corner without a mismatch
-statistic, and the self-test balance without mismatch. Under mismatch the
-gain error spreads with a sigma of 3.7 %, and the self-test balance follows
-the conveyors' offset at about 4 % for each mV, which is why the tester reads
-(POS + NEG)/2 and (POS - NEG)/2 instead.
+The two netlists give one population: the gain error sigma is 1.25 % on the
+extracted core and 1.33 % on the schematic, against 3.12 % and 3.24 % in the
+review's 300-sample run of the first design (design review, finding 21). A
+30-sample mean ± 3 sigma scatters by about 0.43 sigma from one set of draws
+to the next, and ngspice deals the draws in netlist order, so any change of
+netlist deals new ones. Each mismatch row is therefore kept at least 1.5
+such scatters inside its limit on this record: gain_error_mismatch keeps
+2.66 % against 0.81 % on the extracted core (2.14 % against 0.87 % on the
+schematic), and zero_output 7.26 mV against 0.57 mV (7.02 mV against 0.64
+mV). The worse half-cycle error reaches -10.20 % at mean - 3 sigma, so on
+this record the stretch row function_mismatch would miss by 0.20 %.
+
+The self-test readings are affected as follows. Each conveyor copies its X
+current to two Z+ outputs that share its diode masters, so a master's error
+reaches OUTP and OUTN alike and cancels in the gain reading (POS + NEG)/2,
+whose sigma is 0.73 mV of 49.3 mV (1.5 %), against 2.31 mV on the first
+design. The same errors still split the half-cycles: the positive half
+carries 2 iX + m1 - m2 and the negative 2 iX - m1 + m2, where m1 and m2 are
+the two conveyors' master errors. The offset reading (POS - NEG)/2 therefore
+holds the difference of the masters beside the conveyors' input offset, and
+narrows only from a sigma of 1.89 mV to 1.67 mV against the first design (30
+samples each, doc/mismatch.rst at commits 0209bc0 and e6626dd). The
+self-test balance, which the specification holds without mismatch, moves by
+about 4 % for each mV of that reading, which is why the tester reads (POS +
+NEG)/2 as the gain and (POS - NEG)/2 as the offset.
 
 7 Range crossings
 =================
 
 The block benches run once at each crossing of the supply, temperature and
 process ranges that no sign-off corner covers, recorded by ``make
-crossings`` in doc/crossings.rst (run at commit 920e413 on the same block
-schematics).
-Every block row is met at all five crossings. The closest is
-rect_neg_standing at 0.472 uA against its 0.5 uA limit, at fast transistors,
-3.6 V and -40 C.
+crossings`` in doc/crossings.rst (run at commit c55be00 on the same block
+schematics). Every block row is met at all five crossings. The closest is
+rect_neg_standing at 0.464 uA against its 0.5 uA limit, at fast
+transistors, 3.6 V and -40 C. The Z poles are 51.8 MHz or more, lowest at
+slow transistors with best-case capacitors at 3.0 V and 125 C.
 
 8 Power
 =======
 
 The power row takes every supply at tt, 3.3 V and 27 C, with a 200 mV peak
-carrier at 5 MHz and the clock running: 1.42 mW against 2 mW, on the
-extracted core. The sequencer
-runs in co-simulation there and draws no current, so its own power is taken
-from the flow's estimate of its routed layout: 16.4 uW at the flow's
-default switching activity (finish report of the seq_flow run), above the
-plan's 10 uW target for the logic. Both together stay under 1.45 mW.
+carrier at 5 MHz and the clock running: 1.84 mW against 2 mW, on the
+extracted core. The sequencer runs in co-simulation there and draws no
+current, so its own power is taken from the flow's estimate of its routed
+layout: 16.4 uW at the flow's default switching activity (finish report of
+the seq_flow run), above the plan's 10 uW target for the logic. Both
+together stay under 1.86 mW.
 
 9 Behavioural model
 ===================
 
 model/mairect.py is the behavioural model. The input v reaches the
-rectifiers through the Z mirrors and the rectifiers' own mirrors, whose poles
-are lumped into two equal poles at fz. With u the filtered input plus the
-rectified input offset vos,
+rectifiers through the Z mirrors and the rectifiers' own mirrors, whose
+poles are lumped into two equal poles at fz. With u the filtered input plus
+the rectified input offset vos,
 
 ::
 
@@ -543,9 +641,9 @@ rectified input offset vos,
     mean(A, f) = <y(a sin ωt)> - 2 f Q a² / (a² + Vs²),   a = A / (1 + (f/fz)²)
 
 G+ and G- carry the gain error and the half-cycle asymmetry, c the amplitude
-nonlinearity, Vs the standing current (G Vs is the zero-input output), fz the
-crossover bandwidth and Q the output area lost at each zero crossing while
-the splitter nodes swing. Noise is an input-referred density en.
+nonlinearity, Vs the standing current (G Vs is the zero-input output), fz
+the crossover bandwidth and Q the output area lost at each zero crossing
+while the splitter nodes swing. Noise is an input-referred density en.
 
 The command bench ``model`` fits every parameter at each corner from three
 ngspice runs: a DC sweep of the core's transfer from -200 to 200 mV with a
@@ -565,60 +663,60 @@ in the fit. The fitted parameters are given below.
      - ss_hot
      - ff_hot
    * - G+ and G-
-     - 0.9897
      - 0.9851
-     - 0.9858
-     - 0.9931
+     - 0.9914
+     - 0.9819
+     - 0.9890
    * - asymmetry (G+ - G-)/G
      - under 0.001 %
      - under 0.001 %
      - under 0.001 %
      - under 0.001 %
    * - c
-     - -0.047 /V
-     - -0.054 /V
-     - -0.049 /V
-     - -0.051 /V
+     - -0.022 /V
+     - -0.137 /V
+     - -0.036 /V
+     - -0.033 /V
    * - vos
      - under 1 uV
      - under 1 uV
      - under 1 uV
      - under 1 uV
    * - Vs
-     - 2.22 mV
-     - 1.67 mV
-     - 2.26 mV
-     - 2.89 mV
+     - 1.20 mV
+     - 0.57 mV
+     - 1.21 mV
+     - 1.84 mV
    * - zero-input output G Vs
-     - 2.19 mV
-     - 1.64 mV
-     - 2.23 mV
-     - 2.87 mV
+     - 1.18 mV
+     - 0.57 mV
+     - 1.19 mV
+     - 1.82 mV
    * - fz, two equal poles
-     - 32.6 MHz
-     - 35.6 MHz
-     - 28.6 MHz
-     - 28.9 MHz
+     - 33.6 MHz
+     - 37.8 MHz
+     - 29.6 MHz
+     - 29.9 MHz
    * - Q, loss at each crossing
-     - 29.1 mV ns
-     - 18.9 mV ns
-     - 70.3 mV ns
-     - 64.8 mV ns
+     - 36.6 mV ns
+     - 49.4 mV ns
+     - 82.2 mV ns
+     - 76.5 mV ns
    * - en at 1 MHz, estimate from .noise
-     - 36.6 nV/√Hz
-     - 30.8 nV/√Hz
-     - 47.7 nV/√Hz
-     - 45.8 nV/√Hz
+     - 24.3 nV/√Hz
+     - 20.5 nV/√Hz
+     - 31.5 nV/√Hz
+     - 30.4 nV/√Hz
    * - output noise, 1 kHz to 10 MHz, estimate from .noise
-     - 113 uV
-     - 95 uV
-     - 146 uV
-     - 142 uV
+     - 73 uV
+     - 61 uV
+     - 92 uV
+     - 89 uV
    * - largest residual of the static fit
-     - 0.18 mV
-     - 0.10 mV
-     - 0.28 mV
-     - 0.41 mV
+     - 0.30 mV
+     - 0.95 mV
+     - 0.42 mV
+     - 0.65 mV
 
 The noise figures are estimates from .noise about the DC point at +50 mV,
 with the two 1 kOhm source resistors included. ngspice has no periodic noise
@@ -627,8 +725,9 @@ rectifier's switching at each crossing is not included. Offset and
 asymmetry are zero without mismatch because the circuit is symmetric.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
-whole circuit on the extracted core below. This is the row model_agreement. The model's drop at
-5 MHz, on the core alone, is given beside the whole circuit's.
+whole circuit on the extracted core below. This is the row model_agreement.
+The model's drop at 5 MHz, on the core alone, is given beside the whole
+circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -640,23 +739,23 @@ whole circuit on the extracted core below. This is the row model_agreement. The 
      - ss_hot
      - ff_hot
    * - model, mean at 1 MHz
-     - 62.74 mV
-     - 62.41 mV
-     - 62.38 mV
-     - 62.91 mV
+     - 62.51 mV
+     - 62.29 mV
+     - 62.12 mV
+     - 62.64 mV
    * - whole circuit, mean at 1 MHz
-     - 62.80 mV
-     - 62.45 mV
-     - 62.49 mV
-     - 63.01 mV
+     - 62.55 mV
+     - 62.20 mV
+     - 62.22 mV
+     - 62.73 mV
    * - error_pct
-     - -0.08 %
-     - -0.06 %
-     - -0.17 %
+     - -0.07 %
+     - 0.15 %
      - -0.16 %
+     - -0.14 %
    * - model, drop at 5 MHz
      - 0.24 dB
-     - 0.20 dB
+     - 0.22 dB
      - 0.36 dB
      - 0.34 dB
    * - whole circuit, drop at 5 MHz (rect_bw)
@@ -691,26 +790,74 @@ no row judges the overlap that the level shifters could give there.
 =========
 
 The core (ccii x2, rect_pos, rect_neg, transres x2) is one drawn cell of
-116.6 um by 151.3 um, shown in doc/core_layout.png. It passes DRC in the
+153.6 um by 129.0 um, shown in doc/core_layout.png. It passes DRC in the
 kit's deck, LVS and extraction in the core's configuration. Its extraction
-holds 1518 fF of wiring and 1655 fF in 30 well junctions, and each splitter
-node carries 8.0 to 8.5 fF of wiring against the 10 fF budget.
+holds 1606 fF of wiring and 1771 fF in 30 well junctions, and each splitter
+node carries 7.7 to 8.7 fF of wiring against the 10 fF budget (``make gds
+pex rules wiring`` in the same CI run).
 
 .. image:: core_layout.png
 
 12 Figures not met and caveats
 ==============================
 
-The stretch row bandwidth_20m is missed at every corner (2.40 to 3.84 dB
-against 1 dB) and gates nothing. Every other row is met. The cases below
-hold with little margin or are not judged by any row.
+The stretch rows bandwidth_20m (2.33 to 3.74 dB against 1 dB) and
+function_mismatch (-11.88 to -12.16 % at mean - 3 sigma against ±10 %) are
+missed at every corner and gate nothing. Every other row is met.
 
-- zero_output keeps only 0.34 mV of margin at ff_hot, and no gradient term
-  is simulated.
-- Under mismatch the gain error spreads with a sigma of 3.7 % at tt, and 3
-  of 30 samples lie outside ±8 % (section 6).
+The resize that holds the gain under mismatch spent current on the signal
+path, and the stretch row at 20 MHz is traded against it. The figures on
+either side of the resize are given below, each the worst over the four
+corners where a row judges more than one. Before is the CI run of commit
+ee3d97d, after is the run of this datasheet, except where a record is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before the resize
+     - After the resize
+   * - drop at 20 MHz (bandwidth_20m)
+     - 3.84 dB (ss_hot)
+     - 3.74 dB (ss_hot)
+   * - drop at 5 MHz (bandwidth_5m)
+     - 0.33 dB (ss_hot)
+     - 0.33 dB (ss_hot)
+   * - X-to-ZP pole (ccii_zp_bandwidth)
+     - 42.2 MHz (ss_hot)
+     - 51.7 MHz (ss_hot)
+   * - X-to-ZN pole (ccii_zn_bandwidth)
+     - 38.0 MHz (ss_hot)
+     - 51.7 MHz (ss_hot)
+   * - power at tt
+     - 1.42 mW
+     - 1.84 mW
+   * - gain error sigma under mismatch, tt, extracted core
+     - 3.73 % (30 samples, doc/mismatch.rst at commit 0209bc0)
+     - 1.25 % (300 samples, doc/mismatch.rst at commit e6626dd)
+
+The ZN output is now a copy of the same kind as ZP, so both Z poles are one
+figure, and the current scaled with W at fixed L raised them. The drop at 20
+MHz moved little: at ss_hot the model's lumped pole fz, fitted on the core
+through the rectifiers, moved only from 28.6 to 29.6 MHz, and its loss at
+each crossing Q rose from 70.3 to 82.2 mV ns (section 9, and the datasheet
+of commit ee3d97d), so the faster Z outputs do not carry through to the
+rectified mean at 20 MHz.
+
+The cases below hold with little margin or are not judged by any row.
+
+- The worse half-cycle error under mismatch reaches -12.16 % at mean - 3
+  sigma (ss_cold), because the two conveyors' master errors still split
+  the half-cycles (section 6).
+- The zero-input output under mismatch is simulated without any gradient
+  term.
 - The selftest and power benches reach their operating point only through
   ngspice's transient fallback, which signoff notes. Both figures are taken
   from windows after the sequencer and the carrier have settled.
 - The sequencer's own power is an estimate of the flow (section 8) and
   exceeds the plan's 10 uW target.
+- Only the core is drawn: the bias block, the mux and the level shifters
+  are simulated from their schematics with estimated wire loads, so signoff
+  prints every whole-circuit row as met on the schematic.

@@ -11,11 +11,14 @@ mairect design review
 
 The plan was reviewed before design work by reading and hand calculation
 (findings 1 to 9). The first whole circuit was then read and run at the four
-corners (findings 10 to 13), and the plan for the drawn core was read against
-the kit (findings 14 to 18). The table below keeps each finding with its
-failing case, its severity, the fix and the test or run that covers it.
-Figures in the last column come from the CI run ``.ci/run`` on a clean
-clone of commit ee3d97d, except where another run is named.
+corners (findings 10 to 13), and the plan for the drawn core was read
+against the kit (findings 14 to 18). The whole circuit as specified was
+reviewed once more (findings 19 to 23), then the plan for matching and the
+drawn leaves (findings 24 to 29) and the structure of the Z outputs
+(findings 30 to 34). The table below keeps each finding with its failing
+case, its severity, the fix and the test or run that covers it. Figures in
+the last column come from the CI run ``.ci/run`` on a clean clone of commit
+8beee04, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,9 @@ clone of commit ee3d97d, except where another run is named.
        the body-effect term, so the gain falls to 0.83 to 0.91 at ss_cold.
      - serious
      - Every NMOS with its source off VSS has its own isolated p-well
-       (isolbox), and every PMOS with its source off VDD its own n-well, each
-       tied to its source. The followers are long, so alpha is 0.992 or more.
+       (isolbox), and every PMOS with its source off VDD its own n-well,
+       each tied to its source. The followers are long, so alpha is 0.991 or
+       more.
      - ccii bench, row ccii_alpha at every corner; row gain_error.
    * - 2
      - A 2 Is replica over-subtracts, because a common-gate splitter gives
@@ -42,14 +46,15 @@ clone of commit ee3d97d, except where another run is named.
      - No replica is subtracted. The standing current appears only as a
        zero-input output of 4 Is RT, carried in the zero-output budget.
      - rect bench, rows rect_pos_plus, rect_pos_minus, rect_neg_plus and
-       rect_neg_minus (within 1.6 %, where abs(i) + 2 Is gives 6 to 8 %);
+       rect_neg_minus (within 0.9 %, where abs(i) + 2 Is gives 6 to 8 %);
        rows gain_error and zero_output.
    * - 3
-     - Z mirrors matched to 0.5 % of IQ need 200 um2 and put their poles at 8
-       to 30 MHz, so the 5 MHz drop reaches 1.8 dB.
+     - Z mirrors matched to 0.5 % of IQ need 200 um2 and put their poles at
+       8 to 30 MHz, so the 5 MHz drop reaches 1.8 dB.
      - serious
-     - Z mirrors of 24 to 36 um2 per device, with cascoded NMOS copies. The
-       Z poles are 36 MHz or more, and the zero-output row is met with them.
+     - Z mirrors of 48 um2 (PMOS) and 72 um2 (NMOS) per device at 40 uA of
+       IQ, with cascoded NMOS copies. The Z poles are 51.7 MHz or more, and
+       the zero-output row is met with them.
      - ccii bench, rows ccii_zp_bandwidth and ccii_zn_bandwidth; rows
        bandwidth_5m and zero_output.
    * - 4
@@ -69,12 +74,12 @@ clone of commit ee3d97d, except where another run is named.
      - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V (8.5 ns
        worst).
    * - 6
-     - At 125 C the splitter node swings about 0.36 V per crossing, and 60 to
-       70 fF lose 0.5 dB at 5 MHz.
+     - At 125 C the splitter node swings about 0.36 V per crossing, and 60
+       to 70 fF lose 0.5 dB at 5 MHz.
      - moderate
      - Splitter devices of 2 um wide, and Is near 0.15 uA. In the drawn
        core each splitter node carries at most 10 fF of wiring.
-     - ``make wiring`` in CI (8.0 to 8.5 fF), and row bandwidth_5m on the
+     - ``make wiring`` in CI (7.7 to 8.7 fF), and row bandwidth_5m on the
        extracted core (0.33 dB worst), which includes the node's effect.
    * - 7
      - Under mismatch the POS and NEG readings differ by 4 % per mV of
@@ -87,23 +92,24 @@ clone of commit ee3d97d, except where another run is named.
    * - 8
      - The power budget left out the signal current of 90 uA.
      - moderate
-     - Targets of 1.3 mW idle and 1.7 mW at full signal.
-     - Row power at 200 mV peak and 5 MHz (1.42 mW).
+     - Targets of 1.3 mW idle and 1.7 mW at full signal, raised to 1.9 mW
+       for the resize of finding 19.
+     - Row power at 200 mV peak and 5 MHz (1.84 mW).
    * - 9
      - About 270 runs and 70 CPU minutes put CI at 36 to 50 minutes on two
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time (177 s on eight cores).
+     - .ci/run prints its wall time (343 s on eight cores).
    * - 10
      - The mux switches had their wells tied to Y. With TSTP on VSS and TSTN
        on VDD through 1 kOhm in normal mode, the open test switches'
        junctions conducted: gain error -67 % at tt, 770 uA from VDD.
      - serious
-     - NMOS switch bodies at VSS and PMOS n-wells at VDD, switches widened to
-       NMOS 7 um and PMOS 2 um against the body effect.
+     - NMOS switch bodies at VSS and PMOS n-wells at VDD, switches widened
+       to NMOS 7 um and PMOS 2 um against the body effect.
      - Rows rail_normal_gain and rail_test_reading at every corner
-       (-1.91 % and -0.002 % worst), row tgmux_ron (1.47 kOhm worst).
+       (-2.29 % and -0.002 % worst), row tgmux_ron (1.47 kOhm worst).
    * - 11
      - The spread under mismatch was recorded nowhere, so the gain spread of
        an untrimmed part was hidden.
@@ -131,7 +137,7 @@ clone of commit ee3d97d, except where another run is named.
        two mirrored halves about the splitters, and the four output pairs
        and follower pairs form a cross of their isolated wells.
      - Row zero_output at every corner on the extracted core
-       (11.66 mV worst). The gradient term itself is not simulated.
+       (5.57 mV worst). The gradient term itself is not simulated.
    * - 14
      - Once the benches simulate the extracted core, a circuit fault that
        patches a schematic alone leaves the simulated netlist unchanged or
@@ -140,8 +146,8 @@ clone of commit ee3d97d, except where another run is named.
      - The faults rect_pos_second_input and transres_output_width edit the
        block's schematic and layout/core.py together, and their build
        remakes the GDS and the extraction.
-     - Faults check of signoff/mairect.toml (function_tt fails at -74.8 %,
-       model_gain at 38.7 to 41.0 %). The layout fault core_zn_column_on_zp
+     - Faults check of signoff/mairect.toml (function_tt fails at -74.5 %,
+       model_gain at 99.4 to 103.1 %). The layout fault core_zn_column_on_zp
        fails LVS in signoff/core.toml.
    * - 15
      - Drawn schematics lose their wire loads for LVS, so block benches
@@ -151,14 +157,14 @@ clone of commit ee3d97d, except where another run is named.
        benches/block_loads.spice. The model is fitted at the core's ports
        on the extracted core, with the bias block.
      - Rows ccii_alpha, ccii_zp_bandwidth, ccii_zn_bandwidth and the rect
-       rows at every corner. Row model_agreement at every corner (-0.17 %
+       rows at every corner. Row model_agreement at every corner (-0.16 %
        worst).
    * - 16
      - Magic extracts no well junction, so an isolated p-well's tens of fF
        would be missing.
      - moderate
      - layout/extract.py adds one capacitor per well from its area and
-       perimeter at the kit's junction coefficients (1655 fF in
+       perimeter at the kit's junction coefficients (1771 fF in
        30 junctions). Splitters and cascodes sit in the substrate
        with their bodies at the rails.
      - Row bandwidth_5m on the extracted core (0.33 dB worst).
@@ -175,8 +181,150 @@ clone of commit ee3d97d, except where another run is named.
      - moderate
      - .ci/run prints the time of each configuration. rect_zero still runs
        the whole circuit.
-     - .ci/run output (14 s for the core, 196 s for the whole circuit with
-       the model, the sequencer's flow and three faults, 232 s wall).
+     - .ci/run output (14 s for the core, 305 s for the whole circuit with
+       the model, the sequencer's flow, three faults and the mismatch rows,
+       343 s wall).
+
+   * - 19
+     - The gain failed its limit under mismatch: 30 samples on the extracted
+       core gave a gain error sigma of 3.65 to 3.78 % at every corner, with
+       3 of 30 outside ±8 % at tt. The spread was the output offset, with
+       the Z mirrors and the transresistors carrying 85 % of its variance.
+     - serious
+     - The group table of the spread (``make mismatch-budget``) chose the
+       changes of findings 30 and 26, and the signal path was resized with
+       its current, 2 times the first design's IQ, to the point worked by
+       hand in doc/mismatch_budget.rst, section 1.
+     - Project row gain_error_mismatch at every corner (-5.69 % worst, at
+       ss_cold). The group table on the final sizes gives a gain error sigma
+       of 1.41 % on the schematic at tt, against 2.88 % on the first design
+       (doc/mismatch_budget.rst). 300 samples at tt: mean -1.61 %, sigma
+       1.25 %, 0 of 300 outside ±8 % on the extracted core
+       (doc/mismatch.rst).
+   * - 20
+     - zero_output read 11.66 mV at ff_hot against 12 mV, inside the scatter
+       of its own 30-sample estimate.
+     - serious
+     - The second Z+ copies, the shared replica and the larger output pairs
+       bring the output offset sigma under 1.3 mV.
+     - Row zero_output at every corner (5.57 mV worst, at ff_hot). 300
+       samples at tt: mean 2.13 mV, sigma 0.87 mV, mean + 3 sigma 4.74 mV on
+       the extracted core (doc/mismatch.rst).
+   * - 21
+     - The same 30 seeds gave gain sigma 2.88 % on the schematic and 3.73 %
+       on the extracted core; the review's first 300-sample run gave 3.12 %
+       and 3.24 %.
+     - moderate
+     - ``make mismatch`` runs rect_1m and rect_zero under 300 samples at tt
+       on both netlists and records them side by side.
+     - doc/mismatch.rst: gain error sigma 1.25 % on the extracted core
+       against 1.33 % on the schematic, zero-input sigma 0.87 against 0.98
+       mV, one population.
+   * - 22
+     - Only the core is drawn, so every whole-circuit row is judged with the
+       bias block, the mux and the level shifters on their schematics.
+     - moderate
+     - Open: the three leaves are drawn by a later change, each with its
+       own configuration.
+     - Not covered yet. signoff prints every whole-circuit row as met on
+       the schematic.
+   * - 23
+     - The 20 MHz stretch row was given up for the zero-input row, and the
+       resize of finding 19 pulls the same way.
+     - moderate
+     - The trade is recorded with both sides each time the sizes move.
+     - Row bandwidth_20m, printed at every run (3.74 dB at ss_hot, against
+       3.84 dB before the resize); the datasheet, section 12, gives the
+       trade with the 5 MHz drop, the Z poles and the power.
+   * - 24
+     - A worse half-cycle row under mismatch fails at the plan's own
+       targets, because each conveyor's Z error lifts only its own
+       half-cycle.
+     - serious
+     - function_mismatch is a stretch row; the gain carries the gate, and
+       the budget keeps gain and asymmetry apart.
+     - Row function_mismatch, printed at every corner (-12.16 % at ss_cold,
+       missed); the asymmetry column of doc/mismatch_budget.rst.
+   * - 25
+     - Area alone would bring the Z poles to about 15 MHz at ss_hot.
+     - serious
+     - The signal path's matching is bought with current at fixed L (IQ
+       40 uA, output pairs, masters and copies twice as wide); area is
+       spent only on the transresistor output pairs' first stage, the
+       rectifier mirrors and the ZP and ZN cascodes.
+     - Rows ccii_zp_bandwidth and ccii_zn_bandwidth at every corner (51.7
+       MHz worst, at ss_hot), row bandwidth_5m (0.33 dB), ``make wiring``
+       (7.7 to 8.7 fF).
+   * - 26
+     - Larger current sources cannot bring the transresistor pair's offset
+       to target, and growing the loop devices slows their conveyor twins.
+     - serious
+     - Transresistors A and B share one replica follower pair with its two
+       current sources, so its offset is common to OUTP and OUTN.
+     - The transresistor replica group of doc/mismatch_budget.rst (1.65 mV
+       on the first design, 0.43 mV shared); row zero_output.
+   * - 27
+     - A 30-sample 3 sigma re-rolls with every netlist change, because
+       ngspice deals the draws in netlist order.
+     - serious
+     - XCORE stands first in ip/mairect.spice, and each mismatch row keeps
+       1.5 scatters of its statistic inside its limit on the 300-sample
+       record.
+     - Rows zero_output and gain_error_mismatch; doc/mismatch.rst with 300
+       samples (the gain row keeps 2.66 % against 1.5 scatters of 0.81 %,
+       the zero row 7.26 mV against 0.57 mV).
+   * - 28
+     - The level shifter's 0.2 um latch PMOS is narrower than the kit's HV
+       PCell draws.
+     - serious
+     - Open: part of the drawing of the level shifter, by a later change.
+     - Not covered yet.
+   * - 29
+     - The level shifter's bench loads each output with half of its real
+       load.
+     - moderate
+     - Open: part of the drawing of the level shifter, by a later change.
+     - Not covered yet; row lshift_delay reads 8.46 ns at ss_hot and 3.0 V
+       on the bench's 30 fF.
+   * - 30
+     - The Z- outputs counted each diode master's error twice, since ZP and
+       ZN shared the masters and the ZN line added two mirror stages.
+     - serious
+     - Each conveyor's ZN is a second Z+ copy of the same kind as ZP; the
+       turn-round mirrors, the PMOS cascode line, its bias branch and its
+       core port are gone.
+     - Rows gain_error_mismatch and zero_output; rows ccii_zp_bandwidth
+       and ccii_zn_bandwidth; the ZP and ZN groups of
+       doc/mismatch_budget.rst (0.51 and 0.56 mV on the final sizes).
+   * - 31
+     - The plan's Z term after the change was too low; the gain error sigma
+       would stay near 1.63 % on the schematic.
+     - serious
+     - The Z term budgeted at 1.06 %, the rest bought with current on the
+       signal path (IQ 40 uA, 1.84 mW at tt).
+     - doc/mismatch_budget.rst on the final sizes (1.41 % at tt on the
+       schematic); row gain_error_mismatch at ss_cold (-5.69 %).
+   * - 32
+     - At zero input a master's error is only halved.
+     - moderate
+     - The Z line is sized for its zero-input share with the rectified term
+       in (doc/mismatch_budget.rst, section 1).
+     - Row zero_output at ff_hot (5.57 mV); doc/mismatch.rst.
+   * - 33
+     - Master errors still split the half-cycles, so the asymmetry and the
+       tester's (POS - NEG)/2 barely improve.
+     - moderate
+     - Stated in the datasheet, section 6; function_mismatch stays a
+       stretch row.
+     - The asymmetry column of doc/mismatch_budget.rst (sigma 1.27 % on
+       the final sizes); the selftest run of doc/mismatch.rst.
+   * - 34
+     - With ZN2 = -iX, the planted fault with rect_pos's second input on
+       ZN2 became a gain error and its text false.
+     - moderate
+     - The fault puts rect_pos's second input on ZN1, in the schematic and
+       the drawing, with its text rewritten and both hunks rebased.
+     - Faults check of signoff/mairect.toml: function_tt fails at -74.5 %.
 
 2 Checks found sound
 ====================

@@ -2,9 +2,9 @@
 
 mairect is a fully differential precision full-wave rectifier for the receive channel of an inductive position-sensor chip. It turns a differential carrier of 10 to 200 mV peak, up to 5 MHz, into a differential output equal to the carrier's rectified mean, with a nominal gain of one and no diode threshold. It is built at transistor level on IHP SG13G2 with sg13_hv MOS, runs from 3.0 to 3.6 V and -40 to 125 C, and takes its 10 uA bias current, its mid-supply reference VCM and its clock from the bench.
 
-Two class-AB second-generation current conveyors of Bruun's translinear form take the input on their Y ports with their X ports joined, so the differential input becomes a current with no resistor. A positive and a negative full-wave current rectifier follow on the conveyors' Z outputs, and two 2-MOSFET transresistors, referenced to VCM, turn the rectified currents back into voltage.
+Two class-AB second-generation current conveyors of Bruun's translinear form take the input on their Y ports with their X ports joined, so the differential input becomes a current with no resistor. Each conveyor copies its X current to two Z+ outputs of the same kind, ZP and ZN. A positive full-wave current rectifier takes the two ZP copies and a negative one the two ZN copies, so an error of a conveyor's diode master reaches OUTP and OUTN alike and cancels in the differential output. Two 2-MOSFET transresistors, referenced to VCM, turn the rectified currents back into voltage.
 
-The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS of the follower and output pairs whose source is off VSS sits in its own isolated p-well (nBuLay under an NWell ring) and every such PMOS in its own n-well, each tied to its source. The switches of the input mux have their NMOS bodies at VSS and their n-wells at VDD, so a pin tied to either rail on the board leaves the selected path alone.
+The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. Both transresistors share one replica follower pair, so its offset is common to OUTP and OUTN and cancels too. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS of the follower and output pairs whose source is off VSS sits in its own isolated p-well (nBuLay under an NWell ring) and every such PMOS in its own n-well, each tied to its source. The switches of the input mux have their NMOS bodies at VSS and their n-wells at VDD, so a pin tied to either rail on the board leaves the selected path alone.
 
 The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. Every whole-circuit bench simulates its extraction, while the bias block, the mux and the level shifters stay schematic with estimated wire loads.
 
@@ -16,10 +16,11 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
  INP INN TSTP TSTN VCM ──► tgmux ──► Y1, Y2
 
  Y1 ──► ccii 1 ── X ──┬── X ── ccii 2 ◄── Y2
-        ZP1  ZN1      │        ZP2  ZN2      (ZP1 = +iX, ZP2 = -iX)
+        ZP1  ZN1      │        ZP2  ZN2      (ZP1 = ZN1 = +iX, ZP2 = ZN2 = -iX)
 
  ZP1, ZP2 ──► rect_pos ── +sqrt(iX²+4Is²) ──► transres A ──► OUTP
  ZN1, ZN2 ──► rect_neg ── -sqrt(iX²+4Is²) ──► transres B ──► OUTN
+                                  (A and B share one replica follower pair)
 
  CLK RST_N TEST_EN ──► selftest_seq ──► lshift x4 ──► tgmux selects
  IBIAS ──► bias ──► bias nets of every block
@@ -27,47 +28,62 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit ee3d97d, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 8beee04, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_tt, worse half-cycle error | ±10 % | -1.36 % | tt | extracted core |
-| function, worse half-cycle error | ±10 % | -1.91 % | ss_cold | extracted core |
-| gain_error at 1 MHz, 100 mV peak | ±8 % | -1.91 % (tt: -1.36 %) | ss_cold | extracted core |
+| function_tt, worse half-cycle error | ±10 % | -1.75 % | tt | extracted core |
+| function, worse half-cycle error | ±10 % | -2.29 % | ss_cold | extracted core |
+| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.29 % (tt: -1.75 %) | ss_cold | extracted core |
 | bandwidth_5m, drop against 100 kHz | 1 dB | 0.33 dB | ss_hot | extracted core |
-| linearity, 10 to 200 mV peak | 1 % | 0.13 % | ff_hot | extracted core |
-| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 11.66 mV | ff_hot | extracted core |
+| linearity, 10 to 200 mV peak | 1 % | 0.29 % | ss_cold | extracted core |
+| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 5.57 mV | ff_hot | extracted core |
 | selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | extracted core |
-| power at 200 mV peak, 5 MHz | 2 mW | 1.42 mW | tt | extracted core |
-| bandwidth_20m (stretch) | 1 dB | 3.84 dB, missed | ss_hot | extracted core |
-| model_agreement, model against the whole circuit | ±2 % | -0.17 % | ss_hot | model, fitted on the extracted core |
+| power at 200 mV peak, 5 MHz | 2 mW | 1.84 mW | tt | extracted core |
+| bandwidth_20m (stretch) | 1 dB | 3.74 dB, missed | ss_hot | extracted core |
+| model_agreement, model against the whole circuit | ±2 % | -0.16 % | ss_hot | model, fitted on the extracted core |
 | logic_bench, failed checks of the sequencer testbench | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown output bits after reset | 0 | 0 | Icarus | RTL |
 | logic_setup, slow and fast corners, 5 % derate | at least 0 ns | 78.96 ns | routed layout | ORFS flow |
 | logic_hold, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | routed layout | ORFS flow |
 | logic_route, violations left by the router | 0 | 0 | routed layout | ORFS flow |
 
-The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (doc/mismatch.rst, and doc/design_review.rst, finding 7). The zero-input row keeps only 0.34 mV of margin at ff_hot.
+The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (doc/mismatch.rst, and doc/design_review.rst, finding 7).
 
-The drawn core is signed off on its own by `signoff run signoff/core.toml` in the same CI run: DRC, LVS and pex pass, and the row core_function reads -1.92 % worst (ss_cold) on the extracted core. The extraction holds 1518 fF of wiring and 1655 fF in 30 well junctions, the own rule checks find no LU.b or wide-line violation, and the splitter nodes carry 8.0 to 8.5 fF of wiring (`make gds pex rules wiring` in that run). The layout is shown in doc/core_layout.png, which `make plot` writes.
+The drawn core is signed off on its own by `signoff run signoff/core.toml` in the same CI run: DRC, LVS and pex pass, and the row core_function reads -2.30 % worst (ss_cold) on the extracted core. The core is 153.6 um by 129.0 um. The extraction holds 1606 fF of wiring and 1771 fF in 30 well junctions, the own rule checks find no LU.b or wide-line violation, and the splitter nodes carry 7.7 to 8.7 fF of wiring (`make gds pex rules wiring` in that run). The layout is shown in doc/core_layout.png, which `make plot` writes.
 
 The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice).
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.992 | ss_cold | schematic with loads |
-| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 42.2 MHz | ss_hot | schematic with loads |
-| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 38.0 MHz | ss_hot | schematic with loads |
-| rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.28 to 0.37 uA | | schematic with loads |
-| rect_pos_plus and minus, output at ±5 uA | ±2 % | 1.46 % | ff_hot | schematic with loads |
-| rect_neg_plus and minus, output at ±5 uA | ±2 % | 1.41 % | ff_hot | schematic with loads |
+| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.991 | ss_cold | schematic with loads |
+| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 51.7 MHz | ss_hot | schematic with loads |
+| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 51.7 MHz | ss_hot | schematic with loads |
+| rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.27 to 0.36 uA | ss_cold, tt | schematic with loads |
+| rect_pos_plus and minus, output at ±5 uA | ±2 % | 0.66 % | ff_hot | schematic with loads |
+| rect_neg_plus and minus, output at ±5 uA | ±2 % | 0.82 % | ff_hot | schematic with loads |
 | lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 8.5 ns | ss_hot, 3.0 V | schematic |
 | tgmux_ron at VCM | 2 kOhm | 1.47 kOhm | ss_hot | schematic |
-| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -1.91 % | ss_cold | extracted core |
+| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -2.29 % | ss_cold | extracted core |
 | rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | extracted core |
-| model_gain, the model's static gain | ±8 % | -1.49 % | ss_cold | model, fitted on the extracted core |
+| model_gain, the model's static gain | ±8 % | -1.81 % | ss_hot | model, fitted on the extracted core |
+| gain_error_mismatch, mean and 3 sigma of 30 samples | ±8 % | -5.69 % | ss_cold | extracted core |
+| function_mismatch (stretch), the same for the worse half-cycle | ±10 % | -12.16 %, missed | ss_cold | extracted core |
 
-The spread under mismatch is recorded by `make mismatch` in doc/mismatch.rst, and the block benches at the range crossings that no corner covers by `make crossings` in doc/crossings.rst. Both records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch row bandwidth_20m is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
+The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 samples at tt, recorded by `make mismatch` in doc/mismatch.rst (commit e6626dd, on this circuit and layout), give the spreads below, on the extracted core and on the schematic side by side. Each mismatch row keeps more than 1.5 scatters of its 30-sample statistic inside its limit on this record (the datasheet, section 6).
+
+| Figure | Netlist | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Outside the limit |
+|---|---|---|---|---|---|---|
+| gain error | extracted core | -1.61 % | 1.25 % | -5.34 % | 2.13 % | 0 of 300 outside ±8 % |
+| gain error | schematic | -1.87 % | 1.33 % | -5.86 % | 2.13 % | 0 of 300 |
+| worse half-cycle error | extracted core | -2.84 % | 2.45 % | -10.20 % | 4.52 % | 0 of 300 outside ±10 % |
+| worse half-cycle error | schematic | -3.23 % | 2.13 % | -9.61 % | 3.14 % | 1 of 300 |
+| zero-input output | extracted core | 2.13 mV | 0.87 mV | -0.49 mV | 4.74 mV | 0 of 300 outside ±12 mV |
+| zero-input output | schematic | 2.04 mV | 0.98 mV | -0.89 mV | 4.98 mV | 0 of 300 |
+
+The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That trade costs power and buys little at 20 MHz: against the CI run of commit ee3d97d, before the resize, the 20 MHz drop moved from 3.84 to 3.74 dB, the 5 MHz drop stayed at 0.33 dB, the Z poles rose from 42.2 and 38.0 MHz to 51.7 MHz (ss_hot) and the power rose from 1.42 to 1.84 mW, while the gain error sigma at tt fell from 3.73 % (30 samples, doc/mismatch.rst at commit 0209bc0) to 1.25 %. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
+
+The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
 ## 3 Use
 
