@@ -121,9 +121,11 @@ MISMATCH_RECORD  ?= doc/mismatch.rst
 CROSS_BENCHES    := ccii rect lshift tgmux
 CROSS_CONFIG     := tools/crossings.toml
 
-# Each mismatch run is a netlist, a bench and its sample count. The gain and
-# the zero-input output run on the extraction and on the schematic, side by
-# side, and the self-test on the extraction alone.
+# The record names the commit and the uncommitted changes that the runs were
+# made on, as git reports them when the runs begin. Each mismatch run is a
+# netlist, a bench and its sample count. The gain and the zero-input output
+# run on the extraction and on the schematic, side by side, and the
+# self-test on the extraction alone.
 MISMATCH_RUNS := \
   extracted:rect_1m:$(SAMPLES) schematic:rect_1m:$(SAMPLES) \
   extracted:rect_zero:$(SAMPLES) schematic:rect_zero:$(SAMPLES) \
@@ -131,6 +133,8 @@ MISMATCH_RUNS := \
 
 mismatch: $(VVP) build/pex/core.spice
 	@rm -rf build/mismatch && mkdir -p build/mismatch/extracted build/mismatch/schematic
+	@{ git rev-parse --short HEAD && git status --porcelain --untracked-files=no; } > build/mismatch/source.txt \
+	  || { echo "make: no git commit to name the record by"; exit 1; }
 	@for run in $(MISMATCH_RUNS); do \
 	  set -- $$(echo $$run | tr ':' ' '); netlist=$$1; bench=$$2; samples=$$3; \
 	  flag=; [ $$netlist = schematic ] && flag=" --schematic"; \

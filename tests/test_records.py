@@ -120,6 +120,7 @@ extracted selftest 2 signoff sim signoff/mairect.toml selftest --corner tt --sam
 
 
 def make_mismatch_folder(folder):
+    (folder / "source.txt").write_text("53d45b5\n M Makefile\n M tools/records.py\n")
     (folder / "commands.txt").write_text(COMMANDS)
     make_samples(folder / "extracted", "rect_1m",
                  {1: {"gain_error_pct": 1.0, "half_error_pct": 2.0, "asymmetry_pct": 1.0},
@@ -163,8 +164,9 @@ def test_mismatch_record_sets_the_netlists_side_by_side_and_lists_misses(tmp_pat
 
     rows = [{"figure": "rect_1m.gain_error_pct", "min": -8, "max": 8},
             {"figure": "rect_1m.half_error_pct", "min": -10, "max": 10}]
-    text = records.mismatch_record(runs, values, failures, rows)
+    text = records.mismatch_record(runs, values, failures, rows, "The runs were made on commit 53d45b5.")
     lines = text.splitlines()
+    assert "The runs were made on commit 53d45b5." in lines
     gain = [line for line in lines if line.startswith("Gain error at 1 MHz")]
     # extracted 1, 9 and 2 give 4.000 and 4.359, schematic 0, 2, 4 and -9 give -0.750 and 5.737
     assert gain[0].split()[9:] == ["extracted", "core", "4.000", "4.359", "-9.077", "17.077", "±8", "1", "of", "3"]
@@ -177,9 +179,39 @@ def test_mismatch_record_sets_the_netlists_side_by_side_and_lists_misses(tmp_pat
     assert "The extracted core gave these figures in 2 samples of selftest." in text
 
 
+def test_read_source_known_answer(tmp_path):
+    (tmp_path / "source.txt").write_text("53d45b5\n M Makefile\n M tools/records.py\n")
+    commit, changed = records.read_source(tmp_path / "source.txt")
+    assert (commit, changed) == ("53d45b5", ["Makefile", "tools/records.py"])
+    assert records.source_text(commit, changed) == \
+        "The runs were made on commit 53d45b5, with uncommitted changes to Makefile and tools/records.py."
+    assert records.source_text("8beee04", []) == "The runs were made on commit 8beee04, with no uncommitted change."
+
+
+@pytest.mark.parametrize("text", [None, "", "not a commit\n", "53d45b5\nMakefile changed\n"])
+def test_read_source_garbled_or_missing_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "source.txt").write_text(text)
+    with pytest.raises(records.RecordError):
+        records.read_source(tmp_path / "source.txt")
+
+
+def test_mismatch_without_source_fails_and_keeps_the_record(tmp_path):
+    make_mismatch_folder(tmp_path)
+    (tmp_path / "source.txt").unlink()
+    (tmp_path / "signoff.toml").write_text("")
+    out = tmp_path / "mismatch.rst"
+    out.write_text("kept\n")
+    status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
+                           "--out", str(out)])
+    assert status == 1
+    assert out.read_text() == "kept\n"
+
+
 def test_mismatch_without_any_value_fails_and_keeps_the_record(tmp_path):
     out = tmp_path / "mismatch.rst"
     out.write_text("kept\n")
+    (tmp_path / "source.txt").write_text("53d45b5\n")
     (tmp_path / "signoff.toml").write_text("")
     (tmp_path / "commands.txt").write_text(COMMANDS)
     status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
@@ -189,6 +221,7 @@ def test_mismatch_without_any_value_fails_and_keeps_the_record(tmp_path):
 
 
 def test_mismatch_without_commands_fails(tmp_path):
+    (tmp_path / "source.txt").write_text("53d45b5\n")
     (tmp_path / "signoff.toml").write_text("")
     status = records.main(["records.py", "mismatch", str(tmp_path), "--config", str(tmp_path / "signoff.toml"),
                            "--out", str(tmp_path / "mismatch.rst")])

@@ -104,7 +104,7 @@ The core's layout is built from source. The targets below make it and check it.
 | make records | doc/records/rows.csv and figures.csv from a finished sign-off run (RUN, by default build/signoff/mairect) inside a clean clone, naming its commit |
 | make figures | the datasheet's plots doc/transfer.png, doc/frequency.png and doc/zero_mismatch.png from those records |
 | make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
-| make mismatch | rect_1m and rect_zero under 300 mismatch samples at tt on the extracted core and on the schematic side by side, and selftest under 30, recorded in doc/mismatch.rst (SAMPLES and SELFTEST_SAMPLES set the counts) |
+| make mismatch | rect_1m and rect_zero under 300 mismatch samples at tt on the extracted core and on the schematic side by side, and selftest under 30, recorded in doc/mismatch.rst with the commit and the uncommitted changes that it ran on (SAMPLES and SELFTEST_SAMPLES set the counts, MISMATCH_RECORD the file) |
 | make mismatch-budget | the spread of rect_1m and rect_zero under 30 mismatch samples at tt on the schematic, group by group of devices through mm_ok, recorded in doc/records/budget_LABEL.csv and doc/mismatch_budget.rst (LABEL names the record) |
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
