@@ -15,9 +15,11 @@ clean clone of that commit (``signoff run signoff/mairect.toml``, SIGNOFF
 PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
 kept in doc/records/rows.csv and doc/records/figures.csv, written by ``make
 records`` from that run, and the plots are drawn from them by ``make
-figures``. The commits after that run change only documents: the records,
-the plots, and the text and figures of this datasheet, the README and the
-design review table.
+figures``. The commits after that run change only the documents, the records
+and plots, and the making of the mismatch record (the mismatch target of the
+Makefile, tools/records.py and its tests, none of which a bench or a
+sign-off check reads), which now names the commit that its runs were made
+on.
 
 1 Description
 =============
@@ -488,11 +490,11 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
 
 .. image:: zero_mismatch.png
 
-``make mismatch`` records 300 samples of rect_1m and rect_zero at tt on
-the extracted core and on the schematic side by side, and 30 samples of
-the self-test, in doc/mismatch.rst (run on the circuit and layout of
-commit c55be00, which are those of this datasheet, and recorded in commit
-e6626dd). No row judges it. Its spread is given below.
+``make mismatch`` records 300 samples of rect_1m and rect_zero at tt on the
+extracted core and on the schematic side by side, and 30 samples of the
+self-test, in doc/mismatch.rst (its runs were made on commit 373a95b, whose
+circuit and layout are those of this datasheet). No row judges it. Its
+spread is given below.
 
 .. list-table::
    :header-rows: 1
@@ -577,16 +579,17 @@ e6626dd). No row judges it. Its spread is given below.
      - 23 of 30 outside ±2 %
 
 The two netlists give one population: the gain error sigma is 1.25 % on the
-extracted core and 1.33 % on the schematic, against 3.12 % and 3.24 % in the
-review's 300-sample run of the first design (design review, finding 21). A
-30-sample mean ± 3 sigma scatters by about 0.43 sigma from one set of draws
-to the next, and ngspice deals the draws in netlist order, so any change of
-netlist deals new ones. Each mismatch row is therefore kept at least 1.5
-such scatters inside its limit on this record: gain_error_mismatch keeps
-2.66 % against 0.81 % on the extracted core (2.14 % against 0.87 % on the
-schematic), and zero_output 7.26 mV against 0.57 mV (7.02 mV against 0.64
-mV). The worse half-cycle error reaches -10.20 % at mean - 3 sigma, so on
-this record the stretch row function_mismatch would miss by 0.20 %.
+extracted core and 1.33 % on the schematic, against 3.12 % and 3.24 % on the
+first design, and the zero-input output sigma is 0.87 mV against 1.93 mV
+(doc/mismatch_first_design.rst, 300 samples at tt on the circuit of commit
+53d45b5). A 30-sample mean ± 3 sigma scatters by about 0.43 sigma from one
+set of draws to the next, and ngspice deals the draws in netlist order, so
+any change of netlist deals new ones. Each mismatch row is therefore kept at
+least 1.5 such scatters inside its limit on this record: gain_error_mismatch
+keeps 2.66 % against 0.81 % on the extracted core (2.14 % against 0.87 % on
+the schematic), and zero_output 7.26 mV against 0.57 mV (7.02 mV against
+0.64 mV). The worse half-cycle error reaches -10.20 % at mean - 3 sigma, so
+on this record the stretch row function_mismatch would miss by 0.20 %.
 
 The self-test readings are affected as follows. Each conveyor copies its X
 current to two Z+ outputs that share its diode masters, so a master's error
@@ -597,10 +600,10 @@ carries 2 iX + m1 - m2 and the negative 2 iX - m1 + m2, where m1 and m2 are
 the two conveyors' master errors. The offset reading (POS - NEG)/2 therefore
 holds the difference of the masters beside the conveyors' input offset, and
 narrows only from a sigma of 1.89 mV to 1.67 mV against the first design (30
-samples each, doc/mismatch.rst at commits 0209bc0 and e6626dd). The
+samples each, doc/mismatch_first_design.rst and doc/mismatch.rst). The
 self-test balance, which the specification holds without mismatch, moves by
-about 4 % for each mV of that reading, which is why the tester reads (POS +
-NEG)/2 as the gain and (POS - NEG)/2 as the offset.
+about 4 % for each mV of that reading, which is why the tester reads
+(POS + NEG)/2 as the gain and (POS - NEG)/2 as the offset.
 
 7 Range crossings
 =================
@@ -835,8 +838,8 @@ named.
      - 1.42 mW
      - 1.84 mW
    * - gain error sigma under mismatch, tt, extracted core
-     - 3.73 % (30 samples, doc/mismatch.rst at commit 0209bc0)
-     - 1.25 % (300 samples, doc/mismatch.rst at commit e6626dd)
+     - 3.12 % (300 samples, doc/mismatch_first_design.rst)
+     - 1.25 % (300 samples, doc/mismatch.rst)
 
 The ZN output is now a copy of the same kind as ZP, so both Z poles are one
 figure, and the current scaled with W at fixed L raised them. The drop at 20

@@ -219,7 +219,8 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
        on both netlists and records them side by side.
      - doc/mismatch.rst: gain error sigma 1.25 % on the extracted core
        against 1.33 % on the schematic, zero-input sigma 0.87 against 0.98
-       mV, one population.
+       mV, one population. doc/mismatch_first_design.rst: 3.12 % against
+       3.24 % on the first design, 6 and 7 of 300 outside ±8 %.
    * - 22
      - Only the core is drawn, so every whole-circuit row is judged with the
        bias block, the mux and the level shifters on their schematics.
