@@ -16,10 +16,10 @@ PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
 kept in doc/records/rows.csv and doc/records/figures.csv, written by ``make
 records`` from that run, and the plots are drawn from them by ``make
 figures``. The commits after that run change only the documents, the records
-and plots, and the making of the mismatch record (the mismatch target of the
-Makefile, tools/records.py and its tests, none of which a bench or a
-sign-off check reads), which now names the commit that its runs were made
-on.
+and plots, the comments of ip/bias.spice and ip/rect_neg.spice, and the
+making of the mismatch record (the mismatch target of the Makefile,
+tools/records.py and its tests, none of which a bench or a sign-off check
+reads), which now names the commit that its runs were made on.
 
 1 Description
 =============
@@ -806,14 +806,15 @@ pex rules wiring`` in the same CI run).
 
 The stretch rows bandwidth_20m (2.33 to 3.74 dB against 1 dB) and
 function_mismatch (-11.88 to -12.16 % at mean - 3 sigma against ±10 %) are
-missed at every corner and gate nothing. Every other row is met.
+missed at every corner on the extracted core and gate nothing. Every other
+row is met.
 
 The resize that holds the gain under mismatch spent current on the signal
 path, and the stretch row at 20 MHz is traded against it. The figures on
 either side of the resize are given below, each the worst over the four
-corners where a row judges more than one. Before is the CI run of commit
-ee3d97d, after is the run of this datasheet, except where a record is
-named.
+corners where a row judges more than one, on the extracted core unless the
+row says otherwise. Before is the CI run of commit ee3d97d, after is the run
+of this datasheet, except where a record is named.
 
 .. list-table::
    :header-rows: 1
@@ -828,10 +829,10 @@ named.
    * - drop at 5 MHz (bandwidth_5m)
      - 0.33 dB (ss_hot)
      - 0.33 dB (ss_hot)
-   * - X-to-ZP pole (ccii_zp_bandwidth)
+   * - X-to-ZP pole (ccii_zp_bandwidth, schematic with loads)
      - 42.2 MHz (ss_hot)
      - 51.7 MHz (ss_hot)
-   * - X-to-ZN pole (ccii_zn_bandwidth)
+   * - X-to-ZN pole (ccii_zn_bandwidth, schematic with loads)
      - 38.0 MHz (ss_hot)
      - 51.7 MHz (ss_hot)
    * - power at tt

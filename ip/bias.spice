@@ -21,8 +21,9 @@ XMNN   VBN   VBN   VSS  VSS  sg13_hv_nmos w=8u    l=4u  ng=2   $ master of every
 * ------------------------------------------------------------------------------
 * NMOS cascode line
 * ------------------------------------------------------------------------------
-* Two diodes at the current density of 15 uA in the rect_neg mirror, so the
-* cascoded copies see their diode's own drain voltage at mid-scale
+* Two diodes at the current density of 15 uA in the rect_neg mirror, so its
+* cascoded copy sees its diode's own drain voltage near 15 uA, a quarter of
+* its 66 uA full scale
 XMPC   VNC   VBP   VDD  VDD  sg13_hv_pmos w=14u   l=4u  ng=2   $ half of MPR, 5 uA
 XMNC1  VNC   VNC   NC1  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ upper diode, body on VSS as the cascodes
 XMNC2  NC1   NC1   VSS  VSS  sg13_hv_nmos w=4u    l=2u  ng=1   $ lower diode, as XMNC1

@@ -7,7 +7,8 @@
 *
 * The mirror output is cascoded because a bare NMOS copy gained 10 % over the
 * 0.9 V between its diode and OUT, from drain-induced barrier lowering at low
-* current. VNC puts MNO at the diode's own drain voltage near 30 uA.
+* current. VNC puts MNO at the diode's own drain voltage near 15 uA, where
+* MNK has the current density of the VNC diodes.
 
 .subckt rect_neg VDD VSS ZA ZB OUT VSN VSP VNC
 

@@ -81,7 +81,7 @@ The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 
 | zero-input output | extracted core | 2.13 mV | 0.87 mV | -0.49 mV | 4.74 mV | 0 of 300 outside ±12 mV |
 | zero-input output | schematic | 2.04 mV | 0.98 mV | -0.89 mV | 4.98 mV | 0 of 300 |
 
-The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That trade costs power and buys little at 20 MHz: against the CI run of commit ee3d97d, before the resize, the 20 MHz drop moved from 3.84 to 3.74 dB, the 5 MHz drop stayed at 0.33 dB, the Z poles rose from 42.2 and 38.0 MHz to 51.7 MHz (ss_hot) and the power rose from 1.42 to 1.84 mW, while the gain error sigma at tt fell from 3.12 % to 1.25 % and the zero-input sigma from 1.93 to 0.87 mV (300 samples each on the extracted core). The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
+The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That trade costs power and buys little at 20 MHz: against the CI run of commit ee3d97d, before the resize, the 20 MHz drop on the extracted core moved from 3.84 to 3.74 dB, the 5 MHz drop stayed at 0.33 dB, the Z poles of the ccii block bench (schematic with loads) rose from 42.2 and 38.0 MHz to 51.7 MHz (ss_hot), and the power on the extracted core rose from 1.42 to 1.84 mW, while the gain error sigma at tt fell from 3.12 % to 1.25 % and the zero-input sigma from 1.93 to 0.87 mV (300 samples each on the extracted core). The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
 
 The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
