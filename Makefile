@@ -13,15 +13,25 @@ VVP     := build/rtl/selftest_seq.vvp
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
 # ------------------------------------------------------------------------------
-# Each bench runs through the sign-off tool at tt, whose table is printed as
-# the results table.
-all: $(VVP) build/pex/core.spice
+# Each bench runs through the sign-off tool at tt, with up to CORES benches at
+# once. A bench with mismatch samples spreads them over CORES runs of its own,
+# since one ngspice run takes one core. Their tables are printed as the
+# results table.
+CORES ?= $(shell nproc)
+
+all: $(VVP) pex
 	@mkdir -p build/make
+	@rm -f build/make/*.failed
+	@printf '%s\n' $(BENCHES) | xargs -P $(CORES) -I BENCH sh -c '\
+	  begun=$$(date +%s); echo "make: BENCH at tt"; \
+	  if signoff sim $(CONFIG) BENCH --corner tt -j $(CORES) > build/make/BENCH.log 2>&1; then \
+	    echo "make: BENCH done in $$(( $$(date +%s) - begun )) s"; \
+	  else \
+	    echo "make: BENCH failed after $$(( $$(date +%s) - begun )) s"; touch build/make/BENCH.failed; \
+	  fi'
 	@for bench in $(BENCHES); do \
-	  echo "make: $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/make/$$bench.log 2>&1 \
-	    || { cat build/make/$$bench.log; exit 1; }; \
-	done
+	  if [ -f build/make/$$bench.failed ]; then cat build/make/$$bench.log; failed=1; fi; \
+	done; [ -z "$$failed" ] || exit 1
 	@echo
 	@first=1; for bench in $(BENCHES); do \
 	  table=build/signoff/mairect.sim.$$bench/spec/table.md; \
@@ -54,30 +64,45 @@ seq: rtl/selftest_seq.sv tb/seq_tb.sv tb/seq_reset_tb.sv tb/run.sh
 	bash tb/run.sh build/seq
 
 # ------------------------------------------------------------------------------
-# Drawn core: own extraction and rule checks
+# Drawn cells: own extraction and rule checks
 # ------------------------------------------------------------------------------
-# Each splitter node carries at most 10 fF of wiring.
+# The core and the three leaves around it are each drawn by layout/CELL.py and
+# extracted on their own. Each splitter node carries at most 10 fF of wiring.
+CELLS          := core bias tgmux lshift
 SPLITTER_NODES := zp1 zp2 zn1 zn2
 
-CORE_SOURCES := ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
+CORE_SOURCES   := ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
+LAYOUT_HELPERS := layout/draw.py layout/pcells.py layout/layers.py
+EXTRACT        := layout/extract.py layout/gdsfile.py layout/layers.py
 
-gds: build/gds/core.gds
+gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py layout/pcells.py layout/layers.py $(CORE_SOURCES)
+pex: $(CELLS:%=build/pex/%.spice)
+
+build/gds/core.gds: layout/core.py $(LAYOUT_HELPERS) $(CORE_SOURCES)
 	$(PYTHON) layout/core.py $@
 
-pex: build/pex/core.spice
+build/gds/%.gds: layout/%.py $(LAYOUT_HELPERS) ip/%.spice
+	$(PYTHON) layout/$*.py $@
 
-build/pex/core.spice: build/gds/core.gds $(CORE_SOURCES) layout/extract.py layout/gdsfile.py layout/layers.py
+build/pex/core.spice: build/gds/core.gds $(CORE_SOURCES) $(EXTRACT)
 	@mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/extract.py build/gds/core.gds ip/core.spice $@ --cell core
+	$(KLAYOUT_PYTHON) layout/extract.py $< ip/core.spice $@ --cell core
 
-rules: build/gds/core.gds layout/rules.py layout/gdsfile.py layout/layers.py
-	$(KLAYOUT_PYTHON) layout/rules.py build/gds/core.gds --cell core
+build/pex/%.spice: build/gds/%.gds ip/%.spice $(EXTRACT)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/extract.py $< ip/$*.spice $@ --cell $*
 
-# The committed layout picture
-plot: build/gds/core.gds layout/snapshot.py
-	klayout -b -r layout/snapshot.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=800
+rules: gds layout/rules.py layout/gdsfile.py layout/layers.py
+	@for cell in $(CELLS); do \
+	  $(KLAYOUT_PYTHON) layout/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
+
+# The committed layout pictures, doc/CELL_layout.png
+plot: $(CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=800
 
 wiring: build/pex/core.spice
 	$(KLAYOUT_PYTHON) layout/extract.py --netlist $< $(foreach node,$(SPLITTER_NODES),--most $(node)=10)

@@ -18,9 +18,22 @@ XBUF   in    a     vddd  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Block and loads
 * ------------------------------------------------------------------------------
+* Each output drives the gates of two mux switches, with their drains and
+* sources at VCM, and a 10 fF route. Gate charge over a full swing, from a
+* ramp at tt and 3.3 V, puts OUT at 31 fF and OUTB at 14 fF, route included.
+* The full oxide of the two NMOS gates would be 39 fF (8.4 um2 at 4.7 fF/um2),
+* but their channel forms only above VCM plus a threshold.
 XDUT   vddd  vdd   0     in    out   outb  lshift
-XCOUT  out   0     cparasitic  c=30f
-XCOUTB outb  0     cparasitic  c=30f
+
+VVCM   vcm   0     {vdd/2}
+
+XLN1   vcm   out   vcm   0     sg13_hv_nmos  w=7u  l=0.6u  ng=2
+XLN2   vcm   out   vcm   0     sg13_hv_nmos  w=7u  l=0.6u  ng=2
+XLP1   vcm   outb  vcm   vdd   sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XLP2   vcm   outb  vcm   vdd   sg13_hv_pmos  w=2u  l=0.4u  ng=2
+
+XCOUT  out   0     cparasitic  c=10f
+XCOUTB outb  0     cparasitic  c=10f
 
 .tran 20p 220n
 

@@ -10,16 +10,18 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit 8beee04, made by the CI script ``.ci/run`` on a
-clean clone of that commit (``signoff run signoff/mairect.toml``, SIGNOFF
-PASS, and ``signoff run signoff/core.toml``, SIGNOFF PASS). Its figures are
-kept in doc/records/rows.csv and doc/records/figures.csv, written by ``make
+the signoff run of commit 1a83f75, made by the CI script ``.ci/run`` on a
+clean clone of that commit (``signoff run`` on signoff/mairect.toml,
+signoff/core.toml, signoff/bias.toml, signoff/tgmux.toml and
+signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in
+doc/records/rows.csv and doc/records/figures.csv, written by ``make
 records`` from that run, and the plots are drawn from them by ``make
-figures``. The commits after that run change only the documents, the records
-and plots, the comments of ip/bias.spice and ip/rect_neg.spice, and the
-making of the mismatch record (the mismatch target of the Makefile,
-tools/records.py and its tests, none of which a bench or a sign-off check
-reads), which now names the commit that its runs were made on.
+figures``. The commits after that run change only the documents, the
+records and the plots, and the layout scripts, which now take their
+row-cell geometry and via arrays from layout/draw.py and write the same four
+GDS files
+(compared shape by shape with KLayout's LayoutDiff), with the fault patches
+moved to their new lines.
 
 1 Description
 =============
@@ -154,7 +156,7 @@ After reset the sequencer selects SEL_NORM, and the mux connects INP to Y1
 and INN to Y2. OUTP rises and OUTN falls by half the rectified input each,
 so that VOUTP - VOUTN follows the full-wave rectified input. At zero input
 the output stands at 4 Is RT, which is 0.57 to 1.82 mV over the corners
-(model parameter G Vs in section 9, fitted on the extracted core). The
+(model parameter G Vs in section 9, fitted on the extracted leaves). The
 output's mean over whole carrier periods is the rectified mean that the rows
 judge.
 
@@ -217,7 +219,7 @@ input offset. An input offset vos gives POS = 50 mV + vos and NEG = 50 mV -
 vos, so it moves POS against NEG by about 4 % for each mV while leaving
 their mean alone. Without mismatch the self-test readings at every corner
 are 48.92 to 49.35 mV for both POS and NEG (selftest bench, whole circuit on
-the extracted core with the sequencer in co-simulation), and the zero step
+the extracted leaves with the sequencer in co-simulation), and the zero step
 reads 0.89 to 2.47 mV.
 
 4 Electrical characteristics
@@ -228,11 +230,13 @@ worst value over the four corners and where it occurs. The corners are tt
 (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6
 V, 125 C), with the kit's worst-case or best-case resistors and capacitors
 at the slow and fast corners. The source column says which netlist carries
-the figure. "Extracted core" means that the drawn core is simulated from its
-extraction (Magic's capacitance-only netlist plus the well junctions), with
-the bias block, the mux and the level shifters as schematics with estimated
-wire loads. signoff prints these rows as met on the schematic, because those
-three blocks are not drawn.
+the figure. "Extracted leaves" means that the four drawn leaves (core, bias,
+tgmux and lshift) are simulated from their extractions (Magic's
+capacitance-only netlist plus the well junctions), with an estimated 10 fF
+on each route between them. The benches tie the selects with the kit's tie
+cells, and the selftest bench drives them through the kit's buffers, which
+are simulated from the kit's netlists with no layout, so signoff prints
+these rows as met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -247,52 +251,52 @@ three blocks are not drawn.
      - ±10 %
      - -1.75 %
      - tt
-     - extracted core
+     - extracted leaves
    * - function, the same at every corner
      - ±10 %
      - -2.29 %
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - gain_error, rectified mean, 1 MHz, 100 mV peak
      - ±8 %
      - -2.29 %
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - bandwidth_5m, drop at 5 MHz against 100 kHz
      - 1 dB
      - 0.33 dB
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - linearity, 10 to 200 mV peak, share of the 200 mV mean
      - 1 %
      - 0.29 %
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - zero_output, mean and 3 sigma of 30 mismatch samples
      - ±12 mV
-     - 5.57 mV
+     - 5.61 mV
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - selftest_balance, +50 against -50 mV, no mismatch
      - ±2 %
      - 0.00 %
      - every corner
-     - extracted core
+     - extracted leaves
    * - power, 200 mV peak, 5 MHz, clock running
      - 2 mW
      - 1.84 mW
      - tt
-     - extracted core
+     - extracted leaves
    * - model_agreement, model against whole circuit, 1 MHz, 100 mV peak
      - ±2 %
      - -0.16 %
      - ss_hot
-     - model and extracted core
+     - model and extracted leaves
    * - bandwidth_20m (stretch), drop at 20 MHz
      - 1 dB
      - 3.74 dB, missed
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - logic_bench, failed checks of the sequencer testbench
      - 0
      - 0
@@ -321,7 +325,9 @@ three blocks are not drawn.
 
 The design adds the rows below, from the budgets of its plan. The ccii and
 rect benches simulate the block schematics with their estimated wire loads,
-and the core's own configuration simulates the drawn core at every corner.
+and the lshift and tgmux benches the extractions of those leaves. Each drawn
+leaf's own configuration simulates it alone at every corner on its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -362,31 +368,38 @@ and the core's own configuration simulates the drawn core at every corner.
      - 0.82 %
      - ff_hot
      - schematic with loads
-   * - lshift_delay, VDD 3.0 and 3.6 V
+   * - lshift_delay, VDD 3.0 and 3.6 V, each output loaded by two switch
+       gates and a route
      - 20 ns
-     - 8.46 ns
+     - 12.70 ns
      - ss_hot, 3.0 V
-     - schematic
+     - extracted lshift
    * - tgmux_ron at VCM
      - 2 kOhm
      - 1.47 kOhm
      - ss_hot
-     - schematic
+     - extracted tgmux
+   * - bias_ib_copy (bias configuration), IB copy current into a follower
+       source
+     - 9 to 11 uA
+     - 10.12 to 10.34 uA
+     - ss_hot, ff_hot
+     - extracted bias
    * - rail_normal_gain, TSTP on VSS and TSTN on VDD
      - ±8 %
      - -2.29 %
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - rail_test_reading, INP on VSS and INN on VDD
      - ±2 %
      - -0.002 %
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - model_gain, the model's static gain
      - ±8 %
      - -1.81 %
      - ss_hot
-     - model, fitted on the extracted core
+     - model, fitted on the extracted leaves
    * - core_function (core configuration), half-cycle error
      - ±10 %
      - -2.30 %
@@ -397,15 +410,15 @@ and the core's own configuration simulates the drawn core at every corner.
      - ±8 %
      - -5.69 %
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - function_mismatch (stretch), worse half-cycle error, the same
      - ±10 %
-     - -12.16 %, missed
+     - -12.15 %, missed
      - ss_cold
-     - extracted core
+     - extracted leaves
 
-The planted faults of both configurations each fail their row in the same
-run. They are listed below with the figure that each one gave.
+The planted faults of the whole circuit's and the core's configurations each
+fail their row in the same run. They are listed below with the figure that each one gave.
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +449,7 @@ run. They are listed below with the figure that each one gave.
 
 The rectified mean against the input peak at 1 MHz is shown in
 doc/transfer.png. The circles are the whole circuit at 10, 25, 50, 100 and
-200 mV peak (rect_lin bench, extracted core), and the lines are the model at
+200 mV peak (rect_lin bench, extracted leaves), and the lines are the model at
 1 mV steps, which no bench simulates. Below about 20 mV the mean rises above
 (2/π) Vpeak because the standing current adds sqrt(iX² + 4 Is²) - abs(iX).
 The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
@@ -445,7 +458,7 @@ The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
 
 The drop of the rectified mean against frequency is shown in
 doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and 20
-MHz (rect_bw bench, extracted core), and the lines are the model from 100
+MHz (rect_bw bench, extracted leaves), and the lines are the model from 100
 kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
 20 MHz, so the curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is
 0.18 to 0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.3 to
@@ -457,7 +470,7 @@ kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
 ==========
 
 Under the kit's mismatch models three rows judge the whole circuit at
-every corner from 30 samples on the extracted core, each at mean ± 3
+every corner from 30 samples on the extracted leaves, each at mean ± 3
 sigma: zero_output (±12 mV, a row of the specification), gain_error_mismatch
 (±8 %, a project row) and function_mismatch (±10 %, a stretch row that
 gates nothing). The table gives mean - 3 sigma and mean + 3 sigma of each
@@ -473,27 +486,28 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
      - Zero-input output (mV)
    * - tt
      - -5.11 to 1.90
-     - -11.91 to 4.79
-     - 0.11 to 4.89
+     - -11.90 to 4.80
+     - 0.11 to 4.90
    * - ss_cold
-     - -5.69 to 1.38
-     - -12.16 to 3.71
-     - -0.24 to 4.63
+     - -5.69 to 1.39
+     - -12.15 to 3.72
+     - -0.22 to 4.62
    * - ss_hot
-     - -5.59 to 1.32
-     - -11.88 to 3.58
-     - 0.18 to 4.94
+     - -5.59 to 1.33
+     - -11.87 to 3.58
+     - 0.18 to 4.96
    * - ff_hot
-     - -4.80 to 2.14
-     - -12.00 to 5.84
-     - 0.67 to 5.57
+     - -4.80 to 2.15
+     - -11.99 to 5.84
+     - 0.64 to 5.61
 
 .. image:: zero_mismatch.png
 
 ``make mismatch`` records 300 samples of rect_1m and rect_zero at tt on the
 extracted core and on the schematic side by side, and 30 samples of the
-self-test, in doc/mismatch.rst (its runs were made on commit 373a95b, whose
-circuit and layout are those of this datasheet). No row judges it. Its
+self-test, in doc/mismatch.rst. Its runs were made on commit 373a95b, whose
+core is that of this datasheet, with the bias block, the mux and the level
+shifters still on their schematics. No row judges it. Its
 spread is given below.
 
 .. list-table::
@@ -621,7 +635,7 @@ slow transistors with best-case capacitors at 3.0 V and 125 C.
 
 The power row takes every supply at tt, 3.3 V and 27 C, with a 200 mV peak
 carrier at 5 MHz and the clock running: 1.84 mW against 2 mW, on the
-extracted core. The sequencer runs in co-simulation there and draws no
+extracted leaves. The sequencer runs in co-simulation there and draws no
 current, so its own power is taken from the flow's estimate of its routed
 layout: 16.4 uW at the flow's default switching activity (finish report of
 the seq_flow run), above the plan's 10 uW target for the logic. Both
@@ -653,8 +667,8 @@ ngspice runs: a DC sweep of the core's transfer from -200 to 200 mV with a
 .noise analysis at +50 mV (model/transfer.sp), the core at 5 and 20 MHz
 (model/carrier.sp), and the whole circuit at 1 MHz and 100 mV peak
 (benches/rect_1m.sp). The first two drive the core's Y ports through 1 kOhm
-with the bias block, on the extracted core. The whole circuit is not used
-in the fit. The fitted parameters are given below.
+with the bias block, on the extracted core and bias block. The whole circuit
+is not used in the fit. The fitted parameters are given below.
 
 .. list-table::
    :header-rows: 1
@@ -697,14 +711,14 @@ in the fit. The fitted parameters are given below.
      - 1.82 mV
    * - fz, two equal poles
      - 33.6 MHz
-     - 37.8 MHz
-     - 29.6 MHz
-     - 29.9 MHz
+     - 37.9 MHz
+     - 29.7 MHz
+     - 30.0 MHz
    * - Q, loss at each crossing
-     - 36.6 mV ns
-     - 49.4 mV ns
-     - 82.2 mV ns
-     - 76.5 mV ns
+     - 37.7 mV ns
+     - 50.4 mV ns
+     - 83.6 mV ns
+     - 77.9 mV ns
    * - en at 1 MHz, estimate from .noise
      - 24.3 nV/√Hz
      - 20.5 nV/√Hz
@@ -728,7 +742,7 @@ rectifier's switching at each crossing is not included. Offset and
 asymmetry are zero without mismatch because the circuit is symmetric.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
-whole circuit on the extracted core below. This is the row model_agreement.
+whole circuit on the extracted leaves below. This is the row model_agreement.
 The model's drop at 5 MHz, on the core alone, is given beside the whole
 circuit's.
 
@@ -742,7 +756,7 @@ circuit's.
      - ss_hot
      - ff_hot
    * - model, mean at 1 MHz
-     - 62.51 mV
+     - 62.50 mV
      - 62.29 mV
      - 62.12 mV
      - 62.64 mV
@@ -753,14 +767,14 @@ circuit's.
      - 62.73 mV
    * - error_pct
      - -0.07 %
-     - 0.15 %
+     - 0.14 %
      - -0.16 %
-     - -0.14 %
+     - -0.15 %
    * - model, drop at 5 MHz
      - 0.24 dB
      - 0.22 dB
      - 0.36 dB
-     - 0.34 dB
+     - 0.35 dB
    * - whole circuit, drop at 5 MHz (rect_bw)
      - 0.23 dB
      - 0.18 dB
@@ -792,29 +806,86 @@ no row judges the overlap that the level shifters could give there.
 11 Layout
 =========
 
-The core (ccii x2, rect_pos, rect_neg, transres x2) is one drawn cell of
-153.6 um by 129.0 um, shown in doc/core_layout.png. It passes DRC in the
-kit's deck, LVS and extraction in the core's configuration. Its extraction
-holds 1606 fF of wiring and 1771 fF in 30 well junctions, and each splitter
-node carries 7.7 to 8.7 fF of wiring against the 10 fF budget (``make gds
-pex rules wiring`` in the same CI run).
+mairect is drawn as four leaves, each written by a gdstk script of its own
+from its schematic's sizes, with the kit's device cells made by its KLayout
+PCells. Each leaf passes DRC in the kit's deck, LVS and extraction in its own
+configuration, and the project's own checks of LU.b and of the wide-line
+spacing. The routes between the leaves are not drawn yet and carry an
+estimated 10 fF each in ip/mairect.spice. The table below gives each leaf
+with its extraction (``make gds pex rules wiring`` in the same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 32
+
+   * - Cell
+     - Size
+     - Wiring
+     - Well junctions
+     - Drawing
+   * - core
+     - 153.6 um x 129.0 um
+     - 1606 fF
+     - 1771 fF in 30
+     - output and follower pairs in a common-centroid cross of isolated
+       wells, Z mirrors and rectifier mirrors interdigitated
+   * - bias
+     - 65.2 um x 32.0 um
+     - 194.5 fF
+     - 56.2 fF in 1
+     - IB masters and copies interdigitated in one NMOS and one PMOS row,
+       bias lines leaving on the east edge
+   * - tgmux
+     - 20.4 um x 22.0 um
+     - 59.2 fF
+     - 18.1 fF in 1
+     - Y1 and Y2 switches mirrored about one axis around one n-well at VDD,
+       NMOS in the substrate
+   * - lshift
+     - 18.0 um x 14.1 um
+     - 19.3 fF
+     - 25.1 fF in 2
+     - input inverter in an n-well at VDDD, latch and output PMOS in an
+       n-well at VDD, the two wells at least 1.8 um apart
+
+Each splitter node of the core carries 7.7 to 8.7 fF of wiring against the
+10 fF budget. The mux's Y1 and Y2 carry 7.67 fF of wiring each and INP and
+INN 2.82 fF each, within 0.001 fF of each other. The level shifter's latch
+PMOS are 0.3 um by 4.5 um, the narrowest that the kit's pmosHV cell draws at
+the W/L of the first design's 0.2 um by 3 um. Its latch nodes carry 6.6 fF
+of wiring each, and its bench loads OUT with two NMOS switch gates and
+OUTB with two PMOS switch gates, each with a 10 fF route, which come to
+31 fF and 14 fF of gate charge over a full swing (a single ramp at tt and
+3.3 V outside CI, quoted in benches/lshift.sp). Its delay rose from
+8.46 ns on the schematic with 30 fF loads (CI run of commit 8beee04) to
+12.70 ns on the extraction, against 20 ns.
+
+The four layouts are shown below: the core, the bias block, the mux and the
+level shifter.
 
 .. image:: core_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: tgmux_layout.png
+
+.. image:: lshift_layout.png
 
 12 Figures not met and caveats
 ==============================
 
 The stretch rows bandwidth_20m (2.33 to 3.74 dB against 1 dB) and
 function_mismatch (-11.88 to -12.16 % at mean - 3 sigma against ±10 %) are
-missed at every corner on the extracted core and gate nothing. Every other
+missed at every corner on the extracted leaves and gate nothing. Every other
 row is met.
 
 The resize that holds the gain under mismatch spent current on the signal
 path, and the stretch row at 20 MHz is traded against it. The figures on
 either side of the resize are given below, each the worst over the four
 corners where a row judges more than one, on the extracted core unless the
-row says otherwise. Before is the CI run of commit ee3d97d, after is the run
-of this datasheet, except where a record is named.
+row says otherwise. Before is the CI run of commit ee3d97d, after is the CI
+run of commit 8beee04, except where a record is named. The drawn leaves of
+this datasheet's run leave each figure within its last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -862,6 +933,15 @@ The cases below hold with little margin or are not judged by any row.
   from windows after the sequencer and the carrier have settled.
 - The sequencer's own power is an estimate of the flow (section 8) and
   exceeds the plan's 10 uW target.
-- Only the core is drawn: the bias block, the mux and the level shifters
-  are simulated from their schematics with estimated wire loads, so signoff
-  prints every whole-circuit row as met on the schematic.
+- The four leaves are drawn and extracted, but the routes between them are
+  not: each carries an estimated 10 fF until the leaves are assembled into
+  one drawn cell. signoff prints the whole-circuit rows as met on the
+  schematic because the benches' select ties and buffers are the kit's
+  cells, simulated from its netlists.
+- Against the CI run of commit 8beee04, whose bias block, mux and level
+  shifters were schematics with estimated loads, the gain and half-cycle
+  errors grew by 0.0004 %, the 5 MHz drop by 0.001 dB, the model's
+  disagreement by 0.003 % and the zero-input row from 5.57 to 5.61 mV,
+  while linearity, power and the gain under mismatch improved by as little.
+  The core's mismatch draws are unchanged, and the leaves' own devices are
+  dealt new draws (section 6).

@@ -18,7 +18,7 @@ drawn leaves (findings 24 to 29) and the structure of the Z outputs
 (findings 30 to 34). The table below keeps each finding with its failing
 case, its severity, the fix and the test or run that covers it. Figures in
 the last column come from the CI run ``.ci/run`` on a clean clone of commit
-8beee04, except where another run is named.
+1a83f75, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +71,9 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
        1.5 times stronger than at 3.0 V, so it may not flip.
      - moderate
      - The shifter is sized at ss_cold with VDDD at 1.08 V and VDD at 3.6 V.
-     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V (8.5 ns
-       worst).
+     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V, in the
+       whole circuit's configuration and in signoff/lshift.toml on the
+       extracted shifter (12.70 ns worst, at ss_hot and 3.0 V).
    * - 6
      - At 125 C the splitter node swings about 0.36 V per crossing, and 60
        to 70 fF lose 0.5 dB at 5 MHz.
@@ -100,7 +101,9 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time (343 s on eight cores).
+     - .ci/run prints its wall time (800 s on eight cores, of which 689 s
+       for signoff/mairect.toml and 8 to 25 s for each leaf's
+       configuration).
    * - 10
      - The mux switches had their wells tied to Y. With TSTP on VSS and TSTN
        on VDD through 1 kOhm in normal mode, the open test switches'
@@ -136,8 +139,8 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - The Z mirrors of each conveyor and the rectifier mirrors are split in
        two mirrored halves about the splitters, and the four output pairs
        and follower pairs form a cross of their isolated wells.
-     - Row zero_output at every corner on the extracted core
-       (5.57 mV worst). The gradient term itself is not simulated.
+     - Row zero_output at every corner on the extracted leaves
+       (5.61 mV worst). The gradient term itself is not simulated.
    * - 14
      - Once the benches simulate the extracted core, a circuit fault that
        patches a schematic alone leaves the simulated netlist unchanged or
@@ -207,7 +210,7 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - serious
      - The second Z+ copies, the shared replica and the larger output pairs
        bring the output offset sigma under 1.3 mV.
-     - Row zero_output at every corner (5.57 mV worst, at ff_hot). 300
+     - Row zero_output at every corner (5.61 mV worst, at ff_hot). 300
        samples at tt: mean 2.13 mV, sigma 0.87 mV, mean + 3 sigma 4.74 mV on
        the extracted core (doc/mismatch.rst).
    * - 21
@@ -225,10 +228,16 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - Only the core is drawn, so every whole-circuit row is judged with the
        bias block, the mux and the level shifters on their schematics.
      - moderate
-     - Open: the three leaves are drawn by a later change, each with its
-       own configuration.
-     - Not covered yet. signoff prints every whole-circuit row as met on
-       the schematic.
+     - The bias block, the mux and the level shifter are drawn as leaves by
+       layout/bias.py, layout/tgmux.py and layout/lshift.py, each signed off
+       in its own configuration with one row on its extraction, and
+       signoff/mairect.toml lists all four leaves with their layouts and
+       extractions. The routes between the leaves keep their 10 fF
+       estimates until the leaves are assembled.
+     - signoff/bias.toml (bias_ib_copy, 10.12 to 10.34 uA), tgmux.toml
+       (tgmux_ron, 1.47 kOhm worst) and lshift.toml (lshift_delay,
+       12.70 ns worst), each with DRC, LVS and pex passing; every
+       whole-circuit row on the four extracted leaves.
    * - 23
      - The 20 MHz stretch row was given up for the zero-input row, and the
        resize of finding 19 pulls the same way.
@@ -244,7 +253,7 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - serious
      - function_mismatch is a stretch row; the gain carries the gate, and
        the budget keeps gain and asymmetry apart.
-     - Row function_mismatch, printed at every corner (-12.16 % at ss_cold,
+     - Row function_mismatch, printed at every corner (-12.15 % at ss_cold,
        missed); the asymmetry column of doc/mismatch_budget.rst.
    * - 25
      - Area alone would bring the Z poles to about 15 MHz at ss_hot.
@@ -278,15 +287,22 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - The level shifter's 0.2 um latch PMOS is narrower than the kit's HV
        PCell draws.
      - serious
-     - Open: part of the drawing of the level shifter, by a later change.
-     - Not covered yet.
+     - The latch PMOS are 0.3 um by 4.5 um, the same W/L, and
+       layout/pcells.py stops when a MOS cell differs from the size asked
+       (the kit's PCell draws a 0.2 um finger as a 0.3 um dogbone).
+     - lvs of signoff/lshift.toml; row lshift_delay at VDD 3.0 and 3.6 V
+       (12.70 ns worst); tests/test_pcells.py.
    * - 29
      - The level shifter's bench loads each output with half of its real
        load.
      - moderate
-     - Open: part of the drawing of the level shifter, by a later change.
-     - Not covered yet; row lshift_delay reads 8.46 ns at ss_hot and 3.0 V
-       on the bench's 30 fF.
+     - The bench loads OUT with two NMOS switch gates and OUTB with two
+       PMOS switch gates, each with a 10 fF route. Their gate charge over a
+       full swing comes to 31 fF and 14 fF (a single ramp at tt, outside
+       CI), since the channel forms only above VCM plus a threshold.
+     - Row lshift_delay on the extracted shifter in signoff/lshift.toml and
+       in the whole circuit's configuration: 12.70 ns worst, at ss_hot and
+       3.0 V, against 8.46 ns on the schematic with 30 fF.
    * - 30
      - The Z- outputs counted each diode master's error twice, since ZP and
        ZN shared the masters and the ZN line added two mirror stages.
@@ -310,7 +326,7 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
      - moderate
      - The Z line is sized for its zero-input share with the rectified term
        in (doc/mismatch_budget.rst, section 1).
-     - Row zero_output at ff_hot (5.57 mV); doc/mismatch.rst.
+     - Row zero_output at ff_hot (5.61 mV); doc/mismatch.rst.
    * - 33
      - Master errors still split the half-cycles, so the asymmetry and the
        tester's (POS - NEG)/2 barely improve.

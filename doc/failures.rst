@@ -262,3 +262,35 @@ function_mismatch (commit e6626dd) judged them at tt alone. signoff runs a
 row with samples at the typical corner unless the row lists its corners,
 and the two rows listed none, although the rows are meant for every
 corner, as zero_output is. Both rows now list the four corners.
+
+24 A PCell failure that KLayout reported as success
+===================================================
+
+layout/pcells.py raised SystemExit on every failure, and KLayout's batch
+mode ends such a script with exit status 0 and prints nothing (a trial
+script that raised SystemExit("boom") under ``klayout -b -r``). A device
+that the kit's PCell could not make therefore left no cell file, or a stale
+one, behind a build that had passed. pcells.py now prints its message and
+leaves with status 1, and the same check stops it when a MOS cell is drawn
+at another size than the schematic asks, as the kit's HV PCells do without
+a word for a finger under 0.30 um (tests/test_pcells.py).
+
+25 Bias PMOS row too far from its n-well ties
+=============================================
+
+The first drawn bias block failed the kit's DRC on LU.a, the 20 um from any
+P+ area in an n-well to an n-well tie (``signoff run signoff/bias.toml
+--only drc,lvs,pex``). The 44 um row of the IB masters and copies had its
+ties at its two ends only, which left the middle fingers about 22 um from a
+tie. A tie now sits at the centre of the row, between the two halves of
+MPN, so the row stays common-centroid at the cost of one diffusion break.
+
+26 Mux inputs of unequal wiring
+===============================
+
+The first extraction of the drawn mux gave INP 2.822 fF and INN 2.807 fF of
+wiring (``make build/pex/tgmux.spice``). Its two halves swap TSTP and TSTN
+between their tracks, and each input track stopped at its own join column,
+so the tracks beside INP and INN were of different lengths. Every shared
+input track now runs on to the westernmost join column, and INP and INN,
+like Y1 and Y2, agree within 0.001 fF.

@@ -42,16 +42,4 @@ XMNS   VSN   VSN   SM   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1  $ replica of the 
 XMPSS  VSP   VSP   SM   VDD  sg13_hv_pmos w=2u    l=0.5u ng=1  $ replica of the splitter PMOS
 XMNL   VSP   VSP   VSS  VSS  sg13_hv_nmos w=10u   l=1u  ng=1   $ level foot, deep weak inversion at Is
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCIB   IBIAS VSS   cparasitic c=1.5f
-XCVBP  VBP   VSS   cparasitic c=2.5f
-XCVBN  VBN   VSS   cparasitic c=1.5f
-XCVNC  VNC   VSS   cparasitic c=1.5f
-XCNC1  NC1   VSS   cparasitic c=2.5f
-XCVSN  VSN   VSS   cparasitic c=1.5f
-XCSM   SM    VSS   cparasitic c=2f
-XCVSP  VSP   VSS   cparasitic c=1.5f
-
 .ends bias

@@ -1,12 +1,10 @@
 * ------------------------------------------------------------------------------
 * mairect.spice    fully differential precision full-wave rectifier
 * ------------------------------------------------------------------------------
-* Estimated wire loads on the blocks that stay schematic. Every net carries
-* the kit's cparasitic to VSS of 0.5 fF for each device terminal on it, at
-* least 1 fF, inside the block that owns the terminals, or here where the
-* block has only ports. A net that runs between blocks carries 10 fF more
-* here for its route. The core is drawn, so its own nets carry only what its
-* extraction gives.
+* Every leaf is drawn, so its own nets and terminals carry only what its
+* extraction gives. Only the routes between the leaves are estimates, 10 fF
+* of the kit's cparasitic to VSS on each net that runs between blocks, until
+* the leaves are assembled into one drawn cell.
 
 .include bias.spice
 .include lshift.spice
@@ -59,26 +57,5 @@ XWM    NEG   VSS cparasitic c=10f
 XWMB   NEGB  VSS cparasitic c=10f
 XWZ    ZERO  VSS cparasitic c=10f
 XWZB   ZEROB VSS cparasitic c=10f
-
-* ------------------------------------------------------------------------------
-* Terminal loads of the mux and the shifter outputs
-* ------------------------------------------------------------------------------
-* Every net of tgmux is a port and the shifters' outputs are ports, so their
-* 0.5 fF per device terminal is placed here.
-XTY1   Y1    VSS cparasitic c=4f                          $ eight switch terminals
-XTY2   Y2    VSS cparasitic c=4f
-XTINP  INP   VSS cparasitic c=1f
-XTINN  INN   VSS cparasitic c=1f
-XTTSP  TSTP  VSS cparasitic c=2f
-XTTSN  TSTN  VSS cparasitic c=2f
-XTVCM  VCM   VSS cparasitic c=2f
-XTN    NORM  VSS cparasitic c=2f                          $ two shifter drains, two switch gates
-XTNB   NORMB VSS cparasitic c=2f
-XTP    POS   VSS cparasitic c=2f
-XTPB   POSB  VSS cparasitic c=2f
-XTM    NEG   VSS cparasitic c=2f
-XTMB   NEGB  VSS cparasitic c=2f
-XTZ    ZERO  VSS cparasitic c=2f
-XTZB   ZEROB VSS cparasitic c=2f
 
 .ends mairect

@@ -15,7 +15,8 @@
 * the wide device and the PMOS holds Ron down towards the top of the range.
 * Y is on the shared inner diffusion, the smaller one. In normal mode the
 * switches load each Y port with 22 fF.
-* Every net is a port, so the wire loads are placed at the top level.
+* The drawn cell's extraction holds its wiring and n-well junction, so no
+* wire load is placed here.
 
 * ------------------------------------------------------------------------------
 * Y1 switches
@@ -24,29 +25,29 @@
 XMN_NORM1   Y1    NORM   INP   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ 1.47 kOhm at VCM at ss_hot, 1.67 kOhm at 6 um
 XMP_NORM1   Y1    NORMB  INP   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ 1.78 kOhm at VCM + 100 mV at ss_hot, over 2 without it
 
-XMN_POS1    Y1    POS    TSTP  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_POS1    Y1    POSB   TSTP  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_POS1    Y1    POS    TSTP  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_POS1    Y1    POSB   TSTP  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
-XMN_NEG1    Y1    NEG    TSTN  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_NEG1    Y1    NEGB   TSTN  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_NEG1    Y1    NEG    TSTN  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_NEG1    Y1    NEGB   TSTN  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
-XMN_ZERO1   Y1    ZERO   VCM   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_ZERO1   Y1    ZEROB  VCM   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_ZERO1   Y1    ZERO   VCM   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_ZERO1   Y1    ZEROB  VCM   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
 * ------------------------------------------------------------------------------
 * Y2 switches
 * ------------------------------------------------------------------------------
 
-XMN_NORM2   Y2    NORM   INN   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_NORM2   Y2    NORMB  INN   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_NORM2   Y2    NORM   INN   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_NORM2   Y2    NORMB  INN   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
-XMN_POS2    Y2    POS    TSTN  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_POS2    Y2    POSB   TSTN  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_POS2    Y2    POS    TSTN  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_POS2    Y2    POSB   TSTN  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
-XMN_NEG2    Y2    NEG    TSTP  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_NEG2    Y2    NEGB   TSTP  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_NEG2    Y2    NEG    TSTP  VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_NEG2    Y2    NEGB   TSTP  VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
-XMN_ZERO2   Y2    ZERO   VCM   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2
-XMP_ZERO2   Y2    ZEROB  VCM   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2
+XMN_ZERO2   Y2    ZERO   VCM   VSS  sg13_hv_nmos  w=7u  l=0.6u  ng=2  $ as XMN_NORM1
+XMP_ZERO2   Y2    ZEROB  VCM   VDD  sg13_hv_pmos  w=2u  l=0.4u  ng=2  $ as XMP_NORM1
 
 .ends tgmux

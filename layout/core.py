@@ -10,34 +10,22 @@
 # on an M2 track of its net. M3 columns join the tracks of different rows, and
 # M4 crosses the centre and joins the trunks on both sides.
 
-import json
 import math
-import os
 import pathlib
-import subprocess
 import sys
 
 import gdstk
 
-from layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NBULAY, NWELL, POLY, PSD, TGO, VIA1,
+from draw import BUILD, END, FINGER, ROOT, TAP_GAP, mos_cell, next_x, read_subckts, snap, tap_cell, via, write_gds
+from layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NBULAY, NWELL, POLY, PSD, VIA1,
                     VIA2, VIA3, label_of)
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "gds"
 
 # ------------------------------------------------------------------------------
 # Layers and dimensions
 # ------------------------------------------------------------------------------
 M1, V1, M2, V2, M3, V3, M4 = METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4
 TEXT = {metal: label_of(metal) for metal in (M1, M2, M3, M4)}
-VIA_BELOW = {V1: M1, V2: M2, V3: M3}
-VIA_ABOVE = {V1: M2, V2: M3, V3: M4}
 
-GRID     = 0.005
-FINGER   = 0.38     # finger pitch is l + 0.38 in the kit's MOS cells
-END      = 0.30     # contacted diffusion at each end of a MOS cell
-GAP      = 0.40     # diffusion break between cells
-TAP_GAP  = 0.60     # tap to MOS diffusion
 TRACK    = 0.26     # signal track and column width
 RAIL     = 1.00     # VDD and VSS track width
 SPACE    = 0.24     # track to track
@@ -57,37 +45,9 @@ def splitter_node(net):
     return net in ("ZP1", "ZP2", "ZN1", "ZN2")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 # ------------------------------------------------------------------------------
 # Schematic devices
 # ------------------------------------------------------------------------------
-def read_subckts(path, found):
-    lines = []
-    for raw in path.read_text().splitlines():
-        raw = raw.split("$")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw and not raw.startswith("*"):
-            lines.append(raw)
-    name = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".include":
-            read_subckts(path.parent / words[1].strip("\"'"), found)
-        elif keyword == ".subckt":
-            name = words[1]
-            found[name] = (words[2:], [])
-        elif keyword == ".ends":
-            name = None
-        elif name:
-            found[name][1].append(words)
-    return found
-
-
 def read_devices():
     subckts = read_subckts(ROOT / "ip" / "core.spice", {})
     devices = {}
@@ -156,15 +116,8 @@ class Frame:
         return (snap(min(a, c)), snap(min(b, d))), (snap(max(a, c)), snap(max(b, d)))
 
     def via(self, layer, x, y, columns=1, rows=1):
-        pitch = 0.50
-        for i in range(columns):
-            for j in range(rows):
-                cx, cy = x + (i - (columns - 1) / 2) * pitch, y + (j - (rows - 1) / 2) * pitch
-                self.rect(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        half_x, half_y = (columns - 1) * pitch / 2, (rows - 1) * pitch / 2
-        for metal in (VIA_BELOW[layer], VIA_ABOVE[layer]):
-            along, across = (0.145, 0.13) if metal in (M2, M4) else (0.13, 0.145)
-            self.rect(metal, x - half_x - along, y - half_y - across, x + half_x + along, y + half_y + across)
+        # a via array is symmetric about its centre, so only the centre moves
+        via(top, layer, *self.point(x, y), columns, rows)
 
     def place(self, name, x, y, flip=False):
         orientation = ORIENT[(self.fx * (-1 if flip else 1), self.fy)]
@@ -252,15 +205,7 @@ class Strip:
                 self.wells.append((open_well[0], open_well[1], len(self.cells) - 1))
                 continue
             cell = self.cell(unit, tap_height, alias)
-            if previous is None:
-                x = 0.0
-            elif space is not None:
-                x = previous["x"] + previous["width"] + space
-            elif self.shares(previous, cell):
-                x = previous["x"] + previous["width"] - END
-            else:
-                x = previous["x"] + previous["width"] + (TAP_GAP if "tap" in (previous["type"], cell["type"]) else GAP)
-            cell["x"] = x
+            x = cell["x"] = next_x(previous, cell, space)
             space, previous = None, cell
             self.cells.append(cell)
             for offset, net in cell["stripes"]:
@@ -289,37 +234,14 @@ class Strip:
 
     def cell(self, unit, tap_height, alias):
         if unit[0] == "tap":
-            width = 0.78 if unit[1] == "ptap" else 1.0
-            name = f"{unit[1]}_{round(width * 1000)}_{round(tap_height * 1000)}"
-            VARIANTS[name] = [unit[1] + "1", {"w": f"{width:g}u", "l": f"{tap_height:g}u"}]
-            return {"type": "tap", "name": name, "width": width, "height": tap_height, "y": 0.0, "l": 0,
-                    "stripes": [(width / 2, unit[2])], "gates": [], "flip": False, "net": unit[2]}
+            return dict(tap_cell(unit[1], tap_height, unit[2], VARIANTS), y=0.0)
         _, key, ng, flip, raised = unit
         device = DEVICES[key]
         device["placed"] += ng
-        single = device["w"] / device["ng"]
-        length = device["l"]
-        pitch = length + FINGER
-        name = f"{device['kind']}mos_{round(single * ng * 1000)}_{round(length * 1000)}_{ng}"
-        VARIANTS[name] = ["nmosHV" if device["kind"] == "n" else "pmosHV",
-                          {"w": f"{single * ng:g}u", "l": f"{length:g}u", "ng": str(ng)}]
-        width = END + ng * pitch
-        nets = [alias.get((key, "s"), device["s"]) if i % 2 == 0 else alias.get((key, "d"), device["d"])
-                for i in range(ng + 1)]
-        stripes = [(END / 2 + i * pitch, nets[i]) for i in range(ng + 1)]
-        gates = [(0.34 + length / 2 + i * pitch, device["g"]) for i in range(ng)]
-        if flip:
-            stripes = [(width - x, net) for x, net in stripes]
-            gates = [(width - x, net) for x, net in gates]
-        return {"type": device["kind"], "name": name, "width": width, "height": single, "l": length,
-                "y": self.top - single if raised or self.raised else 0.0,
-                "stripes": stripes, "gates": gates, "flip": flip, "key": key}
-
-    @staticmethod
-    def shares(left, right):
-        if left["type"] != right["type"] or left["type"] == "tap" or left["height"] != right["height"]:
-            return False
-        return max(left["stripes"])[1] == min(right["stripes"])[1]
+        cell = mos_cell(device, ng, VARIANTS, flip, alias.get((key, "s")), alias.get((key, "d")))
+        cell["y"] = self.top - cell["height"] if raised or self.raised else 0.0
+        cell["key"] = key
+        return cell
 
     def tracks(self, tracks, start, direction):
         centres, edge, quiet = {}, start, False
@@ -740,18 +662,6 @@ def trunk_tap(strip, net, side, left, right):
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-def pcells(path):
-    spec = path.with_suffix(".json")
-    text = json.dumps(VARIANTS, indent=1, sort_keys=True)
-    if not path.exists() or not spec.exists() or spec.read_text() != text:
-        spec.write_text(text)
-        environment = dict(os.environ)
-        environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-        subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout" / "pcells.py"),
-                        "-rd", f"spec={spec}", "-rd", f"out={path}"], check=True, env=environment)
-    return gdstk.read_gds(str(path)).cells
-
-
 def quadrant_keys(block, suffix=""):
     keys = {role: f"{block}.{role}" for role in ("MN1", "MP1", "MNB", "MPB")}
     keys.update({role: f"{block}.{role}{suffix}" for role in ("MN2", "MP2")})
@@ -835,18 +745,7 @@ def main():
     if missing:
         raise SystemExit("core: fingers not drawn: " + ", ".join(missing))
 
-    # thick gate oxide over the whole core
-    (x0, y0), (x1, y1) = top.bounding_box()
-    GLOBAL.rect(TGO, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-
-    library = gdstk.Library("mairect", unit=1e-6, precision=1e-9)
-    library.add(top)
-    for cell in pcells(BUILD / "core_pcells.gds"):
-        if cell.name in VARIANTS:
-            library.add(cell)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"core: {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    write_gds(top, VARIANTS, out)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@
 #     $PYTHON_EXE layout/extract.py build/gds/core.gds --wells
 
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -79,14 +78,15 @@ N_WELL_TO_SUBSTRATE = Junction("n-well to substrate",
 # ------------------------------------------------------------------------------
 # Bias of the linear capacitors
 # ------------------------------------------------------------------------------
-# Every junction is taken at the lowest supply, 3.0 V, with VSS at 0 and every
-# other net at VCM = 1.5 V. Depletion capacitance is largest at the lowest
-# reverse bias. X and the transresistor outputs stay within about 0.1 V of
-# VCM, and the follower wells sit nearly 1 V further from the other side of
-# their junctions, so no well in use holds more than about 2 % above these
-# figures. The slow corners that set the bandwidth rows run at 3.0 V.
+# Every junction is taken at the lowest supplies, 3.0 V and VDDD = 1.08 V,
+# with VSS at 0 and every other net at VCM = 1.5 V. Depletion capacitance is
+# largest at the lowest reverse bias. X and the transresistor outputs stay
+# within about 0.1 V of VCM, and the follower wells sit nearly 1 V further
+# from the other side of their junctions, so no well in use holds more than
+# about 2 % above these figures. The slow corners that set the bandwidth rows
+# run at 3.0 V.
 
-SUPPLY = {"vdd": 3.0, "vss": 0.0}
+SUPPLY = {"vdd": 3.0, "vddd": 1.08, "vss": 0.0}
 OTHER_NET_V = 1.5
 
 MAGIC_SCRIPT = """crashbackups stop

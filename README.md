@@ -6,7 +6,7 @@ Two class-AB second-generation current conveyors of Bruun's translinear form tak
 
 The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. Both transresistors share one replica follower pair, so its offset is common to OUTP and OUTN and cancels too. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS of the follower and output pairs whose source is off VSS sits in its own isolated p-well (nBuLay under an NWell ring) and every such PMOS in its own n-well, each tied to its source. The switches of the input mux have their NMOS bodies at VSS and their n-wells at VDD, so a pin tied to either rail on the board leaves the selected path alone.
 
-The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. Every whole-circuit bench simulates its extraction, while the bias block, the mux and the level shifters stay schematic with estimated wire loads.
+The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. The bias block, the input mux and the level shifter are drawn as leaves of their own by layout/bias.py, layout/tgmux.py and layout/lshift.py. Every whole-circuit bench simulates the extractions of the four leaves, and only the routes between them keep estimated loads of 10 fF each until the leaves are assembled into one drawn cell.
 
 ## 1 Block diagram
 
@@ -28,20 +28,20 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 8beee04, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the extracted core (build/pex/core.spice) with the bias block, the mux and the level shifters on their schematics, and signoff prints their status as met on the schematic because those blocks are not drawn. The Source column says which netlist carries the figure.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 1a83f75, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the four extracted leaves (build/pex/core.spice, bias.spice, tgmux.spice and lshift.spice) with 10 fF on each route between them. The benches tie the selects with the kit's tie cells, and the selftest bench drives them through the kit's buffers, which signoff simulates from the kit's netlists with no layout, so it prints those rows as met on the schematic. The Source column says which netlist carries the figure, and "extracted leaves" means all four.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_tt, worse half-cycle error | ±10 % | -1.75 % | tt | extracted core |
-| function, worse half-cycle error | ±10 % | -2.29 % | ss_cold | extracted core |
-| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.29 % (tt: -1.75 %) | ss_cold | extracted core |
-| bandwidth_5m, drop against 100 kHz | 1 dB | 0.33 dB | ss_hot | extracted core |
-| linearity, 10 to 200 mV peak | 1 % | 0.29 % | ss_cold | extracted core |
-| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 5.57 mV | ff_hot | extracted core |
-| selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | extracted core |
-| power at 200 mV peak, 5 MHz | 2 mW | 1.84 mW | tt | extracted core |
-| bandwidth_20m (stretch) | 1 dB | 3.74 dB, missed | ss_hot | extracted core |
-| model_agreement, model against the whole circuit | ±2 % | -0.16 % | ss_hot | model, fitted on the extracted core |
+| function_tt, worse half-cycle error | ±10 % | -1.75 % | tt | extracted leaves |
+| function, worse half-cycle error | ±10 % | -2.29 % | ss_cold | extracted leaves |
+| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.29 % (tt: -1.75 %) | ss_cold | extracted leaves |
+| bandwidth_5m, drop against 100 kHz | 1 dB | 0.33 dB | ss_hot | extracted leaves |
+| linearity, 10 to 200 mV peak | 1 % | 0.29 % | ss_cold | extracted leaves |
+| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 5.61 mV | ff_hot | extracted leaves |
+| selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | extracted leaves |
+| power at 200 mV peak, 5 MHz | 2 mW | 1.84 mW | tt | extracted leaves |
+| bandwidth_20m (stretch) | 1 dB | 3.74 dB, missed | ss_hot | extracted leaves |
+| model_agreement, model against the whole circuit | ±2 % | -0.16 % | ss_hot | model, fitted on the extracted leaves |
 | logic_bench, failed checks of the sequencer testbench | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown output bits after reset | 0 | 0 | Icarus | RTL |
 | logic_setup, slow and fast corners, 5 % derate | at least 0 ns | 78.96 ns | routed layout | ORFS flow |
@@ -50,9 +50,23 @@ The table below gives the worst value of each row over the four corners (tt, ss_
 
 The self-test balance is zero to the simulator's precision because the circuit is symmetric under the exchange of Y1 and Y2. Only mismatch moves it (doc/mismatch.rst, and doc/design_review.rst, finding 7).
 
-The drawn core is signed off on its own by `signoff run signoff/core.toml` in the same CI run: DRC, LVS and pex pass, and the row core_function reads -2.30 % worst (ss_cold) on the extracted core. The core is 153.6 um by 129.0 um. The extraction holds 1606 fF of wiring and 1771 fF in 30 well junctions, the own rule checks find no LU.b or wide-line violation, and the splitter nodes carry 7.7 to 8.7 fF of wiring (`make gds pex rules wiring` in that run). The layout is shown in doc/core_layout.png, which `make plot` writes.
+Each drawn leaf is signed off on its own in the same CI run, by `signoff run` on its configuration, with DRC in the kit's deck, LVS and pex passing and one row at every corner on its extraction. The sizes and the extractions come from `make gds pex rules wiring` in that run, whose own rule checks find no LU.b or wide-line violation in any of the four cells. The splitter nodes of the core carry 7.7 to 8.7 fF of wiring.
 
-The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice).
+| Cell | Configuration | Row, worst over the corners | Size | Wiring | Well junctions |
+|---|---|---|---|---|---|
+| core | signoff/core.toml | core_function, half-cycle error -2.30 % (ss_cold), limit ±10 % | 153.6 um x 129.0 um | 1606 fF | 1771 fF in 30 |
+| bias | signoff/bias.toml | bias_ib_copy, IB copy current 10.12 to 10.34 uA (ff_hot), limit 9 to 11 uA | 65.2 um x 32.0 um | 194.5 fF | 56.2 fF in 1 |
+| tgmux | signoff/tgmux.toml | tgmux_ron, 1.47 kOhm (ss_hot), limit 2 kOhm | 20.4 um x 22.0 um | 59.2 fF | 18.1 fF in 1 |
+| lshift | signoff/lshift.toml | lshift_delay, 12.70 ns (ss_hot, VDD 3.0 V), limit 20 ns | 18.0 um x 14.1 um | 19.3 fF | 25.1 fF in 2 |
+
+The four layouts are shown below, each written by `make plot`: the core, the bias block, the mux and the level shifter.
+
+![core](doc/core_layout.png)
+![bias](doc/bias_layout.png)
+![tgmux](doc/tgmux_layout.png)
+![lshift](doc/lshift_layout.png)
+
+The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice), and the level shifter and mux benches their extractions. The level shifter bench loads each output with the two switch gates that it drives and a 10 fF route.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -62,15 +76,15 @@ The project adds block rows from the plan's budgets, from the same run. The ccii
 | rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.27 to 0.36 uA | ss_cold, tt | schematic with loads |
 | rect_pos_plus and minus, output at ±5 uA | ±2 % | 0.66 % | ff_hot | schematic with loads |
 | rect_neg_plus and minus, output at ±5 uA | ±2 % | 0.82 % | ff_hot | schematic with loads |
-| lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 8.5 ns | ss_hot, 3.0 V | schematic |
-| tgmux_ron at VCM | 2 kOhm | 1.47 kOhm | ss_hot | schematic |
-| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -2.29 % | ss_cold | extracted core |
-| rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | extracted core |
-| model_gain, the model's static gain | ±8 % | -1.81 % | ss_hot | model, fitted on the extracted core |
-| gain_error_mismatch, mean and 3 sigma of 30 samples | ±8 % | -5.69 % | ss_cold | extracted core |
-| function_mismatch (stretch), the same for the worse half-cycle | ±10 % | -12.16 %, missed | ss_cold | extracted core |
+| lshift_delay, VDD 3.0 and 3.6 V | 20 ns | 12.70 ns | ss_hot, 3.0 V | extracted lshift |
+| tgmux_ron at VCM | 2 kOhm | 1.47 kOhm | ss_hot | extracted tgmux |
+| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -2.29 % | ss_cold | extracted leaves |
+| rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | extracted leaves |
+| model_gain, the model's static gain | ±8 % | -1.81 % | ss_hot | model, fitted on the extracted leaves |
+| gain_error_mismatch, mean and 3 sigma of 30 samples | ±8 % | -5.69 % | ss_cold | extracted leaves |
+| function_mismatch (stretch), the same for the worse half-cycle | ±10 % | -12.15 %, missed | ss_cold | extracted leaves |
 
-The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 samples at tt, recorded by `make mismatch` in doc/mismatch.rst (runs made on commit 373a95b, whose circuit and layout are those of this run), give the spreads below, on the extracted core and on the schematic side by side. Each mismatch row keeps more than 1.5 scatters of its 30-sample statistic inside its limit on this record (the datasheet, section 6).
+The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 samples at tt, recorded by `make mismatch` in doc/mismatch.rst (runs made on commit 373a95b, with the core of this run and the other three leaves on their schematics), give the spreads below, on the extracted core and on the schematic side by side. Each mismatch row keeps more than 1.5 scatters of its 30-sample statistic inside its limit on this record (the datasheet, section 6).
 
 | Figure | Netlist | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Outside the limit |
 |---|---|---|---|---|---|---|
@@ -85,22 +99,26 @@ The gain is held under mismatch by a second Z+ output of each conveyor in place 
 
 The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
+Against the CI run of commit 8beee04, in which the bias block, the mux and the level shifters were schematics with estimated loads, the worst values of the whole circuit moved by little, some each way. The gain and half-cycle errors grew by 0.0004 %, the 5 MHz drop by 0.001 dB and the model's disagreement by 0.003 %, while linearity, power and the gain under mismatch improved by as little. The zero-input row rose from 5.57 to 5.61 mV at ff_hot. The core's mismatch draws are unchanged, because XCORE comes first in ip/mairect.spice, while the leaves' own devices are dealt new draws. Sample by sample, the zero-input output moved by 0.005 to 0.009 mV on average and by 0.05 to 0.07 mV in sigma at each corner. The level shifter's delay rose from 8.5 to 12.70 ns, since its bench now carries the real switch gates and its latch nodes carry 6.6 fF of drawn wiring each (the datasheet, section 11).
+
 ## 3 Use
 
 The two commands are:
 
-    make          # the core's GDS and extraction, every bench of the whole circuit and the model at the typical corner, and the results table
+    make          # the four cells' GDS and extraction, every bench of the whole circuit and the model at the typical corner, and the results table
     make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
 
-The core's layout is built from source. The targets below make it and check it.
+`make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit 1a83f75, after its CI run had built the cells, it took 164 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 163 s.
+
+The four drawn cells are built from source. The targets below make them and check them.
 
 | Target | Does |
 |---|---|
-| make gds | build/gds/core.gds from layout/core.py, with the kit's device cells made by its KLayout PCells |
-| make pex | build/pex/core.spice, Magic's capacitance-only netlist of the core plus one junction capacitor per well (layout/extract.py) |
-| make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on the core by layout/rules.py |
+| make gds | build/gds/CELL.gds of core, bias, tgmux and lshift from layout/CELL.py, with the kit's device cells made by its KLayout PCells (layout/pcells.py stops when a cell differs from the size asked) |
+| make pex | build/pex/CELL.spice of each cell, Magic's capacitance-only netlist plus one junction capacitor per well (layout/extract.py) |
+| make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on each cell by layout/rules.py |
 | make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the extraction |
-| make plot | doc/core_layout.png from the GDS |
+| make plot | doc/CELL_layout.png of each cell from its GDS |
 | make records | doc/records/rows.csv and figures.csv from a finished sign-off run (RUN, by default build/signoff/mairect) inside a clean clone, naming its commit |
 | make figures | the datasheet's plots doc/transfer.png, doc/frequency.png and doc/zero_mismatch.png from those records |
 | make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
@@ -109,13 +127,13 @@ The core's layout is built from source. The targets below make it and check it.
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the core with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
+CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit 1a83f75 it took 800 s on eight cores, of which signoff/mairect.toml took 689 s, signoff/core.toml 25 s and each of the other leaves' configurations 8 to 11 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
 ## 4 Sign-off
 
 mairect needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/mairect.toml` runs every bench at every corner and under mismatch, judges each figure against the locked limits in signoff/mairect.limits.toml and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-`signoff run signoff/core.toml` signs off the drawn core alone, against signoff/core.limits.toml: DRC in the kit's deck, LVS and extraction through Magic and netgen, the project's own extraction as the simulated netlist, the bench core_1m at every corner, and a planted layout fault that LVS must catch. Both configurations need build/gds/core.gds and build/pex/core.spice, which `make gds pex` writes.
+`signoff run signoff/core.toml` signs off the drawn core alone, against signoff/core.limits.toml: DRC in the kit's deck, LVS and extraction through Magic and netgen, the project's own extraction as the simulated netlist, the bench core_1m at every corner, and a planted layout fault that LVS must catch. signoff/bias.toml, signoff/tgmux.toml and signoff/lshift.toml do the same for the other three leaves, each against the locked corners of signoff/corners.limits.toml, with one row on its block alone: the IB copy current (benches/bias.sp), the on-resistance at VCM (benches/tgmux.sp) and the delay at VDD 3.0 and 3.6 V (benches/lshift.sp). Every configuration needs build/gds/CELL.gds and build/pex/CELL.spice, which `make gds pex` writes.
 
 ## 5 Repository
 
@@ -128,12 +146,12 @@ The repository is laid out by what each folder holds.
 | flow | the sequencer's ORFS configuration, SDC, routing tracks and global-routing settings, and the script that runs the flow |
 | tb | the sequencer's self-checking testbench, its reset test and the script that runs both |
 | benches | ngspice decks of the rows and block benches, with their shared fixture |
-| layout | the gdstk script of the core, its PCell and picture helpers, the own extraction and rule checks |
-| signoff | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the pending list |
+| layout | the gdstk scripts of the four drawn cells, their shared schematic, PCell and GDS helpers, the picture helper, the own extraction and rule checks |
+| signoff | the configurations of the whole circuit and of each drawn leaf, the copies of the locked limits, and the pending list |
 | model | the behavioural model (mairect.py), its characterisation script and the two decks that it runs on the core |
 | tools | the gm/ID table generator, the bench measurements, the record writer and the datasheet's records and plots |
 | tests | tests of the measurements, the model and the records, and the planted faults |
-| doc | the datasheet with its plots and records, gm/ID tables, the design review table, the design failure notes, the mismatch and crossings records and the layout picture |
+| doc | the datasheet with its plots and records, gm/ID tables, the design review table, the design failure notes, the mismatch and crossings records and the four layout pictures |
 | .ci | the CI script |
 
 ## 6 References
