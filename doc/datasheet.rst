@@ -10,7 +10,7 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit 1a83f75, made by the CI script ``.ci/run`` on a
+the signoff run of commit b2352a9, made by the CI script ``.ci/run`` on a
 clean clone of that commit (``signoff run`` on signoff/mairect.toml,
 signoff/core.toml, signoff/bias.toml, signoff/tgmux.toml and
 signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in

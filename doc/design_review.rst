@@ -18,7 +18,7 @@ drawn leaves (findings 24 to 29) and the structure of the Z outputs
 (findings 30 to 34). The table below keeps each finding with its failing
 case, its severity, the fix and the test or run that covers it. Figures in
 the last column come from the CI run ``.ci/run`` on a clean clone of commit
-1a83f75, except where another run is named.
+b2352a9, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ the last column come from the CI run ``.ci/run`` on a clean clone of commit
        cores.
      - moderate
      - rect_zero is a 1 us transient and the fault is aimed at function_tt.
-     - .ci/run prints its wall time (800 s on eight cores, of which 689 s
-       for signoff/mairect.toml and 8 to 25 s for each leaf's
+     - .ci/run prints its wall time (893 s on eight cores, of which 766 s
+       for signoff/mairect.toml and 9 to 30 s for each leaf's
        configuration).
    * - 10
      - The mux switches had their wells tied to Y. With TSTP on VSS and TSTN

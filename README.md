@@ -28,7 +28,7 @@ The logic and the level shifters run from the 1.2 V supply VDDD, and everything 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 1a83f75, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the four extracted leaves (build/pex/core.spice, bias.spice, tgmux.spice and lshift.spice) with 10 fF on each route between them. The benches tie the selects with the kit's tie cells, and the selftest bench drives them through the kit's buffers, which signoff simulates from the kit's netlists with no layout, so it prints those rows as met on the schematic. The Source column says which netlist carries the figure, and "extracted leaves" means all four.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit b2352a9, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with every corner, the model's parameters and the plots. The whole-circuit benches simulate the four extracted leaves (build/pex/core.spice, bias.spice, tgmux.spice and lshift.spice) with 10 fF on each route between them. The benches tie the selects with the kit's tie cells, and the selftest bench drives them through the kit's buffers, which signoff simulates from the kit's netlists with no layout, so it prints those rows as met on the schematic. The Source column says which netlist carries the figure, and "extracted leaves" means all four.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The two commands are:
     make          # the four cells' GDS and extraction, every bench of the whole circuit and the model at the typical corner, and the results table
     make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
 
-`make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit 1a83f75, after its CI run had built the cells, it took 164 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 163 s.
+`make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit b2352a9, after its CI run had built the cells, it took 218 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 218 s.
 
 The four drawn cells are built from source. The targets below make them and check them.
 
@@ -127,7 +127,7 @@ The four drawn cells are built from source. The targets below make them and chec
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit 1a83f75 it took 800 s on eight cores, of which signoff/mairect.toml took 689 s, signoff/core.toml 25 s and each of the other leaves' configurations 8 to 11 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
+CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit b2352a9 it took 893 s on eight cores, of which signoff/mairect.toml took 766 s, signoff/core.toml 30 s and each of the other leaves' configurations 9 to 10 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
 ## 4 Sign-off
 
