@@ -7,8 +7,9 @@ BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power model ccii rect lsh
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
+OSDI    := build/mairect.osdi
 
-.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures mismatch mismatch-budget crossings clean
+.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures view mismatch mismatch-budget crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -19,7 +20,7 @@ VVP     := build/rtl/selftest_seq.vvp
 # results table.
 CORES ?= $(shell nproc)
 
-all: $(VVP) pex
+all: $(VVP) $(OSDI) pex
 	@mkdir -p build/make
 	@rm -f build/make/*.failed
 	@printf '%s\n' $(BENCHES) | xargs -P $(CORES) -I BENCH sh -c '\
@@ -62,6 +63,23 @@ flow:
 # logic_reset
 seq: rtl/selftest_seq.sv tb/seq_tb.sv tb/seq_reset_tb.sv tb/run.sh
 	bash tb/run.sh build/seq
+
+# ------------------------------------------------------------------------------
+# Verilog-A view
+# ------------------------------------------------------------------------------
+# OpenVAF compiles for the host's own CPU unless told otherwise, and the view
+# must load on any x86-64 machine. The model bench refuses an osdi whose hash
+# stamp names another source.
+$(OSDI): model/mairect.va
+	@mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+	sha256sum $< > $@.sha256
+
+# The view's defaults come from the model figures at tt of the records
+VIEW_RECORDS ?= doc/records/figures.csv
+
+view: model/generate_view.py
+	$(PYTHON) model/generate_view.py $(VIEW_RECORDS) --out model/mairect.va
 
 # ------------------------------------------------------------------------------
 # Drawn cells: own extraction and rule checks
@@ -123,7 +141,7 @@ figures: doc/records/figures.csv tools/datasheet.py model/mairect.py
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit rtl synth seq
+test: unit rtl synth seq $(OSDI)
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -131,7 +149,7 @@ unit:
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid_tt.md --work build/gmid
 
-signoff: $(VVP) build/pex/core.spice
+signoff: $(VVP) $(OSDI) build/pex/core.spice
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
