@@ -146,6 +146,43 @@ selftest_seq has the pins below.
      - output
      - the zero step has been read
 
+2.1 Pin characteristics
+-----------------------
+
+The pin table gives the output common-mode level, output resistance, input
+capacitance, overload peak and supply currents of mairect in normal mode at
+each of the four corners of section 4. Its figures are printed by the pins
+bench (benches/pins.sp, post-processed by tools/rectmeas.py) on the netlist
+that signoff/mairect.toml simulates, in the same sign-off run as the rows,
+and ``python3 tools/datasheet.py pin-table doc/records`` prints the table
+from that run's records with the run's name as its title. The records of the
+run named at the top of this datasheet were made before the pins bench
+existed and hold none of its figures, so the table is printed from the next
+recorded run.
+
+The bench ties SEL_NORM high with the kit's tie cells, fed from a supply of
+their own so that IDDD is the macro's current alone, and loads the outputs
+as the pin list above states. The measurements are made as follows.
+
+- The output common-mode level is (VOUTP + VOUTN)/2 - VCM, averaged over
+  0.25 us with no carrier and over whole periods of a 100 mV peak carrier at
+  1 MHz. It is positive because the follower pair's offset, which the shared
+  replica repeats, lifts X and both outputs above VCM.
+- The output resistance is read at 1 kHz with no carrier from a 1 A AC
+  current pushed into one output at a time, with the fixture's 1 MOhm to VCM
+  removed from the result.
+- The input capacitance is the imaginary part of one input's admittance at
+  1 MHz over 2π f, with the 1 kOhm source removed from the result.
+- The overload peak is the input peak at which the rectified-mean gain
+  error at 1 MHz first reaches -8 % or +8 %. The peak is stepped from 200 mV
+  to 1 V in nine steps of 100 mV and interpolated linearly between the two
+  runs around that crossing. "above 1000" means that no step reached it. The
+  project row overload_peak holds it at 200 mV or more at every corner,
+  which is the top of the specification's carrier range.
+- The supply currents are means over 0.25 us with no carrier and over whole
+  periods of a 200 mV peak carrier at 5 MHz. The selects are static, so
+  IDDD is only the leakage of the level shifters' input side.
+
 3 Operation
 ===========
 

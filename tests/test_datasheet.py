@@ -74,3 +74,55 @@ def test_missing_model_parameter_fails(tmp_path):
     table = {("model", "tt", name): value for name, value in MODEL.items() if name != "pole_mhz"}
     with pytest.raises(RecordError):
         datasheet.model_at(table, "tt")
+
+
+# ------------------------------------------------------------------------------
+# pin-table
+# ------------------------------------------------------------------------------
+
+PINS = {"common_zero_mv": 52.81, "common_100mv_mv": 52.96, "rout_outp_ohm": 1581.5, "rout_outn_ohm": 1581.4,
+        "cin_inp_ff": 75.85, "cin_inn_ff": 75.84, "overload_peak_mv": 627.6, "overload_bound": 0,
+        "idd_idle_ua": 414.4, "idd_5mhz_ua": 555.5, "iddd_idle_ua": 1.14e-7, "iddd_5mhz_ua": 1.14e-7}
+
+
+def pin_records(folder, corners=datasheet.CORNERS, changes=None):
+    rows = ["# signoff run of commit 0123abc, written by tools/datasheet.py collect", "bench,where,figure,value"]
+    for corner in corners:
+        figures = {**PINS, **(changes or {}).get(corner, {})}
+        rows += [f"pins,{corner},{name},{value}" for name, value in figures.items()]
+    (folder / "figures.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_pin_table_prints_every_figure_at_every_corner(tmp_path, capsys):
+    assert datasheet.main(["datasheet.py", "pin-table", str(pin_records(tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ".. list-table:: Pin figures, signoff run of commit 0123abc"
+    rows = [index for index, line in enumerate(lines) if line.startswith("   * - ")]
+    assert len(rows) == 1 + len(datasheet.PIN_ROWS)
+    for start in rows:
+        assert len([line for line in lines[start + 1:start + 6] if line.startswith("     - ")]) == 5
+    text = "\n".join(lines)
+    assert "     - 52.8\n     - 52.8\n" in text
+    assert "     - 1582\n" in text and "     - 628\n" in text
+    assert "     - 0.114\n" in text
+
+
+def test_pin_table_names_an_overload_bound(tmp_path):
+    changes = {"ss_cold": {"overload_peak_mv": 100, "overload_bound": -1},
+               "ff_hot": {"overload_peak_mv": 1000, "overload_bound": 1}}
+    name, table = datasheet.read_records(pin_records(tmp_path, changes=changes))
+    text = datasheet.pin_table(name, table)
+    assert "     - 100 or less\n" in text
+    assert "     - above 1000\n" in text
+
+
+def test_pin_table_without_a_corner_fails(tmp_path):
+    records = pin_records(tmp_path, corners=("tt", "ss_cold", "ss_hot"))
+    assert datasheet.main(["datasheet.py", "pin-table", str(records)]) == 1
+
+
+def test_pin_table_with_an_unknown_bound_fails(tmp_path):
+    name, table = datasheet.read_records(pin_records(tmp_path, changes={"tt": {"overload_bound": 2}}))
+    with pytest.raises(RecordError):
+        datasheet.pin_table(name, table)

@@ -374,3 +374,138 @@ def test_rail_test_without_rails_window_fails(tmp_path):
     runs = write_window(tmp_path, "vcm", name, 1.1e-6, 1.9e-6)
     with pytest.raises(rectmeas.MeasureError):
         rectmeas.rail_test(rectmeas.read_runs(runs))
+
+
+# ------------------------------------------------------------------------------
+# pins
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, expected",
+                         [((-1.0, -4.0, -10.0), 266.667), ((1.0, 5.0, 11.0), 250.0), ((-2.0, 7.0, -9.0), 293.75)])
+def test_overload_interpolates_to_the_limit_crossed(errors, expected):
+    peak, bound = rectmeas.overload_peak([0.1, 0.2, 0.3], errors)
+    assert peak * 1e3 == pytest.approx(expected, abs=1e-3)
+    assert bound == 0
+
+
+def test_overload_reads_the_steps_in_any_order():
+    forward = rectmeas.overload_peak([0.1, 0.2, 0.3, 0.4], [-1.0, -2.0, -6.0, -12.0])
+    backward = rectmeas.overload_peak([0.4, 0.3, 0.2, 0.1], [-12.0, -6.0, -2.0, -1.0])
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.3333333, rel=1e-6)
+
+
+def test_overload_on_the_limit_is_that_step():
+    assert rectmeas.overload_peak([0.1, 0.2, 0.3], [-1.0, -8.0, -20.0]) == (pytest.approx(0.2), 0)
+
+
+def test_overload_never_reached_gives_the_largest_step_as_a_lower_bound():
+    assert rectmeas.overload_peak([0.1, 0.2, 0.3, 0.4], [-1.0, -2.0, -7.9, 7.9]) == (0.4, 1)
+
+
+def test_overload_already_out_at_the_smallest_step_gives_an_upper_bound():
+    assert rectmeas.overload_peak([0.1, 0.2], [-9.0, -12.0]) == (0.1, -1)
+
+
+@pytest.mark.parametrize("peaks", [[0.2], [0.2, 0.2, 0.3]])
+def test_overload_needs_distinct_steps(peaks):
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.overload_peak(peaks, [-1.0] * len(peaks))
+
+
+def write_ac(folder, label, frequency, load, impedance):
+    np.savetxt(folder / f"{label}.txt", [[frequency, impedance.real, impedance.imag]])
+    with open(folder / "runs.txt", "a") as handle:
+        handle.write(f"{label} {label}.txt {frequency} {load}\n")
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def pins_run(folder, gains, skip=()):
+    """A complete pins run, with the rectified gain at each peak (mV) given by gains."""
+    levels = {"common_zero": [0.053, 0.053], "idd_idle": [414e-6, 414e-6], "iddd_idle": [1e-9, 1e-9]}
+    for label, values in levels.items():
+        if label not in skip:
+            name = f"{label}.txt"
+            time = np.linspace(0, 1e-6, 200)
+            np.savetxt(folder / name, np.column_stack([time, np.full_like(time, values[0])]))
+            write_window(folder, label, name, 0.5e-6, 1e-6)
+
+    def constant(value):
+        return lambda phase: value + 0.01 * np.sin(phase)
+
+    for label, shape, frequency in (("common_100mv", constant(0.054), FREQUENCY),
+                                    ("idd_5mhz", constant(555e-6), 5e6),
+                                    ("iddd_5mhz", constant(2e-9), 5e6)):
+        if label not in skip:
+            time, signal = carrier_wave(shape)
+            write_run(folder, label, time * FREQUENCY / frequency, signal, vpeak=0.2, frequency=frequency)
+
+    for millivolts, gain in gains.items():
+        peak = millivolts * 1e-3
+        time, signal = carrier_wave(lambda phase: gain * peak * np.abs(np.sin(phase)))
+        write_run(folder, f"output_{millivolts}mv", time, signal, vpeak=peak)
+
+    omega = 2 * np.pi * 1e6
+    pins_ac = {"inp_pin": (1e6, 1e3, parallel(1e3, 1 / (1j * omega * 75e-15))),
+               "inn_pin": (1e6, 1e3, parallel(1e3, 1 / (1j * omega * 80e-15))),
+               "outp_pin": (1e3, 1e6, parallel(1e6, 1580.0, 1 / (1j * 2 * np.pi * 1e3 * 2e-12))),
+               "outn_pin": (1e3, 1e6, parallel(1e6, 1600.0))}
+    for label, (frequency, load, impedance) in pins_ac.items():
+        if label not in skip:
+            write_ac(folder, label, frequency, load, impedance)
+    return folder / "runs.txt"
+
+
+GAINS = {100: 0.98, 200: 0.98, 300: 0.96, 400: 0.90, 500: 0.80}
+
+
+def test_pins_prints_every_figure(tmp_path):
+    figures = rectmeas.pins(rectmeas.read_runs(pins_run(tmp_path, GAINS)))
+    assert figures["common_zero_mv"] == pytest.approx(53.0, rel=1e-9)
+    assert figures["common_100mv_mv"] == pytest.approx(54.0, rel=1e-6)
+    assert figures["rout_outp_ohm"] == pytest.approx(1580.0, rel=1e-6)
+    assert figures["rout_outn_ohm"] == pytest.approx(1600.0, rel=1e-6)
+    assert figures["cin_inp_ff"] == pytest.approx(75.0, rel=1e-4)
+    assert figures["cin_inn_ff"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["gain_error_400mv_pct"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["overload_peak_mv"] == pytest.approx(366.7, abs=0.5)
+    assert figures["overload_bound"] == 0
+    assert figures["idd_idle_ua"] == pytest.approx(414.0, rel=1e-9)
+    assert figures["idd_5mhz_ua"] == pytest.approx(555.0, rel=1e-6)
+    assert figures["iddd_idle_ua"] == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_pins_list_that_never_reaches_the_limit(tmp_path):
+    gains = {100: 0.98, 200: 0.98, 300: 0.97, 400: 0.95}
+    figures = rectmeas.pins(rectmeas.read_runs(pins_run(tmp_path, gains)))
+    assert figures["overload_peak_mv"] == pytest.approx(400.0)
+    assert figures["overload_bound"] == 1
+
+
+@pytest.mark.parametrize("missing", ["common_zero", "idd_5mhz", "inn_pin", "outp_pin"])
+def test_pins_missing_measure_fails(tmp_path, missing):
+    runs = pins_run(tmp_path, GAINS, skip=(missing,))
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.pins(rectmeas.read_runs(runs))
+
+
+def test_pins_ac_result_without_its_frequency_fails(tmp_path):
+    runs = pins_run(tmp_path, GAINS)
+    np.savetxt(tmp_path / "inp_pin.txt", [[2e6, 1000.0, -0.5]])
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.pins(rectmeas.read_runs(runs))
+
+
+def test_pins_missing_ac_file_prints_no_figure(tmp_path, capsys):
+    runs = pins_run(tmp_path, GAINS)
+    (tmp_path / "outn_pin.txt").unlink()
+    assert rectmeas.main(["rectmeas.py", "pins", str(runs)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_pins_without_overload_steps_fails(tmp_path):
+    with pytest.raises(rectmeas.MeasureError):
+        rectmeas.pins(rectmeas.read_runs(pins_run(tmp_path, {100: 0.98})))

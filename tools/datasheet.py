@@ -7,6 +7,7 @@
 Usage:
     python3 tools/datasheet.py collect RUN_FOLDER --out FOLDER
     python3 tools/datasheet.py plots FOLDER --out FOLDER
+    python3 tools/datasheet.py pin-table FOLDER
 
 collect reads a finished `signoff run signoff/mairect.toml`, whose folder
 (build/signoff/mairect) lies inside the clone that ran it. It writes
@@ -17,6 +18,9 @@ files name the commit of the run in their first line.
 
 plots reads those two files and writes transfer.png, frequency.png and
 zero_mismatch.png. Model curves come from the model's parameters of that run.
+
+pin-table reads FOLDER/figures.csv and prints the pins bench's figures at the
+four corners as a reStructuredText list-table titled with the run's name.
 """
 
 import argparse
@@ -35,6 +39,19 @@ from records import RecordError, read_figures  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 AMPLITUDES_MV = (10, 25, 50, 100, 200)
+PIN_ROWS = (
+    ("common_zero_mv",   "output common-mode level against VCM, no carrier",           "mV",  1,   "{:.1f}"),
+    ("common_100mv_mv",  "output common-mode level against VCM, 100 mV peak at 1 MHz", "mV",  1,   "{:.1f}"),
+    ("rout_outp_ohm",    "output resistance at OUTP, 1 kHz, no carrier",                "Ohm", 1,   "{:.0f}"),
+    ("rout_outn_ohm",    "output resistance at OUTN, 1 kHz, no carrier",                "Ohm", 1,   "{:.0f}"),
+    ("cin_inp_ff",       "input capacitance at INP, 1 MHz, SEL_NORM on",                "fF",  1,   "{:.1f}"),
+    ("cin_inn_ff",       "input capacitance at INN, 1 MHz, SEL_NORM on",                "fF",  1,   "{:.1f}"),
+    ("overload_peak_mv", "input peak at which the gain error at 1 MHz reaches ±8 %",    "mV",  1,   None),
+    ("idd_idle_ua",      "IDD, no carrier",                                             "uA",  1,   "{:.1f}"),
+    ("idd_5mhz_ua",      "IDD, 200 mV peak at 5 MHz",                                   "uA",  1,   "{:.1f}"),
+    ("iddd_idle_ua",     "IDDD, no carrier",                                            "pA",  1e6, "{:.3g}"),
+    ("iddd_5mhz_ua",     "IDDD, 200 mV peak at 5 MHz",                                  "pA",  1e6, "{:.3g}"),
+)
 PARAMETERS = ("gain_pos", "gain_neg", "curvature_per_v", "offset_mv", "standing_mv",
               "pole_mhz", "crossing_mv_ns", "noise_in_nv")
 
@@ -191,6 +208,47 @@ def zero_plot(name, table, path, pyplot, numpy):
     figure.savefig(path, dpi=90)
 
 
+# ------------------------------------------------------------------------------
+# pin-table
+# ------------------------------------------------------------------------------
+
+def overload_text(table, corner):
+    """The overload peak, or the bound that the pins bench reached instead."""
+    peak = need(table, "pins", corner, "overload_peak_mv")
+    bound = need(table, "pins", corner, "overload_bound")
+    if bound == 0:
+        return f"{peak:.0f}"
+    if bound == 1:
+        return f"above {peak:.0f}"
+    if bound == -1:
+        return f"{peak:.0f} or less"
+    raise RecordError(f"pins.overload_bound at {corner} is {bound:g}, not -1, 0 or 1")
+
+
+def pin_table(name, table):
+    lines = [f".. list-table:: Pin figures, {name}",
+             "   :header-rows: 1",
+             "   :widths: 44 8 12 12 12 12",
+             "",
+             "   * - Figure",
+             "     - Unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for figure, text, unit, scale, form in PIN_ROWS:
+        lines += [f"   * - {text}", f"     - {unit}"]
+        for corner in CORNERS:
+            if form is None:
+                cell = overload_text(table, corner)
+            else:
+                cell = form.format(need(table, "pins", corner, figure) * scale)
+            lines.append(f"     - {cell}")
+    return "\n".join(lines)
+
+
+def pins(arguments):
+    name, table = read_records(arguments.records)
+    print(pin_table(name, table))
+
+
 def plots(arguments):
     import matplotlib
     matplotlib.use("Agg")
@@ -215,9 +273,11 @@ def main(argv):
     second = commands.add_parser("plots")
     second.add_argument("records")
     second.add_argument("--out", required=True)
+    third = commands.add_parser("pin-table")
+    third.add_argument("records")
     arguments = parser.parse_args(argv[1:])
     try:
-        {"collect": collect, "plots": plots}[arguments.command](arguments)
+        {"collect": collect, "plots": plots, "pin-table": pins}[arguments.command](arguments)
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

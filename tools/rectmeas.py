@@ -6,18 +6,22 @@
 
 Usage: python3 tools/rectmeas.py BENCH [RUNS_FILE]
 
-BENCH is one of rect_1m, rect_bw, rect_lin, rect_zero, selftest, power or
-rail_test.
+BENCH is one of rect_1m, rect_bw, rect_lin, rect_zero, selftest, power,
+rail_test or pins.
 RUNS_FILE defaults to runs.txt in $SIGNOFF_DIR. Each of its lines names one
 waveform that the deck wrote with wrdata, and two numbers:
 
-    LABEL  FILE  VPEAK  FREQUENCY     carrier runs (rect_1m, rect_bw, rect_lin)
-    LABEL  FILE  START  STOP          windowed runs (rect_zero, selftest, power,
-                                      rail_test)
+    LABEL  FILE  VPEAK      FREQUENCY  carrier runs (rect_1m, rect_bw, rect_lin,
+                                       pins)
+    LABEL  FILE  START      STOP       windowed runs (rect_zero, selftest, power,
+                                       rail_test, pins)
+    LABEL  FILE  FREQUENCY  LOAD       pin probes (pins)
 
 FILE holds time and one signal (wrdata of one vector). A carrier run is
 averaged over whole carrier periods after SETTLE_PERIODS periods, a windowed
-run over its window in seconds.
+run over its window in seconds. A pin probe's FILE holds one AC vector
+(frequency, real and imaginary part): the voltage of a pin into which 1 A is
+pushed, with the fixture's resistor LOAD (ohms) from that pin to AC ground.
 """
 
 import math
@@ -28,6 +32,7 @@ import sys
 import numpy as np
 
 SETTLE_PERIODS = 2
+GAIN_LIMIT_PCT = 8.0
 
 
 class MeasureError(Exception):
@@ -76,6 +81,23 @@ def load_wave(path):
     if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing or a value is not finite")
     return time, signal
+
+
+def load_point(path, frequency):
+    """The complex value at frequency of one AC vector written by wrdata."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no AC result")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable AC result ({error})") from None
+    if data.shape[0] < 1 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected frequency, real and imaginary part, got {data.shape}")
+    rows = data[np.isclose(data[:, 0], frequency, rtol=1e-6, atol=0)]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: holds no single point at {frequency:g} Hz")
+    return complex(rows[0, 1], rows[0, 2])
 
 
 def need(runs, label):
@@ -254,9 +276,85 @@ def rail_test(runs):
     return {"shift_pct": shift_pct(reference, reading), "vcm_mv": reference * 1e3, "rails_mv": reading * 1e3}
 
 
+# ------------------------------------------------------------------------------
+# Pin figures
+# ------------------------------------------------------------------------------
+
+def pin_admittance(runs, label):
+    """(frequency, admittance) of a pin, with the fixture's resistor there removed."""
+    path, frequency, load = need(runs, label)
+    if frequency <= 0 or load <= 0:
+        raise MeasureError(f"{label}: frequency {frequency:g} Hz and load {load:g} ohm must be positive")
+    impedance = load_point(path, frequency)
+    if impedance == 0:
+        raise MeasureError(f"{label}: the pin voltage is zero")
+    return frequency, 1.0 / impedance - 1.0 / load
+
+
+def capacitance_ff(frequency, admittance):
+    return admittance.imag / (2.0 * math.pi * frequency) * 1e15
+
+
+def resistance_ohm(admittance):
+    if admittance.real <= 0:
+        raise MeasureError(f"the pin's conductance is {admittance.real:g} S, not positive")
+    return 1.0 / admittance.real
+
+
+def overload_peak(peaks, errors, limit=GAIN_LIMIT_PCT):
+    """(peak, bound) at which the gain error first reaches -limit or +limit.
+
+    bound is 0 when the peak is interpolated between the two runs around the
+    crossing, 1 when no run reaches the limit (the peak is then the largest run,
+    a lower bound) and -1 when the smallest run is already outside (the peak is
+    then that run, an upper bound).
+    """
+    pairs = sorted(zip(peaks, errors))
+    if len(pairs) < 2 or len({peak for peak, _ in pairs}) != len(pairs):
+        raise MeasureError(f"the overload search needs two or more distinct peaks, got {sorted(peaks)}")
+    if abs(pairs[0][1]) >= limit:
+        return pairs[0][0], -1
+    for (low_peak, low_error), (high_peak, high_error) in zip(pairs, pairs[1:]):
+        if abs(high_error) >= limit:
+            target = math.copysign(limit, high_error)
+            share = (target - low_error) / (high_error - low_error)
+            return low_peak + share * (high_peak - low_peak), 0
+    return pairs[-1][0], 1
+
+
+def pins(runs):
+    figures = {"common_zero_mv": windowed_mean(runs, "common_zero") * 1e3,
+               "common_100mv_mv": carrier_mean(runs, "common_100mv")[1][2] * 1e3}
+
+    for pin in ("outp", "outn"):
+        _, admittance = pin_admittance(runs, f"{pin}_pin")
+        figures[f"rout_{pin}_ohm"] = resistance_ohm(admittance)
+    for pin in ("inp", "inn"):
+        figures[f"cin_{pin}_ff"] = capacitance_ff(*pin_admittance(runs, f"{pin}_pin"))
+
+    steps = sorted((runs[label][1], label) for label in runs if label.startswith("output_"))
+    peaks, errors = [], []
+    for vpeak, label in steps:
+        _, (_, _, whole) = carrier_mean(runs, label)
+        peaks.append(vpeak)
+        errors.append(error_pct(whole, ideal_mean(vpeak)))
+        name = f"gain_error_{round(vpeak * 1e3)}mv_pct"
+        if name in figures:
+            raise MeasureError(f"{label}: a second run at {vpeak:g} V peak")
+        figures[name] = errors[-1]
+    peak, bound = overload_peak(peaks, errors)
+    figures["overload_peak_mv"] = peak * 1e3
+    figures["overload_bound"] = bound
+
+    for supply in ("idd", "iddd"):
+        figures[f"{supply}_idle_ua"] = windowed_mean(runs, f"{supply}_idle") * 1e6
+        figures[f"{supply}_5mhz_ua"] = carrier_mean(runs, f"{supply}_5mhz")[1][2] * 1e6
+    return figures
+
+
 BENCHES = {"rect_1m": rect_1m, "rect_bw": rect_bw, "rect_lin": rect_lin,
            "rect_zero": rect_zero, "selftest": selftest, "power": power,
-           "rail_test": rail_test}
+           "rail_test": rail_test, "pins": pins}
 
 
 def main(argv):
