@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/mairect.toml
-BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power model ccii rect lshift tgmux
+BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power model ccii rect
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp
 
-.PHONY: all rtl synth seq flow test unit gmid signoff gds pex rules wiring plot records figures mismatch mismatch-budget crossings clean
+.PHONY: all rtl synth seq flow test unit gmid signoff gds pex lef rules antenna wiring plot records figures mismatch mismatch-budget crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -19,7 +19,7 @@ VVP     := build/rtl/selftest_seq.vvp
 # results table.
 CORES ?= $(shell nproc)
 
-all: $(VVP) pex
+all: $(VVP) pex lef
 	@mkdir -p build/make
 	@rm -f build/make/*.failed
 	@printf '%s\n' $(BENCHES) | xargs -P $(CORES) -I BENCH sh -c '\
@@ -67,20 +67,29 @@ seq: rtl/selftest_seq.sv tb/seq_tb.sv tb/seq_reset_tb.sv tb/run.sh
 # Drawn cells: own extraction and rule checks
 # ------------------------------------------------------------------------------
 # The core and the three leaves around it are each drawn by layout/CELL.py and
-# extracted on their own. Each splitter node carries at most 10 fF of wiring.
+# extracted on their own, and layout/mairect.py assembles them into the macro
+# mairect, which is extracted flat with every leaf's well junctions and its
+# devices leaf by leaf. Each splitter node carries at most 10 fF of wiring, in
+# the core's extraction and in the macro's.
 CELLS          := core bias tgmux lshift
 SPLITTER_NODES := zp1 zp2 zn1 zn2
 
 CORE_SOURCES   := ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
 LAYOUT_HELPERS := layout/draw.py layout/pcells.py layout/layers.py
 EXTRACT        := layout/extract.py layout/gdsfile.py layout/layers.py
+ANTENNA_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/mairect.gds
 
-pex: $(CELLS:%=build/pex/%.spice)
+pex: $(CELLS:%=build/pex/%.spice) build/pex/mairect.spice
+
+lef: build/lef/mairect.lef
 
 build/gds/core.gds: layout/core.py $(LAYOUT_HELPERS) $(CORE_SOURCES)
 	$(PYTHON) layout/core.py $@
+
+build/gds/mairect.gds: layout/mairect.py $(LAYOUT_HELPERS) ip/mairect.spice $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) layout/mairect.py $@
 
 build/gds/%.gds: layout/%.py $(LAYOUT_HELPERS) ip/%.spice
 	$(PYTHON) layout/$*.py $@
@@ -89,23 +98,46 @@ build/pex/core.spice: build/gds/core.gds $(CORE_SOURCES) $(EXTRACT)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/extract.py $< ip/core.spice $@ --cell core
 
+build/pex/mairect.spice: build/gds/mairect.gds ip/mairect.spice $(CELLS:%=ip/%.spice) $(CORE_SOURCES) $(EXTRACT)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/extract.py $< ip/mairect.spice $@ --cell mairect
+
 build/pex/%.spice: build/gds/%.gds ip/%.spice $(EXTRACT)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/extract.py $< ip/$*.spice $@ --cell $*
 
+# Magic writes the abstract from the macro's GDS through the kit's setup.
+build/lef/mairect.lef: build/gds/mairect.gds layout/mairect.py
+	$(PYTHON) layout/mairect.py --lef $@ $<
+
 rules: gds layout/rules.py layout/gdsfile.py layout/layers.py
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) mairect; do \
 	  $(KLAYOUT_PYTHON) layout/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
 
-# The committed layout pictures, doc/CELL_layout.png
-plot: $(CELLS:%=doc/%_layout.png)
+# The kit's antenna deck on the macro, whose routes are the longest wires that
+# end on gates. signoff checks no antenna rule. The deck runs on one thread
+# and its report is judged item by item.
+antenna: build/gds/mairect.gds layout/rules.py
+	@test -f $(ANTENNA_DECK) || { echo "make: no antenna deck at $(ANTENNA_DECK)"; exit 1; }
+	@rm -rf build/antenna && mkdir -p build/antenna
+	$(KLAYOUT_PYTHON) $(ANTENNA_DECK) --path build/gds/mairect.gds --topcell mairect --antenna_only \
+	  --mp 1 --density_thr 1 --run_dir build/antenna > build/antenna/run.log 2>&1 \
+	  || { tail -n 20 build/antenna/run.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rules.py --report build/antenna/mairect_mairect_antenna.lyrdb
+
+# The committed layout pictures, doc/CELL_layout.png and doc/macro_layout.png
+plot: $(CELLS:%=doc/%_layout.png) doc/macro_layout.png
+
+doc/macro_layout.png: build/gds/mairect.gds layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=800
 
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=800
 
-wiring: build/pex/core.spice
-	$(KLAYOUT_PYTHON) layout/extract.py --netlist $< $(foreach node,$(SPLITTER_NODES),--most $(node)=10)
+wiring: build/pex/core.spice build/pex/mairect.spice
+	$(KLAYOUT_PYTHON) layout/extract.py --netlist build/pex/core.spice $(foreach node,$(SPLITTER_NODES),--most $(node)=10)
+	$(KLAYOUT_PYTHON) layout/extract.py --netlist build/pex/mairect.spice $(foreach node,$(SPLITTER_NODES),--most xcore_$(node)=10)
 
 # ------------------------------------------------------------------------------
 # Datasheet records and plots
@@ -131,7 +163,7 @@ unit:
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid_tt.md --work build/gmid
 
-signoff: $(VVP) build/pex/core.spice
+signoff: $(VVP) build/pex/mairect.spice build/lef/mairect.lef
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -156,7 +188,7 @@ MISMATCH_RUNS := \
   extracted:rect_zero:$(SAMPLES) schematic:rect_zero:$(SAMPLES) \
   extracted:selftest:$(SELFTEST_SAMPLES)
 
-mismatch: $(VVP) build/pex/core.spice
+mismatch: $(VVP) build/pex/mairect.spice
 	@rm -rf build/mismatch && mkdir -p build/mismatch/extracted build/mismatch/schematic
 	@{ git rev-parse --short HEAD && git status --porcelain --untracked-files=no; } > build/mismatch/source.txt \
 	  || { echo "make: no git commit to name the record by"; exit 1; }
@@ -182,15 +214,16 @@ mismatch-budget:
 
 # Each crossing is a label, a configuration and its options, with + for a
 # space. The passive crossings need corners of their own (tools/crossings.toml),
-# since --at sets only vdd, temp and parameters.
+# since --at sets only vdd, temp and parameters. That file also holds the
+# level shifter and mux benches, which signoff/mairect.toml no longer runs.
 CROSSINGS := \
-  slow_cold_3v6:$(CONFIG):--corner+ss_cold:--at+vdd=3.6 \
-  fast_hot_3v0:$(CONFIG):--corner+ff_hot:--at+vdd=3.0 \
-  fast_cold_3v6:$(CONFIG):--corner+ff_hot:--at+temp=-40 \
+  slow_cold_3v6:$(CROSS_CONFIG):--corner+ss_cold:--at+vdd=3.6 \
+  fast_hot_3v0:$(CROSS_CONFIG):--corner+ff_hot:--at+vdd=3.0 \
+  fast_cold_3v6:$(CROSS_CONFIG):--corner+ff_hot:--at+temp=-40 \
   slow_capbcs:$(CROSS_CONFIG):--corner+ss_hot_capbcs \
   fast_capwcs:$(CROSS_CONFIG):--corner+ff_hot_capwcs
 
-crossings: build/pex/core.spice
+crossings: build/pex/mairect.spice
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr ':+' '  '); label=$$1; shift; \

@@ -9,14 +9,14 @@ import subprocess
 
 import gdstk
 
-from layers import METAL1, METAL2, METAL3, METAL4, TGO, VIA1, VIA2, VIA3
+from layers import METAL1, METAL2, METAL3, METAL4, METAL5, TGO, VIA1, VIA2, VIA3, VIA4
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 GRID = 0.005
 
-VIA_BELOW = {VIA1: METAL1, VIA2: METAL2, VIA3: METAL3}
-VIA_ABOVE = {VIA1: METAL2, VIA2: METAL3, VIA3: METAL4}
+VIA_BELOW = {VIA1: METAL1, VIA2: METAL2, VIA3: METAL3, VIA4: METAL4}
+VIA_ABOVE = {VIA1: METAL2, VIA2: METAL3, VIA3: METAL4, VIA4: METAL5}
 
 
 def snap(value):
@@ -157,24 +157,42 @@ def build_pcells(variants, path):
     return gdstk.read_gds(str(path)).cells
 
 
-def write_gds(top, variants, path):
-    """The top cell with the kit cells that it uses, into one GDS.
+def write_gds(top, variants, path, cells=(), frame=None):
+    """The top cell with the kit cells that it uses, and any other cells, into one GDS.
 
-    Every device is an sg13_hv MOS, so thick gate oxide covers the whole cell.
+    Every device is an sg13_hv MOS, so thick gate oxide covers the whole cell,
+    0.5 um beyond its shapes or exactly over frame (x0, y0, x1, y1).
     """
     (x0, y0), (x1, y1) = top.bounding_box()
-    rect(top, TGO, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    rect(top, TGO, *(frame or (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)))
 
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("mairect", unit=1e-6, precision=1e-9)
     library.add(top)
-    for cell in build_pcells(variants, path.with_name(f"{top.name}_pcells.gds")):
-        if cell.name in variants:
-            library.add(cell)
+    kit = [cell for cell in build_pcells(variants, path.with_name(f"{top.name}_pcells.gds")) if cell.name in variants]
+    add_cells(library, [*kit, *cells])
     library.write_gds(str(path))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{top.name}: {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def add_cells(library, cells):
+    """Cells into a library, each name once.
+
+    The kit cells of several leaves share names, and a name stands for one
+    PCell call, so a second copy is dropped once its outline and shape count
+    agree with the first.
+    """
+    held = {cell.name: cell for cell in library.cells}
+    for cell in cells:
+        first = held.get(cell.name)
+        if first is None:
+            library.add(cell)
+            held[cell.name] = cell
+        elif first is not cell and (len(first.polygons) != len(cell.polygons)
+                                    or first.bounding_box() != cell.bounding_box()):
+            raise SystemExit(f"two different cells are named {cell.name}")
 
 
 # ------------------------------------------------------------------------------

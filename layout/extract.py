@@ -6,11 +6,16 @@
 #
 #     $PYTHON_EXE layout/extract.py build/gds/core.gds ip/core.spice build/pex/core.spice
 #     $PYTHON_EXE layout/extract.py build/gds/core.gds --wells
+#
+# A cell with named references (GDS property 61, the instance names of its
+# schematic) is extracted flat with the labels of every level, each child's
+# under its instance's name, and its devices are written leaf by leaf.
 
 import argparse
 import os
 import pathlib
 import re
+import shlex
 import subprocess
 import sys
 
@@ -23,12 +28,14 @@ from layers import ACTIV, CONT, NBULAY, NSD_BLOCK, NWELL, PSD, STACK
 # Layers
 # ------------------------------------------------------------------------------
 
-# Texts on these layer numbers in the top cell name nets, as in the sign-off
-# extraction. Pin (2) and label (25) shapes of the metals are dropped before
-# Magic reads the layout, because Magic would take them for metal.
-LABELLED    = {1, 5, 8, 10, 30, 31, 40, 46, 50, 67, 126, 134}
-METALS      = {layer[0] for layer in STACK[::2]}
-UNPRINTED   = {2, 25}
+# Texts on these layer numbers name nets, as in the sign-off extraction. Pin
+# (2) and label (25) shapes of the metals are dropped before Magic reads the
+# layout, because Magic would take them for metal, and pin labels reach Magic
+# as plain labels, since the netlist's ports come from the schematic.
+LABELLED      = {1, 5, 8, 10, 30, 31, 40, 46, 50, 67, 126, 134}
+METALS        = {layer[0] for layer in STACK[::2]}
+UNPRINTED     = {2, 25}
+INSTANCE_NAME = 61     # GDS property attribute that names a reference
 
 # ------------------------------------------------------------------------------
 # Junction coefficients
@@ -120,33 +127,63 @@ class ExtractError(Exception):
 # ------------------------------------------------------------------------------
 
 class Label:
-    def __init__(self, text, layer, x, y):
-        self.text, self.layer, self.x, self.y = text, layer, x, y
+    def __init__(self, text, layer, x, y, depth=0):
+        self.text, self.layer, self.x, self.y, self.depth = text, layer, x, y, depth
 
     def place(self):
         return f"({self.x / 1000:g}, {self.y / 1000:g})"
 
 
+class Child:
+    """A named reference of the top cell: its instance name, its cell and its placement in um."""
+
+    def __init__(self, name, cell, trans):
+        self.name, self.cell, self.trans = name, cell, trans
+
+
 def read_layout(gds, cell_name):
-    """The top cell flattened on a 1 nm grid: {layer: Region} and its own labels."""
+    """The top cell flattened on a 1 nm grid: {layer: Region}, the labels of
+    every level and the named references of the top cell.
+
+    A label inside a named reference carries the reference's lower-case
+    instance name as a prefix (xcore_x) and its depth. Unnamed references are
+    the kit's device cells, whose texts name nothing.
+    """
     layout, top = read_cell(gds, cell_name, ExtractError)
     scale = db.ICplxTrans(layout.dbu / 0.001)
 
-    regions, labels = {}, []
+    regions = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        layer = (info.layer, info.datatype)
         region = db.Region()
         region.insert(top.begin_shapes_rec(index), scale)
         if not region.is_empty():
+            layer = (info.layer, info.datatype)
             regions[layer] = regions.get(layer, db.Region()) + region
-        if info.layer in LABELLED:
-            for text in top.shapes(index).each(db.Shapes.STexts):
-                point = scale * text.text.trans.disp
-                labels.append(Label(text.text.string, layer, point.x, point.y))
     if not regions:
         raise ExtractError(f"{gds}: the cell {cell_name} holds no shapes")
-    return regions, labels
+
+    labels = []
+
+    def collect(cell, trans, prefix, depth):
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if info.layer in LABELLED:
+                for text in cell.shapes(index).each(db.Shapes.STexts):
+                    point = trans * db.Point(text.text.x, text.text.y)
+                    labels.append(Label(prefix + text.text.string, (info.layer, info.datatype), point.x, point.y, depth))
+        for instance in cell.each_inst():
+            name = instance.property(INSTANCE_NAME)
+            if name is None:
+                continue
+            if instance.is_regular_array():
+                raise ExtractError(f"the named reference {name} in {cell.name} is an array")
+            collect(instance.cell, trans * instance.cplx_trans, f"{prefix}{str(name).lower()}_", depth + 1)
+
+    collect(top, scale, "", 0)
+    children = [Child(str(instance.property(INSTANCE_NAME)), instance.cell.name, instance.dcplx_trans)
+                for instance in top.each_inst() if instance.property(INSTANCE_NAME) is not None]
+    return regions, labels, children
 
 
 def write_flat(regions, labels, cell_name, path):
@@ -158,7 +195,10 @@ def write_flat(regions, labels, cell_name, path):
             continue
         cell.shapes(layout.layer(number, datatype)).insert(region)
     for label in labels:
-        cell.shapes(layout.layer(*label.layer)).insert(db.Text(label.text, label.x, label.y))
+        number, datatype = label.layer
+        if number in METALS and datatype == 2:
+            datatype = 25
+        cell.shapes(layout.layer(number, datatype)).insert(db.Text(label.text, label.x, label.y))
     layout.write(str(path))
 
 
@@ -236,19 +276,24 @@ def wiring_of(start, stack):
 
 
 def name_wells(wells, contacts, stack, labels):
-    """Each well takes the one label that lies on the wiring of its tie contacts."""
+    """Each well takes the label that lies on the wiring of its tie contacts.
+
+    Where the wiring carries labels of several levels of the hierarchy, the
+    shallowest level names the well, and it must hold one label.
+    """
     metals = {key[0]: index for index, key in enumerate(STACK) if index % 2 == 0}
     problems = []
     for well in wells:
         ties = contacts & well.ties
-        texts = set()
+        found = {}
         if not ties.is_empty():
             wiring = wiring_of(stack[0].interacting(ties), stack)
             for label in labels:
                 if label.layer[0] in metals:
                     spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
                     if not (wiring[metals[label.layer[0]]] & spot).is_empty():
-                        texts.add(label.text)
+                        found.setdefault(label.depth, set()).add(label.text)
+        texts = found[min(found)] if found else set()
         # SPICE names know no case, so X and x are one label.
         texts = sorted({text.lower(): text for text in sorted(texts, reverse=True)}.values())
         if well.kind == "substrate" and well.ties.is_empty():
@@ -299,6 +344,24 @@ def read_ports(schematic, cell_name):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
             return [word for word in words[2:] if "=" not in word]
     raise ExtractError(f"{schematic} has no .subckt {cell_name}")
+
+
+def read_instances(schematic, cell_name):
+    """Names of the subcircuit instances of cell_name, in netlist order."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(schematic).read_text())
+    names, inside = [], False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) >= 2 and words[1].lower() == cell_name.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            names.append(words[0])
+    return names
 
 
 # ------------------------------------------------------------------------------
@@ -375,11 +438,143 @@ def read_magic(spice, ext):
     return devices, capacitors, aliases
 
 
+def device_places(devices, ext, aliases):
+    """The place in um of each of Magic's devices, read from its .ext.
+
+    The netlist names no place, so each device is matched to an .ext device
+    of the same model, size, nets and diffusion areas. Devices that agree in
+    all of these are alike in the circuit too, so any pairing of them serves.
+    """
+    scale = re.search(r"^scale (\S+) (\S+) (\S+)$", ext, re.M)
+    if not scale:
+        raise ExtractError("Magic's .ext gives no scale")
+    unit = float(scale[3]) / 100
+
+    stripped = {}
+    for a, b in aliases.items():
+        stripped[a.rstrip("#")] = b.rstrip("#")
+
+    def root(name):
+        name = name.rstrip("#")
+        while stripped.get(name, name) != name:
+            name = stripped[name]
+        return name
+
+    def key(model, gate, body, terminals, w, l):
+        sides = frozenset((root(net), round(area, 4), round(perimeter, 4)) for net, area, perimeter in terminals)
+        return model, root(gate), root(body), sides, round(w, 4), round(l, 4)
+
+    pool = {}
+    for line in ext.splitlines():
+        if not line.startswith("device "):
+            continue
+        try:
+            words = shlex.split(line)
+            model, x, y, rest = words[2], int(words[3]), int(words[4]), words[7:]
+            params = {}
+            while rest and "=" in rest[0]:
+                name, value = rest.pop(0).split("=", 1)
+                params[name] = float(value)
+            body, gate, terminals = rest[0], rest[1], []
+            for k in range(4, len(rest), 3):
+                area, perimeter = (float(value) for value in rest[k + 2].split(","))
+                terminals.append((rest[k], area * unit ** 2, perimeter * unit))
+            size = params["w"] * unit, params["l"] * unit
+        except (IndexError, KeyError, ValueError):
+            raise ExtractError(f"cannot read the device line {line[:80]!r} of Magic's .ext") from None
+        pool.setdefault(key(model, gate, body, terminals, *size), []).append((x * unit, y * unit))
+
+    places = []
+    for name, nodes, model, parameters in devices:
+        values = {word.split("=", 1)[0]: number(word.split("=", 1)[1]) for word in parameters if "=" in word}
+        try:
+            drain, gate, source, body = nodes
+            terminals = [(drain, values["ad"] * 1e12, values["pd"] * 1e6),
+                         (source, values["as"] * 1e12, values["ps"] * 1e6)]
+            found = pool.get(key(model, gate, body, terminals, values["w"] * 1e6, values["l"] * 1e6))
+        except (ValueError, KeyError):
+            found = None
+        if not found:
+            raise ExtractError(f"the device {name} of Magic's netlist has no like device in its .ext")
+        places.append(found.pop(0))
+    return places
+
+
+def leaf_order(gds, cell_name, folder):
+    """(model, w, l, x, y) of each device of a leaf, in the order of its own extraction."""
+    regions, labels, _ = read_layout(gds, cell_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = folder / f"{cell_name}.gds"
+    write_flat(regions, labels, cell_name, flat)
+    spice, ext = run_magic(flat, cell_name, folder)
+    devices, _, aliases = read_magic(spice, ext)
+    return [(model, *size_of(parameters), *place)
+            for (_, _, model, parameters), place in zip(devices, device_places(devices, ext, aliases))]
+
+
+def size_of(parameters):
+    values = {word.split("=", 1)[0]: word.split("=", 1)[1] for word in parameters if "=" in word}
+    return round(number(values.get("w", "0")) * 1e6, 4), round(number(values.get("l", "0")) * 1e6, 4)
+
+
+def order_by_leaf(devices, places, children, instances, orders):
+    """Devices leaf by leaf in the schematic's instance order, each leaf's in
+    the order of that leaf's own extraction, renamed X0, X1, ... in that order.
+
+    ngspice deals mismatch draws in netlist order, and Magic writes a flat
+    netlist in an order set by the places of the devices, so without this a
+    moved leaf would deal the others new draws. Magic may also write a device
+    with drain and source exchanged against the leaf's own netlist, which the
+    symmetric MOS model does not notice.
+    """
+    by_name = {child.name.lower(): child for child in children}
+    missing = [name for name in instances if name.lower() not in by_name]
+    if missing:
+        raise ExtractError(f"the schematic's instances {', '.join(missing)} have no named reference in the layout")
+    unknown = [child.name for child in children if child.name.lower() not in {name.lower() for name in instances}]
+    if unknown:
+        raise ExtractError(f"the named references {', '.join(unknown)} are no instances of the schematic")
+
+    slots, expected = {}, {}
+    for k, name in enumerate(instances):
+        child = by_name[name.lower()]
+        expected[name] = len(orders[child.cell])
+        for i, (model, w, l, x, y) in enumerate(orders[child.cell]):
+            point = child.trans * db.DPoint(x, y)
+            slots.setdefault((model, w, l, round(point.x, 3), round(point.y, 3)), []).append((k, i))
+
+    keyed, counts = [], dict.fromkeys(instances, 0)
+    for n, ((name, nodes, model, parameters), (x, y)) in enumerate(zip(devices, places)):
+        hits = slots.get((model, *size_of(parameters), round(x, 3), round(y, 3)))
+        if hits:
+            k, i = hits.pop(0)
+            counts[instances[k]] += 1
+            keyed.append(((k, i), n))
+        else:
+            keyed.append(((len(instances), n), n))
+    short = [f"{name} ({counts[name]} of {expected[name]})" for name in instances if counts[name] != expected[name]]
+    if short:
+        raise ExtractError(f"the flat extraction misses devices of {', '.join(short)}")
+
+    ordered = [devices[n] for _, n in sorted(keyed)]
+    print("devices by instance: " + ", ".join(f"{name} {counts[name]}" for name in instances)
+          + f", top cell {len(devices) - sum(counts.values())}")
+    return [(f"X{n}", nodes, model, parameters) for n, (_, nodes, model, parameters) in enumerate(ordered)]
+
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
-def build_netlist(cell_name, ports, devices, capacitors, aliases, found, title):
+def build_netlist(cell_name, ports, devices, capacitors, aliases, found, title, depths=None):
+    """The netlist text and its wiring capacitance.
+
+    A net without a port or well label takes Magic's name, or the label of the
+    shallowest level among its names where Magic chose a deeper one, so that
+    the nets between leaves keep the names of the schematic above them.
+    """
+    depths = depths or {}
+
     def root(name):
         while aliases.get(name, name) != name:
             name = aliases[name]
@@ -414,8 +609,18 @@ def build_netlist(cell_name, ports, devices, capacitors, aliases, found, title):
             if net not in names:
                 names[net] = label
                 taken.add(label.lower())
+    def shallowest(net):
+        labelled = [name for name in {net, *(name for name in aliases if root(name) == root(net))}
+                    if name.lower() in depths]
+        if not labelled:
+            return net
+        best = min(depths[name.lower()] for name in labelled)
+        if depths.get(net.lower()) == best:
+            return net
+        return sorted(name for name in labelled if depths[name.lower()] == best)[0]
+
     for net in sorted(nets - set(names)):
-        word = re.sub(r"[^\w\[\]]+", "_", net).strip("_") or "net"
+        word = re.sub(r"[^\w\[\]]+", "_", shallowest(net)).strip("_") or "net"
         while word.lower() in taken or word == "0":
             word += "_"
         names[net] = word
@@ -504,7 +709,7 @@ def main(argv=None):
             return 0
         if not args.gds:
             raise ExtractError("give the layout")
-        regions, labels = read_layout(args.gds, args.cell)
+        regions, labels, children = read_layout(args.gds, args.cell)
         wells = name_wells(*find_wells(regions), labels)
         found = junctions(wells)
         print(wells_table(found))
@@ -521,10 +726,19 @@ def main(argv=None):
             old.unlink(missing_ok=True)
         flat = folder / f"{args.cell}.gds"
         write_flat(regions, labels, args.cell, flat)
-        devices, capacitors, aliases = read_magic(*run_magic(flat, args.cell, folder))
+        spice, ext = run_magic(flat, args.cell, folder)
+        devices, capacitors, aliases = read_magic(spice, ext)
+        if children:
+            instances = read_instances(args.schematic, args.cell)
+            places = device_places(devices, ext, aliases)
+            orders = {cell: leaf_order(args.gds, cell, folder / cell) for cell in sorted({child.cell for child in children})}
+            devices = order_by_leaf(devices, places, children, instances, orders)
+        depths = {}
+        for label in labels:
+            depths[label.text.lower()] = min(label.depth, depths.get(label.text.lower(), label.depth))
 
         title = f"{args.cell}, Magic's capacitance-only extraction with well junctions (layout/extract.py)"
-        text, wiring = build_netlist(args.cell, ports, devices, capacitors, aliases, found, title)
+        text, wiring = build_netlist(args.cell, ports, devices, capacitors, aliases, found, title, depths)
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(text)
         wells_farads = sum(farads for *_, farads in found)

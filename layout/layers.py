@@ -26,3 +26,8 @@ STACK = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5,
 # Label shapes of a metal share its layer number with datatype 25
 def label_of(metal):
     return (metal[0], 25)
+
+
+# Pin shapes and port labels of a metal use datatype 2
+def pin_of(metal):
+    return (metal[0], 2)

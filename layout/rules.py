@@ -5,13 +5,16 @@
 # Run by $PYTHON_EXE, which has the klayout module:
 #
 #     $PYTHON_EXE layout/rules.py build/gds/core.gds [--cell core]
+#     $PYTHON_EXE layout/rules.py --report build/antenna/REPORT.lyrdb
 #
 # Rule names and layer algebra follow the SG13G2 layout rules (sections 5.16,
 # 5.17, 5.25 and 7.2) as the kit's KLayout DRC deck derives them.
 
 import argparse
 import math
+import pathlib
 import sys
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
@@ -122,6 +125,38 @@ def wide_line(dbu, region, metal, wider, run, space):
 
 
 # ------------------------------------------------------------------------------
+# Reports of the kit's KLayout decks
+# ------------------------------------------------------------------------------
+# A report lists its rules as categories and each violation as an item that
+# names its category. The count is read from the items, so a report that the
+# deck's own summary might misread is still judged.
+
+def report_counts(path):
+    """{rule: violations} of every category in a KLayout report database."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RulesError(f"{path} does not exist")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as failure:
+        raise RulesError(f"{path} cannot be read: {failure}") from None
+    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+        raise RulesError(f"{path} is no KLayout report database")
+
+    def names(node, prefix=""):
+        for category in node.findall("category"):
+            name = prefix + (category.findtext("name") or "").strip("'")
+            yield name
+            yield from names(category.find("categories") or ElementTree.Element("none"), name + ".")
+
+    counts = dict.fromkeys(names(root.find("categories")), 0)
+    for item in root.find("items").findall("item"):
+        name = (item.findtext("category") or "").strip("'")
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -134,19 +169,27 @@ def measure(gds, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a GDS")
-    parser.add_argument("gds")
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a GDS, or a deck's report")
+    parser.add_argument("gds", nargs="?")
     parser.add_argument("--cell")
+    parser.add_argument("--report", help="count the violations in a KLayout report database instead")
     args = parser.parse_args(argv)
     try:
-        counts = measure(args.gds, args.cell)
+        if args.report:
+            counts = report_counts(args.report)
+            if not counts:
+                raise RulesError(f"{args.report} lists no rule")
+        elif args.gds:
+            counts = measure(args.gds, args.cell)
+        else:
+            raise RulesError("give a GDS or --report")
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
     for rule, count in counts.items():
         print(f"{rule:<8} {count}")
     total = sum(counts.values())
-    print(f"rules: {total} violations in {args.gds}")
+    print(f"rules: {total} violations in {args.report or args.gds}")
     return 1 if total else 0
 
 

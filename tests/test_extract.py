@@ -66,8 +66,12 @@ def tie(cell, x, y, p_type, text=None):
 def wells_layout(path, well_labels=("VDD", "xw_mid", "outp", "VSS"), extra_label=None, strap=None):
     """An isolated p-well in a ring, a source-tied n-well and a substrate tie."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("top")
+    draw_wells(library.new_cell("top"), well_labels, extra_label, strap)
+    library.write_gds(str(path))
+    return path
 
+
+def draw_wells(cell, well_labels, extra_label=None, strap=None):
     # ring 10 x 8 um, 1.05 um wide, nBuLay 0.4 um inside its outer edge
     ring(cell, NWELL, (0, 0, 10, 8), (1.05, 1.05, 8.95, 6.95))
     rect(cell, NBULAY, 0.4, 0.4, 9.6, 7.6)
@@ -89,8 +93,6 @@ def wells_layout(path, well_labels=("VDD", "xw_mid", "outp", "VSS"), extra_label
         if strap == "joined":
             rect(cell, VIA1, 16.3, 1.8, 16.49, 1.99)
         label(cell, "outp", 21.5, 1.9, LABEL2)
-    library.write_gds(str(path))
-    return path
 
 
 def run(*args):
@@ -185,6 +187,52 @@ def test_missing_cell_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Labels of a two-level cell
+# ------------------------------------------------------------------------------
+# The wells sit in a child placed at (5, 2) under the instance name XA, the
+# GDS property 61 that the macro's references carry.
+
+def two_level(path, top_labels=()):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    child = library.new_cell("leaf")
+    draw_wells(child, ("VDD", "xw_mid", "outp", "VSS"))
+    top = library.new_cell("top")
+    reference = gdstk.Reference(child, (5, 2))
+    reference.set_gds_property(61, "XA")
+    top.add(reference)
+    for text, x, y in top_labels:
+        label(top, text, x + 5, y + 2)
+    library.write_gds(str(path))
+    return path
+
+
+def test_well_label_in_the_child(tmp_path):
+    done = run(two_level(tmp_path / "child.gds"), "--cell", "top", "--wells")
+    assert done.returncode == 0, done.stderr
+    rows = table(done.stdout)
+    assert set(rows) == {("isolated p-well", "xa_VDD", "xa_xw_mid"), ("n-well", "xa_VDD", "xa_VSS"),
+                         ("n-well", "xa_outp", "xa_VSS")}
+    area, perimeter, reverse, femto = rows["n-well", "xa_outp", "xa_VSS"]
+    assert (area, perimeter) == pytest.approx((24.0, 20.0), abs=1e-3)
+
+
+def test_shallowest_label_names_the_well(tmp_path):
+    # the top cell labels the ring's and the substrate's ties, the child alone the p-well's
+    path = two_level(tmp_path / "named.gds", [("VDD", 0.525, 3.39), ("VSS", 24.39, 1.89)])
+    done = run(path, "--cell", "top", "--wells")
+    assert done.returncode == 0, done.stderr
+    assert set(table(done.stdout)) == {("isolated p-well", "VDD", "xa_xw_mid"), ("n-well", "VDD", "VSS"),
+                                       ("n-well", "xa_outp", "VSS")}
+
+
+def test_two_labels_at_the_shallowest_level_fail(tmp_path):
+    path = two_level(tmp_path / "two.gds", [("VSS", 24.39, 1.89), ("GND", 24.3, 1.8)])
+    done = run(path, "--cell", "top", "--wells")
+    assert done.returncode != 0
+    assert "two labels" in done.stderr and "GND" in done.stderr and "VSS" in done.stderr
+
+
+# ------------------------------------------------------------------------------
 # Whole extraction through Magic
 # ------------------------------------------------------------------------------
 
@@ -196,8 +244,12 @@ def contact_column(cell, x, y, count):
 def follower_layout(path):
     """One sg13_hv NMOS follower, W 2 um and L 0.6 um, in an isolated p-well tied to its source."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("cell")
+    draw_follower(library.new_cell("cell"))
+    library.write_gds(str(path))
+    return path
 
+
+def draw_follower(cell):
     # NMOS as the kit's nmosHV draws it
     rect(cell, ACTIV, 0, 0, 1.28, 2)
     rect(cell, GATPOLY, 0.34, -0.18, 0.94, 2.68)
@@ -227,8 +279,6 @@ def follower_layout(path):
 
     # substrate tie
     tie(cell, 6.0, 0.61, True, "VSS")
-    library.write_gds(str(path))
-    return path
 
 
 SCHEMATIC = """* follower
@@ -272,3 +322,69 @@ def test_unlabelled_port_fails(tmp_path):
     assert done.returncode != 0
     assert "port BIAS" in done.stderr
     assert not (tmp_path / "pex" / "cell.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# Devices leaf by leaf
+# ------------------------------------------------------------------------------
+# Two followers under the instance names XA and XB, their substrate ties
+# joined by a strap in the top cell, and each port labelled in the top cell.
+
+PAIR = """* two followers
+.subckt cell VDD VSS IN OUT
+XM1 VDD IN OUT OUT sg13_hv_nmos w=2u l=0.6u ng=1
+.ends cell
+.subckt pair VDDA VDDB VSS INA OUTA INB OUTB
+{first}
+{second}
+.ends pair
+"""
+INSTANCES = {"XA": "XA VDDA VSS INA OUTA cell", "XB": "XB VDDB VSS INB OUTB cell"}
+
+
+def pair_layout(path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    child = library.new_cell("cell")
+    draw_follower(child)
+    top = library.new_cell("pair")
+    for name, x in (("XA", 0.0), ("XB", 12.0)):
+        reference = gdstk.Reference(child, (x, 0))
+        reference.set_gds_property(61, name)
+        top.add(reference)
+        suffix = name[-1]
+        label(top, f"IN{suffix}", x + 0.64, 2.53)
+        label(top, f"OUT{suffix}", x + 1.6, 1.0)
+        label(top, f"VDD{suffix}", x - 1.225, 2.0)
+    rect(top, METAL1, 6.19, -3.2, 6.59, 1.2)
+    rect(top, METAL1, 6.19, -3.2, 18.59, -2.8)
+    rect(top, METAL1, 18.19, -3.2, 18.59, 1.2)
+    label(top, "VSS", 12.0, -3.0)
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("order", [("XB", "XA"), ("XA", "XB")])
+def test_devices_in_instance_order(tmp_path, order):
+    gds = pair_layout(tmp_path / "pair.gds")
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(PAIR.format(first=INSTANCES[order[0]], second=INSTANCES[order[1]]))
+    output = tmp_path / "pex" / "pair.spice"
+    done = run(gds, schematic, output, "--cell", "pair")
+    assert done.returncode == 0, done.stdout + done.stderr
+    devices = [line.split() for line in output.read_text().splitlines() if line.startswith("X")]
+    assert [device[0] for device in devices] == ["X0", "X1"]
+    assert [device[2] for device in devices] == [f"IN{name[-1]}" for name in order]
+    assert f"devices by instance: {order[0]} 1, {order[1]} 1, top cell 0" in done.stdout
+
+    # the child's own labels name no port, so the top cell's names win
+    text = output.read_text()
+    assert "xa_OUT" not in text and "xb_IN" not in text
+
+
+def test_instance_without_reference_fails(tmp_path):
+    gds = pair_layout(tmp_path / "pair.gds")
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(PAIR.format(first=INSTANCES["XA"], second=INSTANCES["XB"].replace("XB ", "XC ")))
+    done = run(gds, schematic, tmp_path / "pex" / "pair.spice", "--cell", "pair")
+    assert done.returncode != 0
+    assert "XC" in done.stderr and not (tmp_path / "pex" / "pair.spice").exists()

@@ -174,3 +174,45 @@ def test_missing_cell_fails(tmp_path):
     done = run(write(tmp_path / "case.gds", tie(0, 0)), "--cell", "core")
     assert done.returncode not in (0, 1)
     assert "no cell core" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Reports of the kit's decks
+# ------------------------------------------------------------------------------
+
+def report(path, categories, items):
+    """A KLayout report database with the given rules and one item per violation."""
+    listed = "".join(f"<category><name>'{name}'</name><description>{name}</description><categories/></category>"
+                     for name in categories)
+    found = "".join(f"<item><category>'{name}'</category><cell>top</cell><visited>false</visited>"
+                    f"<multiplicity>1</multiplicity><values><value>box: (0,0;1,1)</value></values></item>"
+                    for name in items)
+    path.write_text(f"<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database><description>antenna</description>"
+                    f"<categories>{listed}</categories><cells><cell><name>top</name></cell></cells>"
+                    f"<items>{found}</items></report-database>\n")
+    return path
+
+
+def test_clean_report_passes(tmp_path):
+    done = run("--report", report(tmp_path / "clean.lyrdb", ["M1_ant", "M2_ant"], []))
+    assert done.returncode == 0, done.stderr
+    assert counts(done) == {"M1_ant": 0, "M2_ant": 0}
+
+
+def test_report_violations_counted(tmp_path):
+    done = run("--report", report(tmp_path / "dirty.lyrdb", ["M1_ant", "M2_ant"], ["M2_ant", "M2_ant"]))
+    assert done.returncode == 1
+    assert counts(done) == {"M1_ant": 0, "M2_ant": 2}
+
+
+def test_unreadable_reports_fail(tmp_path):
+    done = run("--report", tmp_path / "absent.lyrdb")
+    assert done.returncode not in (0, 1) and "does not exist" in done.stderr
+
+    cut = tmp_path / "cut.lyrdb"
+    cut.write_text(report(tmp_path / "whole.lyrdb", ["M1_ant"], []).read_text()[:120])
+    done = run("--report", cut)
+    assert done.returncode not in (0, 1) and "cannot be read" in done.stderr
+
+    done = run("--report", report(tmp_path / "empty.lyrdb", [], []))
+    assert done.returncode not in (0, 1) and "lists no rule" in done.stderr

@@ -6,7 +6,7 @@ Two class-AB second-generation current conveyors of Bruun's translinear form tak
 
 The transresistor is the conveyor's own class-AB output pair with its gates held by a replica of the follower stage. Both transresistors share one replica follower pair, so its offset is common to OUTP and OUTN and cancels too. It therefore has the same V-I function as an X port, and the gain is one by a ratio of like devices, which tracks process and temperature. This holds only without body effect, so every NMOS of the follower and output pairs whose source is off VSS sits in its own isolated p-well (nBuLay under an NWell ring) and every such PMOS in its own n-well, each tied to its source. The switches of the input mux have their NMOS bodies at VSS and their n-wells at VDD, so a pin tied to either rail on the board leaves the selected path alone.
 
-The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. The bias block, the input mux and the level shifter are drawn as leaves of their own by layout/bias.py, layout/tgmux.py and layout/lshift.py. Every whole-circuit bench simulates the extractions of the four leaves, and only the routes between them keep estimated loads of 10 fF each until the leaves are assembled into one drawn cell.
+The conveyors, the rectifiers and the transresistors form one drawn cell, core, written by layout/core.py. The bias block, the input mux and the level shifter are drawn as leaves of their own by layout/bias.py, layout/tgmux.py and layout/lshift.py. layout/mairect.py assembles the four into the drawn macro mairect, with its routes and pins, and every whole-circuit bench simulates the macro's flat extraction.
 
 ## 1 Block diagram
 
@@ -59,14 +59,15 @@ Each drawn leaf is signed off on its own in the same CI run, by `signoff run` on
 | tgmux | signoff/tgmux.toml | tgmux_ron, 1.47 kOhm (ss_hot), limit 2 kOhm | 20.4 um x 22.0 um | 59.2 fF | 18.1 fF in 1 |
 | lshift | signoff/lshift.toml | lshift_delay, 12.70 ns (ss_hot, VDD 3.0 V), limit 20 ns | 18.0 um x 14.1 um | 19.3 fF | 25.1 fF in 2 |
 
-The four layouts are shown below, each written by `make plot`: the core, the bias block, the mux and the level shifter.
+The four layouts are shown below, each written by `make plot`: the core, the bias block, the mux and the level shifter, and last the macro mairect that layout/mairect.py assembles from them.
 
 ![core](doc/core_layout.png)
 ![bias](doc/bias_layout.png)
 ![tgmux](doc/tgmux_layout.png)
 ![lshift](doc/lshift_layout.png)
+![mairect](doc/macro_layout.png)
 
-The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice), and the level shifter and mux benches their extractions. The level shifter bench loads each output with the two switch gates that it drives and a 10 fF route.
+The project adds block rows from the plan's budgets, from the same run. The ccii and rectifier benches simulate the block schematics with estimated wire loads (benches/block_loads.spice). The level shifter and mux benches run on their extractions in their own configurations. The level shifter bench loads each output with the two switch gates that it drives and a 10 fF route.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -105,20 +106,22 @@ Against the CI run of commit 8beee04, in which the bias block, the mux and the l
 
 The two commands are:
 
-    make          # the four cells' GDS and extraction, every bench of the whole circuit and the model at the typical corner, and the results table
+    make          # the four cells' and the macro's GDS and extraction, the macro's LEF, every bench of the whole circuit and the model at the typical corner, and the results table
     make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test
 
 `make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit b2352a9, after its CI run had built the cells, it took 218 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 218 s.
 
-The four drawn cells are built from source. The targets below make them and check them.
+The four drawn cells and the macro are built from source. The targets below make them and check them.
 
 | Target | Does |
 |---|---|
-| make gds | build/gds/CELL.gds of core, bias, tgmux and lshift from layout/CELL.py, with the kit's device cells made by its KLayout PCells (layout/pcells.py stops when a cell differs from the size asked) |
-| make pex | build/pex/CELL.spice of each cell, Magic's capacitance-only netlist plus one junction capacitor per well (layout/extract.py) |
-| make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on each cell by layout/rules.py |
-| make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the extraction |
-| make plot | doc/CELL_layout.png of each cell from its GDS |
+| make gds | build/gds/CELL.gds of core, bias, tgmux and lshift from layout/CELL.py, with the kit's device cells made by its KLayout PCells (layout/pcells.py stops when a cell differs from the size asked), and build/gds/mairect.gds, the macro that layout/mairect.py assembles from them |
+| make pex | build/pex/CELL.spice of each cell and of the macro, Magic's capacitance-only netlist plus one junction capacitor per well (layout/extract.py); the macro's is flat, with its devices written leaf by leaf in the instance order of ip/mairect.spice |
+| make lef | build/lef/mairect.lef, the macro's abstract, written by Magic from its GDS |
+| make rules | the LU.b tie distance and the wide-line spacing of the kit's rules, measured on each cell and on the macro by layout/rules.py |
+| make antenna | the kit's antenna deck on the macro, on one thread, its report judged by layout/rules.py |
+| make wiring | each splitter node (ZP1, ZP2, ZN1, ZN2) at most 10 fF of wiring in the core's extraction and in the macro's |
+| make plot | doc/CELL_layout.png of each cell and doc/macro_layout.png of the macro from their GDS |
 | make records | doc/records/rows.csv and figures.csv from a finished sign-off run (RUN, by default build/signoff/mairect) inside a clean clone, naming its commit |
 | make figures | the datasheet's plots doc/transfer.png, doc/frequency.png and doc/zero_mismatch.png from those records |
 | make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
@@ -127,13 +130,13 @@ The four drawn cells are built from source. The targets below make them and chec
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells with `make gds pex rules wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit b2352a9 it took 893 s on eight cores, of which signoff/mairect.toml took 766 s, signoff/core.toml 30 s and each of the other leaves' configurations 9 to 10 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
+CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells and the macro with `make gds pex lef rules antenna wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit b2352a9 it took 893 s on eight cores, of which signoff/mairect.toml took 766 s, signoff/core.toml 30 s and each of the other leaves' configurations 9 to 10 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
 ## 4 Sign-off
 
 mairect needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/mairect.toml` runs every bench at every corner and under mismatch, judges each figure against the locked limits in signoff/mairect.limits.toml and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-`signoff run signoff/core.toml` signs off the drawn core alone, against signoff/core.limits.toml: DRC in the kit's deck, LVS and extraction through Magic and netgen, the project's own extraction as the simulated netlist, the bench core_1m at every corner, and a planted layout fault that LVS must catch. signoff/bias.toml, signoff/tgmux.toml and signoff/lshift.toml do the same for the other three leaves, each against the locked corners of signoff/corners.limits.toml, with one row on its block alone: the IB copy current (benches/bias.sp), the on-resistance at VCM (benches/tgmux.sp) and the delay at VDD 3.0 and 3.6 V (benches/lshift.sp). Every configuration needs build/gds/CELL.gds and build/pex/CELL.spice, which `make gds pex` writes.
+`signoff run signoff/core.toml` signs off the drawn core alone, against signoff/core.limits.toml: DRC in the kit's deck, LVS and extraction through Magic and netgen, the project's own extraction as the simulated netlist, the bench core_1m at every corner, and a planted layout fault that LVS must catch. signoff/bias.toml, signoff/tgmux.toml and signoff/lshift.toml do the same for the other three leaves, each against the locked corners of signoff/corners.limits.toml, with one row on its block alone: the IB copy current (benches/bias.sp), the on-resistance at VCM (benches/tgmux.sp) and the delay at VDD 3.0 and 3.6 V (benches/lshift.sp). `signoff run signoff/macro.toml` signs off the macro mairect the same way, DRC, LVS, pex and its LEF included, with one row at every corner: the rectified-mean gain error at 1 MHz and 100 mV peak on its extraction. signoff/mairect.toml lists the macro alone, so every whole-circuit bench simulates its flat extraction. Every configuration needs build/gds/CELL.gds and build/pex/CELL.spice, which `make gds pex` writes, and signoff/macro.toml also build/lef/mairect.lef, which `make lef` writes.
 
 ## 5 Repository
 
