@@ -294,3 +294,24 @@ between their tracks, and each input track stopped at its own join column,
 so the tracks beside INP and INN were of different lengths. Every shared
 input track now runs on to the westernmost join column, and INP and INN,
 like Y1 and Y2, agree within 0.001 fF.
+
+27 Crossing loss skipped by the time step
+=========================================
+
+The first Verilog-A view wrote each zero crossing's loss as an instant
+pulse of the rate of change of the rectifier's sign, about 0.4 ns wide at
+5 MHz (the view in ngspice against model/mairect.py at 1, 5 and 20 MHz).
+The pulse was narrower than the 1 ns time step, so ngspice stepped over most
+of it, and the view read 0.25 % high at 5 MHz and 0.5 % low at 20 MHz. The
+loss is now taken from a state node that follows the sign over 1 ns, so the
+step control resolves each crossing, and the view agrees with the Python
+model within 0.015 % at all three frequencies.
+
+28 Noise spectrum read from the wrong plot
+==========================================
+
+Once the model's transfer deck ran three DC sweeps at the macro's pins
+before its noise analysis, ``setplot noise1`` failed (model bench at tt),
+because ngspice numbers its plots across every analysis and the spectrum
+had become noise3. The deck now reaches the spectrum with ``setplot
+previous`` after the noise analysis.
