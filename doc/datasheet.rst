@@ -10,18 +10,14 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit b2352a9, made by the CI script ``.ci/run`` on a
+the signoff run of commit 3c18b05, made by the CI script ``.ci/run`` on a
 clean clone of that commit (``signoff run`` on signoff/mairect.toml,
-signoff/core.toml, signoff/bias.toml, signoff/tgmux.toml and
-signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in
+signoff/macro.toml, signoff/core.toml, signoff/bias.toml, signoff/tgmux.toml
+and signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in
 doc/records/rows.csv and doc/records/figures.csv, written by ``make
 records`` from that run, and the plots are drawn from them by ``make
 figures``. The commits after that run change only the documents, the
-records and the plots, and the layout scripts, which now take their
-row-cell geometry and via arrays from layout/draw.py and write the same four
-GDS files
-(compared shape by shape with KLayout's LayoutDiff), with the fault patches
-moved to their new lines.
+records and the plots.
 
 1 Description
 =============
@@ -155,10 +151,92 @@ each of the four corners of section 4. Its figures are printed by the pins
 bench (benches/pins.sp, post-processed by tools/rectmeas.py) on the netlist
 that signoff/mairect.toml simulates, in the same sign-off run as the rows,
 and ``python3 tools/datasheet.py pin-table doc/records`` prints the table
-from that run's records with the run's name as its title. The records of the
-run named at the top of this datasheet were made before the pins bench
-existed and hold none of its figures, so the table is printed from the next
-recorded run.
+from that run's records with the run's name as its title. The table below is
+that output for the run named at the top of this datasheet, on the macro's
+flat extraction.
+
+.. list-table:: Pin figures, signoff run of commit 3c18b05
+   :header-rows: 1
+   :widths: 44 8 12 12 12 12
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - output common-mode level against VCM, no carrier
+     - mV
+     - 52.8
+     - 69.1
+     - 29.3
+     - 21.4
+   * - output common-mode level against VCM, 100 mV peak at 1 MHz
+     - mV
+     - 53.0
+     - 69.2
+     - 29.4
+     - 21.6
+   * - output resistance at OUTP, 1 kHz, no carrier
+     - Ohm
+     - 1582
+     - 1434
+     - 1991
+     - 1866
+   * - output resistance at OUTN, 1 kHz, no carrier
+     - Ohm
+     - 1582
+     - 1434
+     - 1991
+     - 1866
+   * - input capacitance at INP, 1 MHz, SEL_NORM on
+     - fF
+     - 76.4
+     - 76.1
+     - 75.9
+     - 76.8
+   * - input capacitance at INN, 1 MHz, SEL_NORM on
+     - fF
+     - 77.3
+     - 77.0
+     - 76.8
+     - 77.8
+   * - input peak at which the gain error at 1 MHz reaches ±8 %
+     - mV
+     - 627
+     - 333
+     - 465
+     - 513
+   * - IDD, no carrier
+     - uA
+     - 414.4
+     - 408.5
+     - 407.0
+     - 418.4
+   * - IDD, 200 mV peak at 5 MHz
+     - uA
+     - 555.5
+     - 567.0
+     - 512.5
+     - 532.3
+   * - IDDD, no carrier
+     - pA
+     - 0.114
+     - 0.00444
+     - 30.9
+     - 215
+   * - IDDD, 200 mV peak at 5 MHz
+     - pA
+     - 0.114
+     - 0.00444
+     - 30.9
+     - 215
+
+INN shows 0.9 fF more than INP at every corner. Y2 carries 0.53 fF more
+wiring than Y1 (section 11), while INN carries 0.13 fF less wiring than INP,
+and the rest of the difference has not been traced.
+The overload peak is lowest at ss_cold and 3.0 V, where the follower pairs
+have the least headroom.
 
 The bench ties SEL_NORM high with the kit's tie cells, fed from a supply of
 their own so that IDDD is the macro's current alone, and loads the outputs
@@ -193,7 +271,7 @@ After reset the sequencer selects SEL_NORM, and the mux connects INP to Y1
 and INN to Y2. OUTP rises and OUTN falls by half the rectified input each,
 so that VOUTP - VOUTN follows the full-wave rectified input. At zero input
 the output stands at 4 Is RT, which is 0.57 to 1.82 mV over the corners
-(model parameter G Vs in section 9, fitted on the extracted leaves). The
+(model parameter G Vs in section 9, fitted at the macro's pins). The
 output's mean over whole carrier periods is the rectified mean that the rows
 judge.
 
@@ -255,8 +333,8 @@ The tester takes (POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the
 input offset. An input offset vos gives POS = 50 mV + vos and NEG = 50 mV -
 vos, so it moves POS against NEG by about 4 % for each mV while leaving
 their mean alone. Without mismatch the self-test readings at every corner
-are 48.92 to 49.35 mV for both POS and NEG (selftest bench, whole circuit on
-the extracted leaves with the sequencer in co-simulation), and the zero step
+are 48.92 to 49.35 mV for both POS and NEG (selftest bench, the macro's
+extraction with the sequencer in co-simulation), and the zero step
 reads 0.89 to 2.47 mV.
 
 4 Electrical characteristics
@@ -267,13 +345,12 @@ worst value over the four corners and where it occurs. The corners are tt
 (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6
 V, 125 C), with the kit's worst-case or best-case resistors and capacitors
 at the slow and fast corners. The source column says which netlist carries
-the figure. "Extracted leaves" means that the four drawn leaves (core, bias,
-tgmux and lshift) are simulated from their extractions (Magic's
-capacitance-only netlist plus the well junctions), with an estimated 10 fF
-on each route between them. The benches tie the selects with the kit's tie
-cells, and the selftest bench drives them through the kit's buffers, which
-are simulated from the kit's netlists with no layout, so signoff prints
-these rows as met on the schematic.
+the figure. "Macro" means the flat extraction of the drawn macro mairect
+(Magic's capacitance-only netlist of the four leaves and the routes between
+them, plus the well junctions of every leaf). The benches tie the selects
+with the kit's tie cells, and the selftest bench drives them through the
+kit's buffers, which are simulated from the kit's netlists with no layout,
+so signoff prints these rows as met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -288,52 +365,52 @@ these rows as met on the schematic.
      - ±10 %
      - -1.75 %
      - tt
-     - extracted leaves
+     - macro
    * - function, the same at every corner
      - ±10 %
      - -2.29 %
      - ss_cold
-     - extracted leaves
+     - macro
    * - gain_error, rectified mean, 1 MHz, 100 mV peak
      - ±8 %
      - -2.29 %
      - ss_cold
-     - extracted leaves
+     - macro
    * - bandwidth_5m, drop at 5 MHz against 100 kHz
      - 1 dB
      - 0.33 dB
      - ss_hot
-     - extracted leaves
+     - macro
    * - linearity, 10 to 200 mV peak, share of the 200 mV mean
      - 1 %
      - 0.29 %
      - ss_cold
-     - extracted leaves
+     - macro
    * - zero_output, mean and 3 sigma of 30 mismatch samples
      - ±12 mV
      - 5.61 mV
      - ff_hot
-     - extracted leaves
+     - macro
    * - selftest_balance, +50 against -50 mV, no mismatch
      - ±2 %
      - 0.00 %
      - every corner
-     - extracted leaves
+     - macro
    * - power, 200 mV peak, 5 MHz, clock running
      - 2 mW
      - 1.84 mW
      - tt
-     - extracted leaves
+     - macro
    * - model_agreement, model against whole circuit, 1 MHz, 100 mV peak
      - ±2 %
-     - -0.16 %
-     - ss_hot
-     - model and extracted leaves
+     - 0.16 %
+     - ss_cold
+     - model and macro
    * - bandwidth_20m (stretch), drop at 20 MHz
      - 1 dB
      - 3.74 dB, missed
      - ss_hot
-     - extracted leaves
+     - macro
    * - logic_bench, failed checks of the sequencer testbench
      - 0
      - 0
@@ -361,10 +438,9 @@ these rows as met on the schematic.
      - ORFS flow
 
 The design adds the rows below, from the budgets of its plan. The ccii and
-rect benches simulate the block schematics with their estimated wire loads,
-and the lshift and tgmux benches the extractions of those leaves. Each drawn
-leaf's own configuration simulates it alone at every corner on its
-extraction.
+rect benches simulate the block schematics with their estimated wire loads
+and the bias block's schematic. Each drawn leaf's own configuration, and the
+macro's, simulates that cell alone at every corner on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -405,13 +481,13 @@ extraction.
      - 0.82 %
      - ff_hot
      - schematic with loads
-   * - lshift_delay, VDD 3.0 and 3.6 V, each output loaded by two switch
-       gates and a route
+   * - lshift_delay (lshift configuration), VDD 3.0 and 3.6 V, each output
+       loaded by two switch gates and a route
      - 20 ns
      - 12.70 ns
      - ss_hot, 3.0 V
      - extracted lshift
-   * - tgmux_ron at VCM
+   * - tgmux_ron (tgmux configuration) at VCM
      - 2 kOhm
      - 1.47 kOhm
      - ss_hot
@@ -419,43 +495,62 @@ extraction.
    * - bias_ib_copy (bias configuration), IB copy current into a follower
        source
      - 9 to 11 uA
-     - 10.12 to 10.34 uA
+     - 10.12 to 10.33 uA
      - ss_hot, ff_hot
      - extracted bias
    * - rail_normal_gain, TSTP on VSS and TSTN on VDD
      - ±8 %
      - -2.29 %
      - ss_cold
-     - extracted leaves
+     - macro
    * - rail_test_reading, INP on VSS and INN on VDD
      - ±2 %
      - -0.002 %
      - ff_hot
-     - extracted leaves
+     - macro
    * - model_gain, the model's static gain
      - ±8 %
      - -1.81 %
      - ss_hot
-     - model, fitted on the extracted leaves
+     - model, fitted at the macro's pins
    * - core_function (core configuration), half-cycle error
      - ±10 %
      - -2.30 %
      - ss_cold
      - extracted core
+   * - macro_gain_error (macro configuration), gain error at 1 MHz, 100 mV
+       peak
+     - ±8 %
+     - -2.29 %
+     - ss_cold
+     - macro
+   * - va_agreement, Verilog-A view against the whole circuit, fitted at
+       every corner and with its defaults at tt
+     - ±2 %
+     - 0.16 %
+     - ss_cold
+     - view and macro
+   * - overload_peak, input peak at which the gain error at 1 MHz reaches
+       ±8 %
+     - at least 200 mV
+     - 333 mV
+     - ss_cold
+     - macro
    * - gain_error_mismatch, gain error under mismatch, mean ± 3 sigma of 30
        samples
      - ±8 %
      - -5.69 %
      - ss_cold
-     - extracted leaves
+     - macro
    * - function_mismatch (stretch), worse half-cycle error, the same
      - ±10 %
-     - -12.15 %, missed
+     - -12.16 %, missed
      - ss_cold
-     - extracted leaves
+     - macro
 
 The planted faults of the whole circuit's and the core's configurations each
-fail their row in the same run. They are listed below with the figure that each one gave.
+fail their row in the same run. The two whole-circuit faults of the core
+rebuild the macro and its extraction. They are listed below with the figure that each one gave.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +581,7 @@ fail their row in the same run. They are listed below with the figure that each 
 
 The rectified mean against the input peak at 1 MHz is shown in
 doc/transfer.png. The circles are the whole circuit at 10, 25, 50, 100 and
-200 mV peak (rect_lin bench, extracted leaves), and the lines are the model at
+200 mV peak (rect_lin bench, the macro's extraction), and the lines are the model at
 1 mV steps, which no bench simulates. Below about 20 mV the mean rises above
 (2/π) Vpeak because the standing current adds sqrt(iX² + 4 Is²) - abs(iX).
 The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
@@ -495,7 +590,7 @@ The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
 
 The drop of the rectified mean against frequency is shown in
 doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and 20
-MHz (rect_bw bench, extracted leaves), and the lines are the model from 100
+MHz (rect_bw bench, the macro's extraction), and the lines are the model from 100
 kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
 20 MHz, so the curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is
 0.18 to 0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.3 to
@@ -507,7 +602,7 @@ kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
 ==========
 
 Under the kit's mismatch models three rows judge the whole circuit at
-every corner from 30 samples on the extracted leaves, each at mean ± 3
+every corner from 30 samples on the macro's extraction, each at mean ± 3
 sigma: zero_output (±12 mV, a row of the specification), gain_error_mismatch
 (±8 %, a project row) and function_mismatch (±10 %, a stretch row that
 gates nothing). The table gives mean - 3 sigma and mean + 3 sigma of each
@@ -527,7 +622,7 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
      - 0.11 to 4.90
    * - ss_cold
      - -5.69 to 1.39
-     - -12.15 to 3.72
+     - -12.16 to 3.72
      - -0.22 to 4.62
    * - ss_hot
      - -5.59 to 1.33
@@ -544,7 +639,7 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
 extracted core and on the schematic side by side, and 30 samples of the
 self-test, in doc/mismatch.rst. Its runs were made on commit 373a95b, whose
 core is that of this datasheet, with the bias block, the mux and the level
-shifters still on their schematics. No row judges it. Its
+shifters still on their schematics and the routes estimated. No row judges it. Its
 spread is given below.
 
 .. list-table::
@@ -672,7 +767,7 @@ slow transistors with best-case capacitors at 3.0 V and 125 C.
 
 The power row takes every supply at tt, 3.3 V and 27 C, with a 200 mV peak
 carrier at 5 MHz and the clock running: 1.84 mW against 2 mW, on the
-extracted leaves. The sequencer runs in co-simulation there and draws no
+macro's extraction. The sequencer runs in co-simulation there and draws no
 current, so its own power is taken from the flow's estimate of its routed
 layout: 16.4 uW at the flow's default switching activity (finish report of
 the seq_flow run), above the plan's 10 uW target for the logic. Both
@@ -699,13 +794,14 @@ nonlinearity, Vs the standing current (G Vs is the zero-input output), fz
 the crossover bandwidth and Q the output area lost at each zero crossing
 while the splitter nodes swing. Noise is an input-referred density en.
 
-The command bench ``model`` fits every parameter at each corner from three
-ngspice runs: a DC sweep of the core's transfer from -200 to 200 mV with a
-.noise analysis at +50 mV (model/transfer.sp), the core at 5 and 20 MHz
-(model/carrier.sp), and the whole circuit at 1 MHz and 100 mV peak
-(benches/rect_1m.sp). The first two drive the core's Y ports through 1 kOhm
-with the bias block, on the extracted core and bias block. The whole circuit
-is not used in the fit. The fitted parameters are given below.
+The command bench ``model`` fits every parameter at each corner at the
+macro's pins in normal mode, from two ngspice runs with the bench fixture's
+1 kOhm sources and 2 pF and 1 MOhm loads: a DC sweep of the transfer from
+-200 to 200 mV with a .noise analysis at +50 mV, and DC sweeps of a current
+into each output at zero input for the output resistance (model/transfer.sp),
+and the carrier at 5 and 20 MHz (model/carrier.sp). A third run, the whole
+circuit at 1 MHz and 100 mV peak (benches/rect_1m.sp), is compared with the
+model and is not used in the fit. The fitted parameters are given below.
 
 .. list-table::
    :header-rows: 1
@@ -747,30 +843,40 @@ is not used in the fit. The fitted parameters are given below.
      - 1.19 mV
      - 1.82 mV
    * - fz, two equal poles
-     - 33.6 MHz
-     - 37.9 MHz
-     - 29.7 MHz
+     - 34.1 MHz
+     - 38.8 MHz
      - 30.0 MHz
+     - 30.2 MHz
    * - Q, loss at each crossing
-     - 37.7 mV ns
-     - 50.4 mV ns
-     - 83.6 mV ns
-     - 77.9 mV ns
+     - 33.4 mV ns
+     - 46.3 mV ns
+     - 68.9 mV ns
+     - 70.0 mV ns
    * - en at 1 MHz, estimate from .noise
-     - 24.3 nV/√Hz
-     - 20.5 nV/√Hz
-     - 31.5 nV/√Hz
-     - 30.4 nV/√Hz
+     - 24.8 nV/√Hz
+     - 21.0 nV/√Hz
+     - 32.6 nV/√Hz
+     - 30.9 nV/√Hz
    * - output noise, 1 kHz to 10 MHz, estimate from .noise
-     - 73 uV
-     - 61 uV
-     - 92 uV
-     - 89 uV
+     - 74 uV
+     - 63 uV
+     - 95 uV
+     - 91 uV
    * - largest residual of the static fit
      - 0.30 mV
      - 0.95 mV
      - 0.42 mV
      - 0.65 mV
+   * - output common-mode level against VCM
+     - 52.8 mV
+     - 69.1 mV
+     - 29.3 mV
+     - 21.4 mV
+   * - output resistance of each output
+     - 1.58 kOhm
+     - 1.43 kOhm
+     - 1.99 kOhm
+     - 1.87 kOhm
 
 The noise figures are estimates from .noise about the DC point at +50 mV,
 with the two 1 kOhm source resistors included. ngspice has no periodic noise
@@ -779,8 +885,8 @@ rectifier's switching at each crossing is not included. Offset and
 asymmetry are zero without mismatch because the circuit is symmetric.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
-whole circuit on the extracted leaves below. This is the row model_agreement.
-The model's drop at 5 MHz, on the core alone, is given beside the whole
+whole circuit on the macro's extraction below. This is the row
+model_agreement. The model's drop at 5 MHz is given beside the whole
 circuit's.
 
 .. list-table::
@@ -793,30 +899,77 @@ circuit's.
      - ss_hot
      - ff_hot
    * - model, mean at 1 MHz
-     - 62.50 mV
-     - 62.29 mV
-     - 62.12 mV
-     - 62.64 mV
+     - 62.51 mV
+     - 62.30 mV
+     - 62.15 mV
+     - 62.65 mV
    * - whole circuit, mean at 1 MHz
      - 62.55 mV
      - 62.20 mV
      - 62.22 mV
      - 62.73 mV
    * - error_pct
-     - -0.07 %
-     - 0.14 %
-     - -0.16 %
-     - -0.15 %
+     - -0.06 %
+     - 0.16 %
+     - -0.11 %
+     - -0.12 %
+   * - Verilog-A view with this corner's fit, mean at 1 MHz
+     - 62.51 mV
+     - 62.30 mV
+     - 62.15 mV
+     - 62.65 mV
+   * - va_fitted_error_pct
+     - -0.06 %
+     - 0.16 %
+     - -0.11 %
+     - -0.12 %
    * - model, drop at 5 MHz
-     - 0.24 dB
-     - 0.22 dB
-     - 0.36 dB
-     - 0.35 dB
+     - 0.23 dB
+     - 0.21 dB
+     - 0.33 dB
+     - 0.33 dB
    * - whole circuit, drop at 5 MHz (rect_bw)
      - 0.23 dB
      - 0.18 dB
      - 0.33 dB
      - 0.33 dB
+
+9.1 Verilog-A view
+------------------
+
+model/mairect.va holds the same equations in Verilog-A for chip-level
+simulation in ngspice. It is the module mairect_va with the pins INP, INN,
+VCM, OUTP, OUTN, VDD and VSS in normal mode. The input passes through the
+two equal poles as internal nodes with ddt and carries the input noise as
+white_noise. The rectifier blends G+ and G- through zero, and the crossing
+loss is Q/2 times the rate of change of a state that follows u|u|/(u² + Vs²)
+over 1 ns, which removes 2 f Q a²/(a² + Vs²) on average. Each output is VCM
+plus the output common-mode level plus or minus half the differential
+output, driven through the output resistance. Gains, curvature, Q and the
+common-mode level are taken to their open-circuit values by (1 MOhm +
+Rout)/1 MOhm, since the bench fits them with its 1 MOhm loads. The view
+draws no supply current and has no test mode. OpenVAF compiles only
+continuous-time Verilog-A correctly, so the view holds no event function.
+
+model/generate_view.py writes the file with the fit at tt as its
+defaults. ``make view`` rewrites it from the records, and ``make
+build/mairect.osdi`` compiles it with OpenVAF for any x86-64 host. A
+simulation loads it as below.
+
+::
+
+    .control
+    pre_osdi build/mairect.osdi
+    .endc
+    .model mairect_typ mairect_va
+    NRECT  inp inn vcm outp outn vdd vss  mairect_typ
+
+The model bench runs benches/rect_1m.sp with the view in place of the macro,
+with the parameters fitted at each corner (table above) and at tt also with
+the compiled defaults, which is the view that an integrator receives. The
+defaults give 62.51 mV against 62.55 mV
+(-0.058 %). The project row va_agreement holds the worse of
+the two within ±2 % at every corner (0.16 % at ss_cold).
 
 10 Self-test logic
 ==================
@@ -845,11 +998,11 @@ no row judges the overlap that the level shifters could give there.
 
 mairect is drawn as four leaves, each written by a gdstk script of its own
 from its schematic's sizes, with the kit's device cells made by its KLayout
-PCells. Each leaf passes DRC in the kit's deck, LVS and extraction in its own
-configuration, and the project's own checks of LU.b and of the wide-line
-spacing. The routes between the leaves are not drawn yet and carry an
-estimated 10 fF each in ip/mairect.spice. The table below gives each leaf
-with its extraction (``make gds pex rules wiring`` in the same CI run).
+PCells, and assembled into the macro mairect by layout/mairect.py. Each leaf
+and the macro pass DRC in the kit's deck, LVS and extraction in their own
+configurations, and the project's own checks of LU.b and of the wide-line
+spacing. The table below gives each cell with its extraction (``make gds pex
+lef rules antenna wiring`` in the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -884,6 +1037,12 @@ with its extraction (``make gds pex rules wiring`` in the same CI run).
      - 25.1 fF in 2
      - input inverter in an n-well at VDDD, latch and output PMOS in an
        n-well at VDD, the two wells at least 1.8 um apart
+   * - mairect
+     - 238.7 um x 134.0 um
+     - 2040 fF
+     - 1946 fF in 40
+     - one core, bias block and mux and four level shifters, routed on
+       fixed tracks, fifteen pins at the edge, a VSS tie ring
 
 Each splitter node of the core carries 7.7 to 8.7 fF of wiring against the
 10 fF budget. The mux's Y1 and Y2 carry 7.67 fF of wiring each and INP and
@@ -897,8 +1056,33 @@ OUTB with two PMOS switch gates, each with a 10 fF route, which come to
 8.46 ns on the schematic with 30 fF loads (CI run of commit 8beee04) to
 12.70 ns on the extraction, against 20 ns.
 
-The four layouts are shown below: the core, the bias block, the mux and the
-level shifter.
+The macro places the core in the east, with the mux on its axis 6 um to the
+west, the bias block above the mux and the four level shifters in a row
+below it. VDD, VSS and IBIAS leave on the north edge, INP, INN, TSTP, TSTN
+and VCM on the west, OUTP and OUTN on the east, and VDDD and the four
+selects on the south. The core's own VDD and VSS columns run on to the
+north edge as the supply pins, and every other leaf is strapped to them.
+Y1 and Y2 leave the mux as mirror images and cross the core on Metal5 with
+equal lengths and bends, and the select lines stay south of the mux behind
+a VSS shield column. VDDD reaches the level shifters alone. A ptap ring at
+the edge and two tie strips between the leaves keep every point within the
+LU.b distance of a substrate tie.
+
+The macro's extraction is flat, with the labels of every leaf prefixed by
+its instance's name, and lists the devices leaf by leaf in the instance
+order of ip/mairect.spice, the core first in the order of its own
+extraction, so the core is dealt the same mismatch draws as before it was
+placed. The routes add 6.64 fF to Y1, 7.17 fF to Y2, 5.59 fF to OUTP and
+6.55 fF to OUTN, which carry 55.67, 56.20, 99.07 and 100.21 fF in all; the
+0.53 fF between Y1 and Y2 comes from the core's own drawing under the two
+route ends. The kit's antenna deck (run_drc.py with --antenna_only, on one
+thread) finds no violation on the macro. build/lef/mairect.lef, written by
+Magic with ``lef write -pinonly``, gives CLASS BLOCK, the size of 238.715 um
+by 134.020 um, one PIN on its own metal for each of the fifteen pins and
+every other shape under OBS.
+
+The five layouts are shown below: the core, the bias block, the mux, the
+level shifter and the macro.
 
 .. image:: core_layout.png
 
@@ -908,12 +1092,14 @@ level shifter.
 
 .. image:: lshift_layout.png
 
+.. image:: macro_layout.png
+
 12 Figures not met and caveats
 ==============================
 
-The stretch rows bandwidth_20m (2.33 to 3.74 dB against 1 dB) and
-function_mismatch (-11.88 to -12.16 % at mean - 3 sigma against ±10 %) are
-missed at every corner on the extracted leaves and gate nothing. Every other
+The stretch rows bandwidth_20m (2.34 to 3.74 dB against 1 dB) and
+function_mismatch (-11.87 to -12.16 % at mean - 3 sigma against ±10 %) are
+missed at every corner on the macro's extraction and gate nothing. Every other
 row is met.
 
 The resize that holds the gain under mismatch spent current on the signal
@@ -921,8 +1107,9 @@ path, and the stretch row at 20 MHz is traded against it. The figures on
 either side of the resize are given below, each the worst over the four
 corners where a row judges more than one, on the extracted core unless the
 row says otherwise. Before is the CI run of commit ee3d97d, after is the CI
-run of commit 8beee04, except where a record is named. The drawn leaves of
-this datasheet's run leave each figure within its last printed digit.
+run of commit 8beee04, except where a record is named. The drawn leaves and
+the macro of this datasheet's run leave each figure within its last printed
+digit.
 
 .. list-table::
    :header-rows: 1
@@ -970,15 +1157,18 @@ The cases below hold with little margin or are not judged by any row.
   from windows after the sequencer and the carrier have settled.
 - The sequencer's own power is an estimate of the flow (section 8) and
   exceeds the plan's 10 uW target.
-- The four leaves are drawn and extracted, but the routes between them are
-  not: each carries an estimated 10 fF until the leaves are assembled into
-  one drawn cell. signoff prints the whole-circuit rows as met on the
-  schematic because the benches' select ties and buffers are the kit's
-  cells, simulated from its netlists.
-- Against the CI run of commit 8beee04, whose bias block, mux and level
-  shifters were schematics with estimated loads, the gain and half-cycle
-  errors grew by 0.0004 %, the 5 MHz drop by 0.001 dB, the model's
-  disagreement by 0.003 % and the zero-input row from 5.57 to 5.61 mV,
-  while linearity, power and the gain under mismatch improved by as little.
-  The core's mismatch draws are unchanged, and the leaves' own devices are
-  dealt new draws (section 6).
+- signoff prints the whole-circuit rows as met on the schematic because the
+  benches' select ties and buffers are the kit's cells, simulated from its
+  netlists. The macro itself is simulated from its extraction.
+- Against the CI run of commit b2352a9, whose leaves were extracted one by
+  one with an estimated 10 fF on each route between them, the macro's
+  extraction moved the worst gain error by 0.00004 %, the 5 MHz drop by
+  0.0002 dB and linearity by 0.0003 %, all three slightly worse, and the
+  worse half-cycle error under mismatch from -12.1549 to -12.1550 %. The
+  zero-input row is unchanged to all printed digits (5.6063 mV), the gain
+  under mismatch moved by 0.00004 % and power by 0.00001 mW, and the
+  model's disagreement fell from 0.163 to 0.160 %. The leaves' devices keep
+  their order and so their mismatch draws.
+- The Verilog-A view serves normal mode alone. It draws no supply current,
+  does not switch to the test inputs, and does not show the zero-input
+  output's spread under mismatch.

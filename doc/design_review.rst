@@ -14,11 +14,12 @@ The plan was reviewed before design work by reading and hand calculation
 corners (findings 10 to 13), and the plan for the drawn core was read
 against the kit (findings 14 to 18). The whole circuit as specified was
 reviewed once more (findings 19 to 23), then the plan for matching and the
-drawn leaves (findings 24 to 29) and the structure of the Z outputs
-(findings 30 to 34). The table below keeps each finding with its failing
-case, its severity, the fix and the test or run that covers it. Figures in
-the last column come from the CI run ``.ci/run`` on a clean clone of commit
-b2352a9, except where another run is named.
+drawn leaves (findings 24 to 29), the structure of the Z outputs
+(findings 30 to 34), and the matched design with the plan for the macro and
+its views (findings 35 to 41). The table below keeps each finding with its
+failing case, its severity, the fix and the test or run that covers it.
+Figures in the last column come from the CI run ``.ci/run`` on a clean clone
+of commit 3c18b05, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +72,9 @@ b2352a9, except where another run is named.
        1.5 times stronger than at 3.0 V, so it may not flip.
      - moderate
      - The shifter is sized at ss_cold with VDDD at 1.08 V and VDD at 3.6 V.
-     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V, in the
-       whole circuit's configuration and in signoff/lshift.toml on the
-       extracted shifter (12.70 ns worst, at ss_hot and 3.0 V).
+     - lshift bench, row lshift_delay with VDD at 3.0 and 3.6 V, in
+       signoff/lshift.toml on the extracted shifter (12.70 ns worst, at
+       ss_hot and 3.0 V).
    * - 6
      - At 125 C the splitter node swings about 0.36 V per crossing, and 60
        to 70 fF lose 0.5 dB at 5 MHz.
@@ -112,7 +113,8 @@ b2352a9, except where another run is named.
      - NMOS switch bodies at VSS and PMOS n-wells at VDD, switches widened
        to NMOS 7 um and PMOS 2 um against the body effect.
      - Rows rail_normal_gain and rail_test_reading at every corner
-       (-2.29 % and -0.002 % worst), row tgmux_ron (1.47 kOhm worst).
+       (-2.29 % and -0.002 % worst), row tgmux_ron in signoff/tgmux.toml
+       (1.47 kOhm worst).
    * - 11
      - The spread under mismatch was recorded nowhere, so the gain spread of
        an untrimmed part was hidden.
@@ -139,7 +141,7 @@ b2352a9, except where another run is named.
      - The Z mirrors of each conveyor and the rectifier mirrors are split in
        two mirrored halves about the splitters, and the four output pairs
        and follower pairs form a cross of their isolated wells.
-     - Row zero_output at every corner on the extracted leaves
+     - Row zero_output at every corner on the macro's extraction
        (5.61 mV worst). The gradient term itself is not simulated.
    * - 14
      - Once the benches simulate the extracted core, a circuit fault that
@@ -157,10 +159,10 @@ b2352a9, except where another run is named.
        would judge bare blocks.
      - moderate
      - The ccii and rectifier benches add the estimated loads in
-       benches/block_loads.spice. The model is fitted at the core's ports
-       on the extracted core, with the bias block.
+       benches/block_loads.spice. The model is fitted at the macro's pins
+       on its extraction.
      - Rows ccii_alpha, ccii_zp_bandwidth, ccii_zn_bandwidth and the rect
-       rows at every corner. Row model_agreement at every corner (-0.16 %
+       rows at every corner. Row model_agreement at every corner (0.16 %
        worst).
    * - 16
      - Magic extracts no well junction, so an isolated p-well's tens of fF
@@ -232,12 +234,12 @@ b2352a9, except where another run is named.
        layout/bias.py, layout/tgmux.py and layout/lshift.py, each signed off
        in its own configuration with one row on its extraction, and
        signoff/mairect.toml lists all four leaves with their layouts and
-       extractions. The routes between the leaves keep their 10 fF
-       estimates until the leaves are assembled.
-     - signoff/bias.toml (bias_ib_copy, 10.12 to 10.34 uA), tgmux.toml
+       extractions. layout/mairect.py then assembles them into the macro,
+       and signoff/mairect.toml lists the macro alone.
+     - signoff/bias.toml (bias_ib_copy, 10.12 to 10.33 uA), tgmux.toml
        (tgmux_ron, 1.47 kOhm worst) and lshift.toml (lshift_delay,
        12.70 ns worst), each with DRC, LVS and pex passing; every
-       whole-circuit row on the four extracted leaves.
+       whole-circuit row on the macro's extraction.
    * - 23
      - The 20 MHz stretch row was given up for the zero-input row, and the
        resize of finding 19 pulls the same way.
@@ -253,7 +255,7 @@ b2352a9, except where another run is named.
      - serious
      - function_mismatch is a stretch row; the gain carries the gate, and
        the budget keeps gain and asymmetry apart.
-     - Row function_mismatch, printed at every corner (-12.15 % at ss_cold,
+     - Row function_mismatch, printed at every corner (-12.16 % at ss_cold,
        missed); the asymmetry column of doc/mismatch_budget.rst.
    * - 25
      - Area alone would bring the Z poles to about 15 MHz at ss_hot.
@@ -300,8 +302,8 @@ b2352a9, except where another run is named.
        PMOS switch gates, each with a 10 fF route. Their gate charge over a
        full swing comes to 31 fF and 14 fF (a single ramp at tt, outside
        CI), since the channel forms only above VCM plus a threshold.
-     - Row lshift_delay on the extracted shifter in signoff/lshift.toml and
-       in the whole circuit's configuration: 12.70 ns worst, at ss_hot and
+     - Row lshift_delay on the extracted shifter in signoff/lshift.toml:
+       12.70 ns worst, at ss_hot and
        3.0 V, against 8.46 ns on the schematic with 30 fF.
    * - 30
      - The Z- outputs counted each diode master's error twice, since ZP and
@@ -342,6 +344,74 @@ b2352a9, except where another run is named.
      - The fault puts rect_pos's second input on ZN1, in the schematic and
        the drawing, with its text rewritten and both hunks rebased.
      - Faults check of signoff/mairect.toml: function_tt fails at -74.5 %.
+
+   * - 35
+     - The 20 MHz drop is mostly the follower pole, not the Z outputs. A
+       linear run of the conveyor pair puts the Y-to-Z -3 dB point at 20 to
+       27 MHz over the corners, while X-to-Z is about 52 MHz.
+     - moderate
+     - The bandwidth work of the architecture's section 12, which follows
+       the macro. Nothing of it is built yet.
+     - Open. benches/front_ac.sp does not exist yet, and the stretch row
+       bandwidth_20m stays missed on the macro's extraction (2.34 to
+       3.74 dB, worst at ss_hot).
+   * - 36
+     - The datasheet gave no output common-mode level, although X and both
+       outputs sit above VCM by the follower pair's offset.
+     - moderate
+     - The pins bench (benches/pins.sp) prints (VOUTP + VOUTN)/2 - VCM at
+       every corner on the macro's extraction, and the datasheet's pin
+       table gives it.
+     - pins.common_zero_mv: 52.8 mV at tt, 69.1 mV at ss_cold, 29.3 mV at
+       ss_hot and 21.4 mV at ff_hot.
+   * - 37
+     - The datasheet gave no input overload point.
+     - moderate
+     - The pins bench steps the 1 MHz carrier from 200 mV to 1 V and
+       interpolates the peak at which the gain error reaches ±8 %. The
+       project row overload_peak holds it at 200 mV or more.
+     - Row overload_peak at every corner: 333 mV at ss_cold, the lowest,
+       and 627 mV at tt.
+   * - 38
+     - The macro's extraction would stop for want of well labels, which sit
+       inside the leaves.
+     - serious
+     - layout/extract.py reads the labels of the whole hierarchy, each
+       child's prefixed with its instance's flat name, and the shallowest
+       level names a well.
+     - ``make pex`` on the macro (402 devices, 1946 fF in 40 well
+       junctions); tests test_well_label_in_the_child,
+       test_shallowest_label_names_the_well and
+       test_two_labels_at_the_shallowest_level_fail in
+       tests/test_extract.py.
+   * - 39
+     - Magic would write the macro's LEF without a PIN, because it reads
+       x/25 labels as text.
+     - serious
+     - The fifteen ports are pin shapes at the macro's edge with their
+       labels on the metal's pin datatype, and every other label stays on
+       25. Magic writes the LEF with ``lef write -pinonly``, since a plain
+       ``lef write`` put each port's whole net under its PIN.
+     - The lef and lvs checks of signoff/macro.toml pass (15 pins, 15 ports).
+   * - 40
+     - A flat extraction in Magic's positional order would re-deal the
+       core's mismatch draws whenever another leaf moves.
+     - serious
+     - layout/extract.py writes the devices leaf by leaf in the instance
+       order of ip/mairect.spice, core first, each leaf in the order of its
+       own extraction.
+     - The core's 308 devices come first, in the order of
+       build/pex/core.spice, and gain_error_mismatch reads -5.69 % at
+       ss_cold, as on the four extracted leaves;
+       test_devices_in_instance_order in tests/test_extract.py.
+   * - 41
+     - The Verilog-A row would never check the view that ships, since the
+       bench runs the view with the parameters that it has just fitted.
+     - serious
+     - At tt the model bench also runs the view with its compiled defaults,
+       and the row va_agreement takes the worse of the two.
+     - Row va_agreement at every corner (0.16 % worst, at ss_cold);
+       model.va_default_error_pct -0.058 % at tt.
 
 2 Checks found sound
 ====================

@@ -315,3 +315,36 @@ before its noise analysis, ``setplot noise1`` failed (model bench at tt),
 because ngspice numbers its plots across every analysis and the spectrum
 had become noise3. The deck now reaches the spectrum with ``setplot
 previous`` after the noise analysis.
+
+29 Y1 and Y2 routes of unequal load
+===================================
+
+The first macro ran Y1 and Y2 from the mux across the core on Metal4, and
+its extraction gave the two routes 7.26 and 7.96 fF (``make
+build/pex/mairect.spice``). The core is point-symmetric, so a route that
+arrives from the west crosses ccii 1 and a Y1 wire on its way to Y1, but
+transresistor B and a VCM wire on its way to Y2, and Y2 took about 0.5 fF
+more from VCM and 0.25 fF more from OUTN. Both runs over the core are now on
+Metal5 and end at the same x, which gives 6.64 and 7.17 fF. The remaining
+0.53 fF comes from the core's own drawing under the two ends.
+
+30 Macro abstract with whole nets as pins
+=========================================
+
+Magic's plain ``lef write`` on the macro put every shape of each port's net
+under its PIN, down to the gate poly and Metal1 inside the leaves (``make
+lef``). The abstract then showed inner wiring of the leaves as pin
+geometry. The LEF is now written with ``lef write -pinonly``, which keeps
+each PIN to its pin shape on its own metal and puts every other shape under
+OBS.
+
+31 Flat netlist without device places
+=====================================
+
+The macro's devices must be written leaf by leaf in the instance order of
+ip/mairect.spice, but Magic's flat netlist gives no place for a device, so
+no device could be assigned to its leaf from the netlist alone (``make
+build/pex/mairect.spice``). layout/extract.py now matches each netlist device
+to its device in Magic's .ext file by model, size, nets and diffusion areas,
+which gives its place, and then to the same device in the leaf's own
+extraction, whose order it keeps.
