@@ -882,7 +882,11 @@ The noise figures are estimates from .noise about the DC point at +50 mV,
 with the two 1 kOhm source resistors included. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise of the
 rectifier's switching at each crossing is not included. Offset and
-asymmetry are zero without mismatch because the circuit is symmetric.
+asymmetry are zero without mismatch because the circuit is symmetric. Since
+en holds the source resistors' noise, a simulation that drives the
+Verilog-A view through the same two 1 kOhm sources adds their 5.8 nV/√Hz a
+second time, which by the root sum of squares reads about 2.6 % high
+against en of 24.8 nV/√Hz at tt.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
 whole circuit on the macro's extraction below. This is the row
@@ -969,7 +973,9 @@ with the parameters fitted at each corner (table above) and at tt also with
 the compiled defaults, which is the view that an integrator receives. The
 defaults give 62.51 mV against 62.55 mV
 (-0.058 %). The project row va_agreement holds the worse of
-the two within ±2 % at every corner (0.16 % at ss_cold).
+the two within ±2 % at every corner (0.16 % at ss_cold). The bench therefore
+makes four ngspice runs at each corner and five at tt, one more than the
+plan's four, and each run of the view takes about a second.
 
 10 Self-test logic
 ==================
