@@ -206,7 +206,7 @@ MISMATCH_RUNS := \
   extracted:rect_zero:$(SAMPLES) schematic:rect_zero:$(SAMPLES) \
   extracted:selftest:$(SELFTEST_SAMPLES)
 
-mismatch: $(VVP) build/pex/mairect.spice
+mismatch: $(VVP) $(OSDI) build/pex/mairect.spice
 	@rm -rf build/mismatch && mkdir -p build/mismatch/extracted build/mismatch/schematic
 	@{ git rev-parse --short HEAD && git status --porcelain --untracked-files=no; } > build/mismatch/source.txt \
 	  || { echo "make: no git commit to name the record by"; exit 1; }
@@ -227,7 +227,7 @@ BUDGET_SAMPLES := 30
 BUDGET_JOBS    ?= 4
 LABEL          ?=
 
-mismatch-budget:
+mismatch-budget: $(OSDI)
 	$(PYTHON) tools/budget.py run --label "$(LABEL)" --samples $(BUDGET_SAMPLES) --jobs $(BUDGET_JOBS)
 
 # Each crossing is a label, a configuration and its options, with + for a
