@@ -94,7 +94,7 @@ SPLITTER_NODES := zp1 zp2 zn1 zn2
 
 CORE_SOURCES   := ip/core.spice ip/ccii.spice ip/rect_pos.spice ip/rect_neg.spice ip/transres.spice
 LAYOUT_HELPERS := layout/draw.py layout/pcells.py layout/layers.py
-EXTRACT        := layout/extract.py layout/gdsfile.py layout/layers.py
+EXTRACT        := layout/extract.py layout/magic.py layout/gdsfile.py layout/layers.py
 ANTENNA_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 gds: $(CELLS:%=build/gds/%.gds) build/gds/mairect.gds
@@ -125,7 +125,7 @@ build/pex/%.spice: build/gds/%.gds ip/%.spice $(EXTRACT)
 	$(KLAYOUT_PYTHON) layout/extract.py $< ip/$*.spice $@ --cell $*
 
 # Magic writes the abstract from the macro's GDS through the kit's setup.
-build/lef/mairect.lef: build/gds/mairect.gds layout/mairect.py
+build/lef/mairect.lef: build/gds/mairect.gds layout/mairect.py layout/magic.py
 	$(PYTHON) layout/mairect.py --lef $@ $<
 
 rules: gds layout/rules.py layout/gdsfile.py layout/layers.py

@@ -12,15 +12,14 @@
 # under its instance's name, and its devices are written leaf by leaf.
 
 import argparse
-import os
 import pathlib
 import re
 import shlex
-import subprocess
 import sys
 
 import klayout.db as db
 
+import magic
 from gdsfile import read_cell
 from layers import ACTIV, CONT, NBULAY, NSD_BLOCK, NWELL, PSD, STACK
 
@@ -369,23 +368,10 @@ def read_instances(schematic, cell_name):
 # ------------------------------------------------------------------------------
 
 def run_magic(flat_gds, cell_name, folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ExtractError("PDK_ROOT is not set")
-    rcfile = pathlib.Path(pdk) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    if not rcfile.is_file():
-        raise ExtractError(f"{rcfile} does not exist")
-    script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=flat_gds.name, cell=cell_name))
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                              cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ExtractError("magic is not on PATH") from None
-    (folder / "extract.log").write_text(done.stdout + done.stderr)
-    if "SCRIPT FINISHED" not in done.stdout:
-        error = re.search(r"^Error: .*$", done.stdout, re.M)
-        raise ExtractError(f"Magic stopped early: {error[0] if error else 'see ' + str(folder / 'extract.log')}")
+        magic.run(MAGIC_SCRIPT.format(gds=flat_gds.name, cell=cell_name), folder, "extract", "SCRIPT FINISHED")
+    except magic.MagicError as error:
+        raise ExtractError(str(error)) from None
     spice, ext = folder / f"{cell_name}.spice", folder / f"{cell_name}.ext"
     if not spice.is_file() or not ext.is_file():
         raise ExtractError(f"Magic wrote no netlist; see {folder / 'extract.log'}")

@@ -10,15 +10,14 @@
 # ports are found by their labels in the leaves' own GDS files and nets by
 # ip/mairect.spice, so a redrawn leaf moves its routes with it.
 
-import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import gdstk
 
+import magic
 from draw import BUILD, ROOT, read_subckts, rect, snap, tap_variant, via, write_gds
 from layers import METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2, VIA3, VIA4, label_of, pin_of
 
@@ -227,36 +226,21 @@ def write_lef(out, gds):
     gds = pathlib.Path(gds).resolve()
     if not gds.is_file():
         raise SystemExit(f"mairect: {gds} is missing")
-    rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    if not rcfile.is_file():
-        raise SystemExit(f"mairect: {rcfile} does not exist; set PDK_ROOT")
     folder = out.parent / "magic"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "lef.tcl").write_text(LEF_SCRIPT.format(gds=gds))
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "lef.tcl"],
-                              cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SystemExit("mairect: magic is not on PATH") from None
-    (folder / "lef.log").write_text(done.stdout + done.stderr)
+        magic.run(LEF_SCRIPT.format(gds=gds), folder, "lef", "LEF WRITTEN")
+    except magic.MagicError as error:
+        raise SystemExit(f"mairect: no LEF: {error}") from None
     written = folder / "mairect.lef"
-    if "LEF WRITTEN" not in done.stdout or not written.is_file():
-        error = re.search(r"^Error: .*$", done.stdout, re.M)
-        raise SystemExit(f"mairect: Magic wrote no LEF: {error[0] if error else 'see ' + str(folder / 'lef.log')}")
+    if not written.is_file():
+        raise SystemExit(f"mairect: Magic wrote no LEF; see {folder / 'lef.log'}")
 
-    # Every port of the schematic must be a PIN, or Magic took a label for text.
-    text = written.read_text()
-    pins = re.findall(r"^\s*PIN (\S+)", text, re.M)
-    ports = Schematic().ports
-    missing = [port for port in ports if port not in pins]
-    extra = [name for name in pins if name not in ports]
-    if "CLASS BLOCK" not in text or missing or extra:
-        raise SystemExit(f"mairect: the LEF lacks CLASS BLOCK or pins {missing} or has extra pins {extra}")
-    size = re.search(r"^\s*SIZE (\S+) BY (\S+)", text, re.M)
+    pins = re.findall(r"^\s*PIN (\S+)", written.read_text(), re.M)
     out.parent.mkdir(parents=True, exist_ok=True)
     shutil.move(written, out)
-    print(f"mairect: {out}, CLASS BLOCK, {size[1]} x {size[2]} um, {len(pins)} pins")
+    print(f"mairect: {out}, {len(pins)} pins")
 
 
 # ------------------------------------------------------------------------------

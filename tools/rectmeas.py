@@ -67,33 +67,33 @@ def read_runs(path):
     return runs
 
 
-def load_wave(path):
+def read_table(path, what, columns):
+    """The rows of a wrdata file with the given number of columns, all finite."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no waveform")
+        raise MeasureError(f"{path}: no {what}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise MeasureError(f"{path}: unreadable {what} ({error})") from None
+    if data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected {columns} finite columns in the {what}, got {data.shape}")
+    return data
+
+
+def load_wave(path):
+    data = read_table(path, "waveform", 2)
+    if data.shape[0] < 10:
         raise MeasureError(f"{path}: expected two columns and ten or more rows, got {data.shape}")
     time, signal = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
     return time, signal
 
 
 def load_point(path, frequency):
     """The complex value at frequency of one AC vector written by wrdata."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no AC result")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable AC result ({error})") from None
-    if data.shape[0] < 1 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: expected frequency, real and imaginary part, got {data.shape}")
+    data = read_table(path, "AC result", 3)
     rows = data[np.isclose(data[:, 0], frequency, rtol=1e-6, atol=0)]
     if len(rows) != 1:
         raise MeasureError(f"{path}: holds no single point at {frequency:g} Hz")
