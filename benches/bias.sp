@@ -12,8 +12,8 @@ VREF   vref    0       {vdd/2}
 RVCM   vref    vcm     1k
 IBIAS  0       ibias   10u
 
-*      VDD VSS IBIAS VBN VBP VSN VSP VNC
-XDUT   vdd 0   ibias vbn vbp vsn vsp vnc bias
+*      VDD VSS IBIAS VBN VBP VSN VSP VNC VPC
+XDUT   vdd 0   ibias vbn vbp vsn vsp vnc vpc bias
 
 * ------------------------------------------------------------------------------
 * Follower stages of the conveyor

@@ -16,8 +16,8 @@
 * ------------------------------------------------------------------------------
 * Conveyor
 * ------------------------------------------------------------------------------
-.subckt ccii_loaded VDD VSS Y X ZP ZN VBN VBP VNC
-XCC    VDD VSS Y X ZP ZN VBN VBP VNC ccii
+.subckt ccii_loaded VDD VSS Y X ZP ZN VBN VBP VNC VPC
+XCC    VDD VSS Y X ZP ZN VBN VBP VNC VPC ccii
 XCY    Y    VSS  cparasitic c=11f
 XCX    X    VSS  cparasitic c=12.5f
 XCZP   ZP   VSS  cparasitic c=11f

@@ -12,7 +12,7 @@ VDD    vdd   0   {vdd}
 VREF   vref  0   {vdd/2}
 RVCM   vref  vcm 1k
 IBIAS  0     ibias 10u
-XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc bias
+XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 
 * ------------------------------------------------------------------------------
 * Conveyor under test
@@ -21,7 +21,7 @@ XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc bias
 * carrying the AC drive, and each Z output sinks into a source at VCM.
 VY     ysrc  vref 0
 RY     ysrc  y   1k
-XDUT   vdd 0 y x zp zn vbn vbp vnc ccii_loaded
+XDUT   vdd 0 y x zp zn vbn vbp vnc vpc ccii_loaded
 VX     xsrc  0   dc {vdd/2} ac 1
 RX     xsrc  x   1e12
 VZP    vcm   zp  0

@@ -12,7 +12,7 @@ VDD    vdd     0       {vdd}
 VREF   vref    0       {vdd/2}
 RVCM   vref    vcm     1k
 IBIAS  0       ibias   10u
-XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc bias
+XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 
 * ------------------------------------------------------------------------------
 * Carrier on Y1 and Y2 through 1 kOhm
@@ -30,7 +30,7 @@ RY2    y2_s    y2      1k
 * ------------------------------------------------------------------------------
 * Core and output loads
 * ------------------------------------------------------------------------------
-XDUT   vdd 0 y1 y2 vcm vbn vbp vsn vsp vnc outp outn core
+XDUT   vdd 0 y1 y2 vcm vbn vbp vsn vsp vnc vpc outp outn core
 CLP    outp    0       2p
 CLN    outn    0       2p
 RLP    outp    vcm     1meg

@@ -11,7 +11,7 @@ rect block bench: rectifier transfer at zero and five microamps
 VDD    vdd   0   {vdd}
 VREF   vref  0   {vdd/2}
 IBIAS  0     ibias 10u
-XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc bias
+XBIAS  vdd 0 ibias vbn vbp vsn vsp vnc vpc bias
 
 * ------------------------------------------------------------------------------
 * Rectifiers under test

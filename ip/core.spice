@@ -11,13 +11,13 @@
 .include rect_neg.spice
 .include transres.spice
 
-.subckt core VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC OUTP OUTN
+.subckt core VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC VPC OUTP OUTN
 
 * ------------------------------------------------------------------------------
 * Conveyor pair with joined X ports
 * ------------------------------------------------------------------------------
-XCC1   VDD VSS Y1 X ZP1 ZN1 VBN VBP VNC                       ccii
-XCC2   VDD VSS Y2 X ZP2 ZN2 VBN VBP VNC                       ccii
+XCC1   VDD VSS Y1 X ZP1 ZN1 VBN VBP VNC VPC                   ccii
+XCC2   VDD VSS Y2 X ZP2 ZN2 VBN VBP VNC VPC                   ccii
 
 * ------------------------------------------------------------------------------
 * Rectifiers and transresistors

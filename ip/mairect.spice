@@ -15,12 +15,12 @@
 * ------------------------------------------------------------------------------
 * XCORE comes first because ngspice deals mismatch draws in netlist order, so
 * a change to another leaf leaves the core's draws alone.
-XCORE  VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC OUTP OUTN        core
+XCORE  VDD VSS Y1 Y2 VCM VBN VBP VSN VSP VNC VPC OUTP OUTN    core
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC                      bias
+XBIAS  VDD VSS IBIAS VBN VBP VSN VSP VNC VPC                  bias
 
 * ------------------------------------------------------------------------------
 * Select level shifters and input mux

@@ -13,24 +13,24 @@
 * ------------------------------------------------------------------------------
 * Shared replica follower pair
 * ------------------------------------------------------------------------------
-XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=16u   l=4u   ng=4   $ as ccii MN1
-XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=26u   l=2u   ng=4   $ as ccii MP1
-XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u    l=4u   ng=2   $ as ccii MNB
-XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u   l=4u   ng=4   $ as ccii MPB
+XMN1   VDD  VCM  GP   GP   sg13_hv_nmos w=16u   l=4u   ng=4   $ ccii MN1 at 2/3 of its fingers, IB
+XMP1   VSS  VCM  GN   GN   sg13_hv_pmos w=26u   l=2u   ng=4   $ ccii MP1 at 2/3 of its fingers, IB
+XMNB   GP   VBN  VSS  VSS  sg13_hv_nmos w=8u    l=4u   ng=2   $ ccii MNB at 2/3 of its fingers
+XMPB   GN   VBP  VDD  VDD  sg13_hv_pmos w=28u   l=4u   ng=4   $ ccii MPB at 2/3 of its fingers
 
 * ------------------------------------------------------------------------------
 * Output pair A and its drain diodes
 * ------------------------------------------------------------------------------
-XMN2A  DNA  GN   OUTA OUTA sg13_hv_nmos w=44.8u l=2.8u ng=16  $ as ccii MN2
-XMP2A  DPA  GP   OUTA OUTA sg13_hv_pmos w=72.8u l=1.4u ng=16  $ as ccii MP2
+XMN2A  DNA  GN   OUTA OUTA sg13_hv_nmos w=30.4u l=2u   ng=16  $ as ccii MN2
+XMP2A  DPA  GP   OUTA OUTA sg13_hv_pmos w=49.6u l=1u   ng=16  $ as ccii MP2
 XMPDA  DNA  DNA  VDD  VDD  sg13_hv_pmos w=48u   l=1u   ng=8   $ as ccii MPD, so MN2A sees the same drain
 XMNDA  DPA  DPA  VSS  VSS  sg13_hv_nmos w=24u   l=3u   ng=4   $ as ccii MND, so MP2A sees the same drain
 
 * ------------------------------------------------------------------------------
 * Output pair B and its drain diodes
 * ------------------------------------------------------------------------------
-XMN2B  DNB  GN   OUTB OUTB sg13_hv_nmos w=44.8u l=2.8u ng=16  $ as MN2A
-XMP2B  DPB  GP   OUTB OUTB sg13_hv_pmos w=72.8u l=1.4u ng=16  $ as MP2A
+XMN2B  DNB  GN   OUTB OUTB sg13_hv_nmos w=30.4u l=2u   ng=16  $ as MN2A
+XMP2B  DPB  GP   OUTB OUTB sg13_hv_pmos w=49.6u l=1u   ng=16  $ as MP2A
 XMPDB  DNB  DNB  VDD  VDD  sg13_hv_pmos w=48u   l=1u   ng=8   $ as MPDA
 XMNDB  DPB  DPB  VSS  VSS  sg13_hv_nmos w=24u   l=3u   ng=4   $ as MNDA
 
