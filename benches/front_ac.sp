@@ -63,6 +63,15 @@ echo "two_is_ua = $&two_is_ua"
 echo "splitter_zp_v = $&splitter_zp_v"
 echo "splitter_zn_v = $&splitter_zn_v"
 
+* cascode margins over Vdsat with each Z output at its splitter's voltage
+let cascode = vector(4)
+let cascode[0] = abs(@n.xcc1.xcc.xmpzpc.nsg13_hv_pmos[vds]) - abs(@n.xcc1.xcc.xmpzpc.nsg13_hv_pmos[vdss])
+let cascode[1] = abs(@n.xcc1.xcc.xmpznc.nsg13_hv_pmos[vds]) - abs(@n.xcc1.xcc.xmpznc.nsg13_hv_pmos[vdss])
+let cascode[2] = abs(@n.xcc2.xcc.xmpzpc.nsg13_hv_pmos[vds]) - abs(@n.xcc2.xcc.xmpzpc.nsg13_hv_pmos[vdss])
+let cascode[3] = abs(@n.xcc2.xcc.xmpznc.nsg13_hv_pmos[vds]) - abs(@n.xcc2.xcc.xmpznc.nsg13_hv_pmos[vdss])
+let cascode_idle_margin_mv = vecmin(cascode) * 1e3
+echo "cascode_idle_margin_mv = $&cascode_idle_margin_mv"
+
 * Y-to-Z transfer of every output, normalised at 100 kHz
 ac dec 40 1e5 1e10
 let vd = v(ysrc1) - v(ysrc2)
@@ -86,6 +95,18 @@ meas ac g20zp1 find gzp1 at=20e6
 meas ac g20zp2 find gzp2 at=20e6
 meas ac g20zn1 find gzn1 at=20e6
 meas ac g20zn2 find gzn2 at=20e6
+
+* each follower alone, Y to the output-pair gate that it drives
+let gfn = mag(v(xcc1.xcc.gp) / v(y1))
+let gfp = mag(v(xcc1.xcc.gn) / v(y1))
+let gfn = gfn / gfn[0]
+let gfp = gfp / gfp[0]
+meas ac ffn when gfn=0.7071 fall=1
+meas ac ffp when gfp=0.7071 fall=1
+let follower_n_f3db_mhz = ffn / 1e6
+let follower_p_f3db_mhz = ffp / 1e6
+echo "follower_n_f3db_mhz = $&follower_n_f3db_mhz"
+echo "follower_p_f3db_mhz = $&follower_p_f3db_mhz"
 
 * the slowest output of the four
 let f3db = vector(4)
