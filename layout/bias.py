@@ -26,7 +26,7 @@ PITCH    = 0.60     # column to column
 WELL     = 0.62     # NWell over P+ and to N+, thick oxide
 STRAP    = 1.00     # VSS strap from the NMOS row to the north rail
 POWER    = ("VDD", "VSS")
-EAST     = ("VBP", "VBN", "VNC", "VSN", "VSP")
+EAST     = ("VBP", "VBN", "VNC", "VPC", "VSN", "VSP")
 
 PORTS, DEVICES = leaf_devices("bias")
 VARIANTS = {}
@@ -187,30 +187,32 @@ def label(metal, text, x, y):
 def main():
     out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "bias.gds"
 
-    # NMOS row: IB masters common-centroid on shared VSS sources (MNN MNP | MNR
-    # MNR | MNP MNN), then the cascode diodes and the splitter stack's NMOS
+    # NMOS row: IB masters on shared VSS sources with MNR centred between
+    # MNP and MNN (MNP | MNR MNR | MNN), MNPC beside its master MNN, then the
+    # cascode diodes and the splitter stack's NMOS
     nmos = Row([tie("ptap", "VSS"),
-                mos("MNN", 1, True), mos("MNP", 1), mos("MNR", 2), mos("MNP", 1, True), mos("MNN", 1),
+                mos("MNP", 1, True), mos("MNR", 2), mos("MNN", 1), mos("MNPC", 1),
                 tie("ptap", "VSS"),
                 mos("MNC2", 1), mos("MNC1", 1),
                 tie("ptap", "VSS"),
                 mos("MNS", 1), mos("MNL", 1),
                 tie("ptap", "VSS")],
-               sd=["VSS", ("IBIAS", "NC1", "SM"), "VBP", "VBN", "VNC", "VSN", "VSP"],
+               sd=["VSS", ("IBIAS", "NC1", "SM"), "VBP", "VBN", "VNC", "VPC", "VSN", "VSP"],
                gate=[("IBIAS", "NC1"), "VBN", "VNC", "VSN", "VSP"])
 
-    # PMOS row in one n-well at VDD: MPC MPR MPR MPN MPN | MPN MPN MPR MPR MPC,
-    # drains paired, then the splitter stack's PMOS. The tie in the middle
-    # keeps every P+ area within 20 um of an n-well tie (LU.a).
+    # PMOS row in one n-well at VDD: MPC | MPR MPN | MPN MPR | MPC about the
+    # middle tie, MPR and MPN on a shared source, then the VPC diodes and the
+    # splitter stack's PMOS. The ties keep every P+ area within 20 um of an
+    # n-well tie (LU.a).
     pmos = Row([tie("ntap", "VDD"),
-                mos("MPC", 1, True), mos("MPR", 2), mos("MPN", 2),
+                mos("MPC", 1, True), mos("MPR", 1, True), mos("MPN", 1),
                 tie("ntap", "VDD"),
-                mos("MPN", 2), mos("MPR", 2), mos("MPC", 1),
+                mos("MPN", 1, True), mos("MPR", 1), mos("MPC", 1),
                 tie("ntap", "VDD"),
-                mos("MPS", 1), mos("MPSS", 1),
+                mos("MPC1", 1), mos("MPC2", 1), mos("MPS", 1), mos("MPSS", 1),
                 tie("ntap", "VDD")],
-               sd=["VBP", "VBN", "VNC", "VSN", ("SM", "VSP"), "VDD"],
-               gate=["VBP", "VSP"])
+               sd=["VBP", "VBN", "VNC", "VPC", "VSN", ("PC1", "SM", "VSP"), "VDD"],
+               gate=["VBP", ("PC1", "VSP"), "VPC"])
 
     for key, device in DEVICES.items():
         placed = nmos.placed.get(key, 0) + pmos.placed.get(key, 0)
@@ -232,6 +234,8 @@ def main():
     column(nmos.x0 + stack, "NC1", [(nmos, "sd"), (nmos, "gate")])
     splitter = next(x for x, (net, _) in pmos.stripes.items() if net == "SM")
     column(pmos.x0 + splitter, "SM", [(nmos, "sd"), (pmos, "sd")])
+    diode = next(x for x, net, _ in pmos.gates if net == "PC1")
+    column(pmos.x0 + diode, "PC1", [(pmos, "sd"), (pmos, "gate")])
 
     # bias lines leave on the east edge, one M3 column each
     east = max(nmos.width, pmos.width) + 1.0
