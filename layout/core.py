@@ -37,7 +37,7 @@ RING     = 1.60     # isolation ring, its tie 0.62 inside the NWell on both side
 TRUNK    = 2.00     # VDD and VSS trunk width
 WIDE     = 0.50     # bias trunk width
 POWER    = ("VDD", "VSS")
-TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VSN", "VSP")
+TRUNKS   = ("VDD", "VSS", "VBN", "VBP", "VNC", "VPC", "VSN", "VSP")
 RUN      = 36.0     # longest run of one device between two ties (LU.b)
 
 
@@ -346,8 +346,10 @@ class Strip:
                     self.frame.rect(CONT, side - 0.08, y, side + 0.08, y + 0.16)
                     y += 0.34
                 self.frame.rect(M1, side - 0.13, inner[1] - RING / 2 - 0.13, side + 0.13, inner[3] + RING / 2 + 0.13)
-            crossings = [stub[0] for stub in self.stubs] + [g[0] for g in self.gates]
-            for y in (inner[1] - RING / 2, inner[3] + RING / 2):
+            # stubs to the sd tracks cross the top side alone, the others the bottom
+            up = [stub[0] for stub in self.stubs if stub[3] in self.sd_y]
+            down = [stub[0] for stub in self.stubs if stub[3] not in self.sd_y] + [g[0] for g in self.gates]
+            for y, crossings in ((inner[1] - RING / 2, down), (inner[3] + RING / 2, up)):
                 x, last = inner[0] + 1.0, inner[0] - RING / 2
                 while x < inner[2] - 1.0:
                     if x - last >= 4.0 and all(abs(x - c) >= 0.6 for c in crossings):
@@ -371,9 +373,9 @@ class Strip:
             if cell is not None and cell["type"] == "p":
                 run = [cell["x"], cell["x"] + cell["width"], cell["y"], cell["y"] + cell["height"]]
 
-    def label_tap(self, index, text):
-        cell = self.cells[index]
-        self.frame.label(M1, text, cell["x"] + cell["width"] / 2, cell["height"] / 2)
+    def label_tap(self, net):
+        cell = next(cell for cell in self.cells if cell["type"] == "tap" and cell["stripes"][0][1] == net)
+        self.frame.label(M1, flat(net), cell["x"] + cell["width"] / 2, cell["height"] / 2)
 
     def finish(self):
         for side, table, tracks in (("sd", self.sd_y, self.sd), ("gate", self.gate_y, self.gate)):
@@ -425,13 +427,22 @@ def runs(key, kind, net):
     return units
 
 
-def alike(groups):
-    """Stop unless the devices of each group share w, l and ng."""
+def alike(groups, shares=None):
+    """Stop unless the devices of each group have like fingers, in counts of the given shares.
+
+    Like fingers are of one kind, width and L. Without shares every device of
+    a group has the same count.
+    """
     for keys in groups:
-        sizes = {key: (DEVICES[key]["w"], DEVICES[key]["l"], DEVICES[key]["ng"]) for key in keys}
-        if len(set(sizes.values())) > 1:
-            listed = ", ".join(f"{key} w={w:g} l={l:g} ng={ng}" for key, (w, l, ng) in sizes.items())
-            raise SystemExit(f"core: the cross needs like devices in every quadrant: {listed}")
+        parts = shares or [1] * len(keys)
+        sizes = {key: (DEVICES[key]["kind"], DEVICES[key]["w"], DEVICES[key]["l"], DEVICES[key]["ng"])
+                 for key in keys}
+        single = {(kind, round(w / ng, 3), l) for kind, w, l, ng in sizes.values()}
+        counts = {ng / part for (_, _, _, ng), part in zip(sizes.values(), parts)}
+        if len(single) > 1 or len(counts) > 1:
+            listed = ", ".join(f"{key} w={w:g} l={l:g} ng={ng}" for key, (_, w, l, ng) in sizes.items())
+            ratio = ":".join(str(part) for part in parts)
+            raise SystemExit(f"core: the cross needs like fingers in every quadrant, in counts of {ratio}: {listed}")
 
 
 # ------------------------------------------------------------------------------
@@ -458,16 +469,18 @@ class Quadrant:
         self.y_in, self.dn, self.dp = net("MN1", "g"), net("MN2", "d"), net("MP2", "d")
         gp, gn, out, y_in = self.gp, self.gn, self.out, self.y_in
 
-        # rows from the centre outwards
+        # Rows from the centre outwards. The tie cell of MPB carries its own
+        # nBuLay, so its well stands 0.72 um off the ring of MN1 for NBL.b.
         self.a = Strip([well("iso"), tap("ptap", out), *runs(keys["MN2"], "ptap", out), tap("ptap", out), endwell()],
                        sd=[self.dn, out, "VDD"], gate=[gn])
         self.b = Strip([well("iso"), tap("ptap", gp), dev(keys["MN1"], count("MN1")), endwell(),
-                        gap(2 * WELL + RING), dev(keys["MNB"], count("MNB")), tap("ptap", "VSS"),
-                        gap(2 * WELL), well("nwell"), tap("ntap", "VDD"), dev(keys["MPB"], count("MPB")), endwell()],
-                       sd=[gp, "VSS", gn, "VDD"], gate=["VBN", "VBP", y_in])
+                        gap(3 * WELL + RING + 0.1), well("nwell"), tap("ntap", "VDD"), dev(keys["MPB"], count("MPB")),
+                        tap("ntap", "VDD"), endwell()],
+                       sd=[gp, gn, "VDD"], gate=["VBP", y_in])
         self.d = Strip([well("nwell"), tap("ntap", out), *runs(keys["MP2"], "ntap", out), tap("ntap", out), endwell(),
-                        gap(2 * WELL + 1.8), well("nwell"), dev(keys["MP1"], count("MP1")), tap("ntap", gn), endwell()],
-                       sd=["VSS", self.dp, out, gn], gate=[gp, y_in])
+                        gap(2 * WELL + 1.8), well("nwell"), dev(keys["MP1"], count("MP1")), tap("ntap", gn), endwell(),
+                        gap(2 * WELL), dev(keys["MNB"], count("MNB")), tap("ptap", "VSS")],
+                       sd=["VSS", self.dp, out, gn], gate=[gp, "VBN", y_in])
 
     @property
     def right(self):
@@ -512,12 +525,11 @@ class Quadrant:
         GLOBAL.label(M3, self.out, x["out"], (low + high) / 2)
 
         # well labels on the tie metal, by the flat names of the extraction
-        a.label_tap(0, flat(self.out))
-        b.label_tap(0, flat(gp))
-        d.label_tap(len(d.cells) - 1, flat(gn))
+        a.label_tap(self.out)
+        b.label_tap(gp)
+        d.label_tap(gn)
 
-        self.rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (b, "VSS", "sd"), (d, "VSS", "sd"),
-                      (b, "VBN", "gate"), (b, "VBP", "gate")]
+        self.rails = [(a, "VDD", "sd"), (b, "VDD", "sd"), (d, "VSS", "sd"), (d, "VBN", "gate"), (b, "VBP", "gate")]
         return self
 
 
@@ -543,8 +555,9 @@ def band(frame, cc, diodes, splitters, own, columns):
         return f"{cc}.{name}"
 
     dn, dp = net(key("MPD"), "d"), net(key("MND"), "d")
-    zp, zn = net(key("MPZP"), "d"), net(key("MPZN"), "d")
+    zp, zn = net(key("MNZPC"), "d"), net(key("MNZNC"), "d")
     czp, czn = net(key("MNZP"), "d"), net(key("MNZN"), "d")
+    cpzp, cpzn = net(key("MPZP"), "d"), net(key("MPZN"), "d")
     tr_n, tr_p = diodes
     tdn, tdp = net(tr_p, "d"), net(tr_n, "d")
     k_pos, k_neg = net("XRP.MPK", "d"), net("XRN.MNK", "d")
@@ -579,12 +592,12 @@ def band(frame, cc, diodes, splitters, own, columns):
         n_gate += [k_neg, kc, out]
     n_strip = Strip(n_units, [zn, zp], n_gate + ["VDD"], alias=alias, rail="VSS", raised=True)
 
-    # P row: ZN innermost as well
-    left = [key("MPD"), key("MPZP"), key("MPZN")]
+    # P row: the same order, its cascodes also beside the splitters
+    left = [key("MPD"), key("MPZP"), key("MPZN"), key("MPZPC"), key("MPZNC")]
     p_units = [well("nwell"), tap("ntap", "VDD")] + [half(name, 0) for name in left] + middle("ntap", "p")
     p_units += [half(name, 1, True) for name in reversed(left)]
     p_units += [tap("ntap", "VDD"), *runs(tr_p, "ntap", "VDD")]
-    p_gate = ["VDD", dn, "VSP", tdn, k_neg]
+    p_gate = ["VDD", cpzn, cpzp, dn, "VPC", "VSP", tdn, k_neg]
     if own == "pos":
         out = net("XRP.MPO", "d")
         p_units += [half("XRP.MPK", 0, True), half("XRP.MPO", 0), half("XRP.MPO", 1, True), half("XRP.MPK", 1)]
@@ -626,7 +639,7 @@ def band(frame, cc, diodes, splitters, own, columns):
     join(at(3.0), [(p_strip, "VDD", "gate"), (n_strip, "VDD", "gate")])
 
     rails = [(n_strip, "VSS", "gate"), (p_strip, "VDD", "gate"), (n_strip, "VNC", "gate"), (n_strip, "VSN", "gate"),
-             (p_strip, "VSP", "gate")]
+             (p_strip, "VPC", "gate"), (p_strip, "VSP", "gate")]
     return {"height": height, "rails": rails, "n": n_strip, "p": p_strip, "k_pos": k_pos, "k_neg": k_neg}
 
 
@@ -674,11 +687,14 @@ def main():
 
     # cross of quadrants: ccii 1 and 2 on one diagonal, outputs A and B on the other
     alike([["XCC1.MN2", "XCC2.MN2", "XT.MN2A", "XT.MN2B"],
-           ["XCC1.MP2", "XCC2.MP2", "XT.MP2A", "XT.MP2B"],
-           ["XCC1.MN1", "XCC2.MN1", "XT.MN1"],
+           ["XCC1.MP2", "XCC2.MP2", "XT.MP2A", "XT.MP2B"]])
+
+    # The conveyor followers carry 1.5 IB on 1.5 times the replica's fingers,
+    # so their VGS stays the replica's.
+    alike([["XCC1.MN1", "XCC2.MN1", "XT.MN1"],
            ["XCC1.MP1", "XCC2.MP1", "XT.MP1"],
            ["XCC1.MNB", "XCC2.MNB", "XT.MNB"],
-           ["XCC1.MPB", "XCC2.MPB", "XT.MPB"]])
+           ["XCC1.MPB", "XCC2.MPB", "XT.MPB"]], shares=(3, 3, 2))
     cc1, cc2 = Quadrant(quadrant_keys("XCC1")), Quadrant(quadrant_keys("XCC2"))
     ta, tb = Quadrant(quadrant_keys("XT", "A"), share=0), Quadrant(quadrant_keys("XT", "B"), share=1)
     right = max(quadrant.right for quadrant in (cc1, cc2, ta, tb))
