@@ -40,7 +40,6 @@ RLN    outn    vcm     1meg
 * every step of the third period. The splitter node is highest when its Z
 * output sinks, and lowest when it sources.
 .control
-let devices = 8
 save @n.xdut.xcc1.xmpzp.nsg13_hv_pmos[vds]  @n.xdut.xcc1.xmpzp.nsg13_hv_pmos[vdss]
 save @n.xdut.xcc1.xmpzn.nsg13_hv_pmos[vds]  @n.xdut.xcc1.xmpzn.nsg13_hv_pmos[vdss]
 save @n.xdut.xcc2.xmpzp.nsg13_hv_pmos[vds]  @n.xdut.xcc2.xmpzp.nsg13_hv_pmos[vdss]

@@ -10,7 +10,7 @@ Fully differential precision full-wave rectifier on IHP SG13G2, for the
 receive channel of an inductive position sensor.
 
 Unless a figure names another run, every figure in this datasheet comes from
-the signoff run of commit 3c18b05, made by the CI script ``.ci/run`` on a
+the signoff run of commit 104c124, made by the CI script ``.ci/run`` on a
 clean clone of that commit (``signoff run`` on signoff/mairect.toml,
 signoff/macro.toml, signoff/core.toml, signoff/bias.toml, signoff/tgmux.toml
 and signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in
@@ -155,7 +155,7 @@ from that run's records with the run's name as its title. The table below is
 that output for the run named at the top of this datasheet, on the macro's
 flat extraction.
 
-.. list-table:: Pin figures, signoff run of commit 3c18b05
+.. list-table:: Pin figures, signoff run of commit 104c124
    :header-rows: 1
    :widths: 44 8 12 12 12 12
 
@@ -167,62 +167,62 @@ flat extraction.
      - ff_hot
    * - output common-mode level against VCM, no carrier
      - mV
-     - 52.8
-     - 69.1
-     - 29.3
-     - 21.4
+     - 46.5
+     - 64.9
+     - 21.7
+     - 12.9
    * - output common-mode level against VCM, 100 mV peak at 1 MHz
      - mV
-     - 53.0
-     - 69.2
-     - 29.4
-     - 21.6
+     - 46.6
+     - 65.0
+     - 21.7
+     - 13.0
    * - output resistance at OUTP, 1 kHz, no carrier
      - Ohm
-     - 1582
-     - 1434
-     - 1991
-     - 1866
+     - 1594
+     - 1435
+     - 2044
+     - 1900
    * - output resistance at OUTN, 1 kHz, no carrier
      - Ohm
-     - 1582
-     - 1434
-     - 1991
-     - 1866
+     - 1595
+     - 1435
+     - 2044
+     - 1900
    * - input capacitance at INP, 1 MHz, SEL_NORM on
      - fF
-     - 76.4
-     - 76.1
-     - 75.9
-     - 76.8
+     - 93.1
+     - 92.9
+     - 92.7
+     - 93.5
    * - input capacitance at INN, 1 MHz, SEL_NORM on
      - fF
-     - 77.3
-     - 77.0
-     - 76.8
-     - 77.8
+     - 94.1
+     - 93.9
+     - 93.7
+     - 94.5
    * - input peak at which the gain error at 1 MHz reaches ±8 %
      - mV
-     - 627
-     - 333
-     - 465
-     - 513
+     - 601
+     - 322
+     - 451
+     - 514
    * - IDD, no carrier
      - uA
-     - 414.4
-     - 408.5
-     - 407.0
-     - 418.4
+     - 422.8
+     - 420.7
+     - 407.5
+     - 421.7
    * - IDD, 200 mV peak at 5 MHz
      - uA
-     - 555.5
-     - 567.0
-     - 512.5
-     - 532.3
+     - 566.6
+     - 581.3
+     - 514.3
+     - 538.3
    * - IDDD, no carrier
      - pA
      - 0.114
-     - 0.00444
+     - 0.00443
      - 30.9
      - 215
    * - IDDD, 200 mV peak at 5 MHz
@@ -232,9 +232,12 @@ flat extraction.
      - 30.9
      - 215
 
-INN shows 0.9 fF more than INP at every corner. Y2 carries 0.53 fF more
+INN shows 1.0 fF more than INP at every corner. Y2 carries 0.67 fF more
 wiring than Y1 (section 11), while INN carries 0.13 fF less wiring than INP,
-and the rest of the difference has not been traced.
+and the rest of the difference has not been traced. The input capacitance
+rose from about 77 fF to 93 fF when the conveyors' followers, whose gates Y
+drives, grew to 1.5 times their fingers for the bandwidth at 20 MHz
+(section 12.1).
 The overload peak is lowest at ss_cold and 3.0 V, where the follower pairs
 have the least headroom.
 
@@ -270,7 +273,7 @@ as the pin list above states. The measurements are made as follows.
 After reset the sequencer selects SEL_NORM, and the mux connects INP to Y1
 and INN to Y2. OUTP rises and OUTN falls by half the rectified input each,
 so that VOUTP - VOUTN follows the full-wave rectified input. At zero input
-the output stands at 4 Is RT, which is 0.57 to 1.82 mV over the corners
+the output stands at 4 Is RT, which is 0.62 to 1.22 mV over the corners
 (model parameter G Vs in section 9, fitted at the macro's pins). The
 output's mean over whole carrier periods is the rectified mean that the rows
 judge.
@@ -333,9 +336,9 @@ The tester takes (POS + NEG)/2 as the gain reading and (POS - NEG)/2 as the
 input offset. An input offset vos gives POS = 50 mV + vos and NEG = 50 mV -
 vos, so it moves POS against NEG by about 4 % for each mV while leaving
 their mean alone. Without mismatch the self-test readings at every corner
-are 48.92 to 49.35 mV for both POS and NEG (selftest bench, the macro's
+are 49.00 to 49.37 mV for both POS and NEG (selftest bench, the macro's
 extraction with the sequencer in co-simulation), and the zero step
-reads 0.89 to 2.47 mV.
+reads 0.84 to 1.29 mV.
 
 4 Electrical characteristics
 ============================
@@ -363,32 +366,32 @@ so signoff prints these rows as met on the schematic.
      - Source
    * - function_tt, worse half-cycle error, 1 MHz, 100 mV peak
      - ±10 %
-     - -1.75 %
+     - -1.53 %
      - tt
      - macro
    * - function, the same at every corner
      - ±10 %
-     - -2.29 %
+     - -2.19 %
      - ss_cold
      - macro
    * - gain_error, rectified mean, 1 MHz, 100 mV peak
      - ±8 %
-     - -2.29 %
+     - -2.18 %
      - ss_cold
      - macro
    * - bandwidth_5m, drop at 5 MHz against 100 kHz
      - 1 dB
-     - 0.33 dB
+     - 0.11 dB
      - ss_hot
      - macro
    * - linearity, 10 to 200 mV peak, share of the 200 mV mean
      - 1 %
-     - 0.29 %
+     - 0.32 %
      - ss_cold
      - macro
    * - zero_output, mean and 3 sigma of 30 mismatch samples
      - ±12 mV
-     - 5.61 mV
+     - 4.93 mV
      - ff_hot
      - macro
    * - selftest_balance, +50 against -50 mV, no mismatch
@@ -398,17 +401,17 @@ so signoff prints these rows as met on the schematic.
      - macro
    * - power, 200 mV peak, 5 MHz, clock running
      - 2 mW
-     - 1.84 mW
+     - 1.88 mW
      - tt
      - macro
    * - model_agreement, model against whole circuit, 1 MHz, 100 mV peak
      - ±2 %
-     - 0.16 %
+     - 0.18 %
      - ss_cold
      - model and macro
    * - bandwidth_20m (stretch), drop at 20 MHz
      - 1 dB
-     - 3.74 dB, missed
+     - 1.50 dB, missed
      - ss_hot
      - macro
    * - logic_bench, failed checks of the sequencer testbench
@@ -453,19 +456,34 @@ macro's, simulates that cell alone at every corner on its extraction.
      - Source
    * - ccii_alpha, Y-to-X voltage gain
      - at least 0.98
-     - 0.991
+     - 0.989
      - ss_cold
      - schematic with loads
    * - ccii_zp_bandwidth, X to ZP
      - at least 30 MHz
-     - 51.7 MHz
+     - 56.9 MHz
      - ss_hot
      - schematic with loads
    * - ccii_zn_bandwidth, X to ZN
      - at least 30 MHz
-     - 51.7 MHz
+     - 56.9 MHz
      - ss_hot
      - schematic with loads
+   * - front_f3db, Y to Z of the conveyor pair, the slowest Z output
+     - at least 33 MHz
+     - 37.0 MHz
+     - ss_hot
+     - schematic with loads
+   * - ccii_z_idle, Z output current at zero input against 2 Is
+     - at most 0.333
+     - 0.22
+     - ff_hot
+     - schematic with loads
+   * - zcopy_headroom, PMOS Z copy margin over Vdsat, 200 mV peak
+     - at least 100 mV
+     - 202 mV
+     - ss_cold
+     - core and bias schematics
    * - rect_pos_standing, rect_neg_standing (2 Is)
      - 0.2 to 0.5 uA
      - 0.272 to 0.360 uA
@@ -495,12 +513,12 @@ macro's, simulates that cell alone at every corner on its extraction.
    * - bias_ib_copy (bias configuration), IB copy current into a follower
        source
      - 9 to 11 uA
-     - 10.12 to 10.33 uA
+     - 10.12 to 10.34 uA
      - ss_hot, ff_hot
      - extracted bias
    * - rail_normal_gain, TSTP on VSS and TSTN on VDD
      - ±8 %
-     - -2.29 %
+     - -2.18 %
      - ss_cold
      - macro
    * - rail_test_reading, INP on VSS and INN on VDD
@@ -510,42 +528,42 @@ macro's, simulates that cell alone at every corner on its extraction.
      - macro
    * - model_gain, the model's static gain
      - ±8 %
-     - -1.81 %
+     - -1.25 %
      - ss_hot
      - model, fitted at the macro's pins
    * - core_function (core configuration), half-cycle error
      - ±10 %
-     - -2.30 %
+     - -2.19 %
      - ss_cold
      - extracted core
    * - macro_gain_error (macro configuration), gain error at 1 MHz, 100 mV
        peak
      - ±8 %
-     - -2.29 %
+     - -2.18 %
      - ss_cold
      - macro
    * - va_agreement, Verilog-A view against the whole circuit, fitted at
        every corner and with its defaults at tt
      - ±2 %
-     - 0.16 %
+     - 0.18 %
      - ss_cold
      - view and macro
    * - overload_peak, input peak at which the gain error at 1 MHz reaches
        ±8 %
      - at least 200 mV
-     - 333 mV
+     - 322 mV
      - ss_cold
      - macro
    * - gain_error_mismatch, gain error under mismatch, mean ± 3 sigma of 30
        samples
      - ±8 %
-     - -5.69 %
+     - -6.16 %
      - ss_cold
      - macro
    * - function_mismatch (stretch), worse half-cycle error, the same
      - ±10 %
-     - -12.16 %, missed
-     - ss_cold
+     - -9.82 %
+     - tt
      - macro
 
 The planted faults of the whole circuit's and the core's configurations each
@@ -563,12 +581,12 @@ rebuild the macro and its extraction. They are listed below with the figure that
      - rect_pos takes its second input from ZN1, the copy of the same sign
        as its first input, in place of ZP2, in the schematic and the drawing
        alike
-     - function_tt, -74.5 %
+     - function_tt, -75.0 %
    * - transres_output_width
      - the output NMOS of both transresistor outputs, MN2A and MN2B, has
-       four of its conveyor twin's sixteen fingers (11.2 um by 2.8 um), in
+       four of its conveyor twin's sixteen fingers (7.6 um by 2 um), in
        the schematic and the drawing alike
-     - model_gain, 99.4 to 103.1 %
+     - model_gain, 100.2 to 102.5 %
    * - seq_no_break
      - the sequencer drops the break cycle between two steps
      - logic_bench, 502 failed checks
@@ -584,7 +602,7 @@ doc/transfer.png. The circles are the whole circuit at 10, 25, 50, 100 and
 200 mV peak (rect_lin bench, the macro's extraction), and the lines are the model at
 1 mV steps, which no bench simulates. Below about 20 mV the mean rises above
 (2/π) Vpeak because the standing current adds sqrt(iX² + 4 Is²) - abs(iX).
-The deviation from the best-fit line is at most 0.290 % of the 200 mV mean.
+The deviation from the best-fit line is at most 0.323 % of the 200 mV mean.
 
 .. image:: transfer.png
 
@@ -593,8 +611,8 @@ doc/frequency.png. The circles are the whole circuit at 100 kHz, 5 and 20
 MHz (rect_bw bench, the macro's extraction), and the lines are the model from 100
 kHz to 50 MHz. The model's two poles and crossing loss are fitted at 5 and
 20 MHz, so the curve beyond 20 MHz is an extrapolation. The drop at 5 MHz is
-0.18 to 0.33 dB, and the stretch goal of 1 dB at 20 MHz is missed by 1.3 to
-2.7 dB.
+0.07 to 0.11 dB. The stretch goal of 1 dB at 20 MHz is met at ss_cold
+(0.95 dB) and missed by 0.06 to 0.50 dB at the other corners (section 12.1).
 
 .. image:: frequency.png
 
@@ -617,21 +635,21 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
      - Worse half-cycle error (%)
      - Zero-input output (mV)
    * - tt
-     - -5.11 to 1.90
-     - -11.90 to 4.80
-     - 0.11 to 4.90
+     - -5.52 to 3.30
+     - -9.82 to 6.27
+     - -0.98 to 4.77
    * - ss_cold
-     - -5.69 to 1.39
-     - -12.16 to 3.72
-     - -0.22 to 4.62
+     - -6.16 to 2.63
+     - -9.27 to 3.25
+     - -1.14 to 4.60
    * - ss_hot
-     - -5.59 to 1.33
-     - -11.87 to 3.58
-     - 0.18 to 4.96
+     - -5.83 to 2.93
+     - -9.67 to 5.01
+     - -0.92 to 4.84
    * - ff_hot
-     - -4.80 to 2.15
-     - -11.99 to 5.84
-     - 0.64 to 5.61
+     - -5.44 to 3.35
+     - -9.68 to 6.27
+     - -0.83 to 4.93
 
 .. image:: zero_mismatch.png
 
@@ -756,22 +774,24 @@ about 4 % for each mV of that reading, which is why the tester reads
 
 The block benches run once at each crossing of the supply, temperature and
 process ranges that no sign-off corner covers, recorded by ``make
-crossings`` in doc/crossings.rst (run at commit c55be00 on the same block
-schematics). Every block row is met at all five crossings. The closest is
-rect_neg_standing at 0.464 uA against its 0.5 uA limit, at fast
-transistors, 3.6 V and -40 C. The Z poles are 51.8 MHz or more, lowest at
-slow transistors with best-case capacitors at 3.0 V and 125 C.
+crossings`` in doc/crossings.rst (run on commit 104c124, the block
+schematics of this datasheet). Every block row is met at all five
+crossings. The closest is rect_neg_standing at 0.464 uA against its 0.5 uA
+limit, at fast transistors, 3.6 V and -40 C. The Z poles are 57.0 MHz or
+more, lowest at slow transistors with best-case capacitors at 3.0 V and
+125 C. The crossings run the ccii, rect, lshift and tgmux benches, not
+front_ac or headroom.
 
 8 Power
 =======
 
 The power row takes every supply at tt, 3.3 V and 27 C, with a 200 mV peak
-carrier at 5 MHz and the clock running: 1.84 mW against 2 mW, on the
+carrier at 5 MHz and the clock running: 1.88 mW against 2 mW, on the
 macro's extraction. The sequencer runs in co-simulation there and draws no
 current, so its own power is taken from the flow's estimate of its routed
 layout: 16.4 uW at the flow's default switching activity (finish report of
 the seq_flow run), above the plan's 10 uW target for the logic. Both
-together stay under 1.86 mW.
+together stay under 1.90 mW.
 
 9 Behavioural model
 ===================
@@ -813,70 +833,70 @@ model and is not used in the fit. The fitted parameters are given below.
      - ss_hot
      - ff_hot
    * - G+ and G-
-     - 0.9851
-     - 0.9914
-     - 0.9819
-     - 0.9890
+     - 0.9880
+     - 0.9938
+     - 0.9875
+     - 0.9899
    * - asymmetry (G+ - G-)/G
      - under 0.001 %
      - under 0.001 %
      - under 0.001 %
      - under 0.001 %
    * - c
-     - -0.022 /V
-     - -0.137 /V
-     - -0.036 /V
-     - -0.033 /V
+     - -0.043 /V
+     - -0.164 /V
+     - -0.072 /V
+     - -0.054 /V
    * - vos
      - under 1 uV
      - under 1 uV
      - under 1 uV
      - under 1 uV
    * - Vs
-     - 1.20 mV
-     - 0.57 mV
-     - 1.21 mV
-     - 1.84 mV
+     - 1.07 mV
+     - 0.62 mV
+     - 1.10 mV
+     - 1.24 mV
    * - zero-input output G Vs
-     - 1.18 mV
-     - 0.57 mV
-     - 1.19 mV
-     - 1.82 mV
+     - 1.05 mV
+     - 0.62 mV
+     - 1.08 mV
+     - 1.22 mV
    * - fz, two equal poles
-     - 34.1 MHz
-     - 38.8 MHz
-     - 30.0 MHz
-     - 30.2 MHz
+     - 56.1 MHz
+     - 63.9 MHz
+     - 47.1 MHz
+     - 47.0 MHz
    * - Q, loss at each crossing
-     - 33.4 mV ns
-     - 46.3 mV ns
-     - 68.9 mV ns
-     - 70.0 mV ns
+     - 4.0 mV ns
+     - 27.6 mV ns
+     - 10.7 mV ns
+     - 8.9 mV ns
    * - en at 1 MHz, estimate from .noise
-     - 24.8 nV/√Hz
-     - 21.0 nV/√Hz
-     - 32.6 nV/√Hz
-     - 30.9 nV/√Hz
+     - 22.6 nV/√Hz
+     - 19.2 nV/√Hz
+     - 29.7 nV/√Hz
+     - 28.1 nV/√Hz
    * - output noise, 1 kHz to 10 MHz, estimate from .noise
-     - 74 uV
-     - 63 uV
-     - 95 uV
-     - 91 uV
+     - 69 uV
+     - 58 uV
+     - 88 uV
+     - 84 uV
    * - largest residual of the static fit
-     - 0.30 mV
-     - 0.95 mV
-     - 0.42 mV
-     - 0.65 mV
+     - 0.03 mV
+     - 0.93 mV
+     - 0.08 mV
+     - 0.07 mV
    * - output common-mode level against VCM
-     - 52.8 mV
-     - 69.1 mV
-     - 29.3 mV
-     - 21.4 mV
+     - 46.5 mV
+     - 64.9 mV
+     - 21.7 mV
+     - 12.9 mV
    * - output resistance of each output
-     - 1.58 kOhm
-     - 1.43 kOhm
-     - 1.99 kOhm
-     - 1.87 kOhm
+     - 1.59 kOhm
+     - 1.44 kOhm
+     - 2.04 kOhm
+     - 1.90 kOhm
 
 The noise figures are estimates from .noise about the DC point at +50 mV,
 with the two 1 kOhm source resistors included. ngspice has no periodic noise
@@ -885,8 +905,8 @@ rectifier's switching at each crossing is not included. Offset and
 asymmetry are zero without mismatch because the circuit is symmetric. Since
 en holds the source resistors' noise, a simulation that drives the
 Verilog-A view through the same two 1 kOhm sources adds their 5.8 nV/√Hz a
-second time, which by the root sum of squares reads about 2.6 % high
-against en of 24.8 nV/√Hz at tt.
+second time, which by the root sum of squares reads about 3.2 % high
+against en of 22.6 nV/√Hz at tt.
 
 The model's rectified mean at 1 MHz and 100 mV peak is compared with the
 whole circuit on the macro's extraction below. This is the row
@@ -903,40 +923,40 @@ circuit's.
      - ss_hot
      - ff_hot
    * - model, mean at 1 MHz
-     - 62.51 mV
-     - 62.30 mV
-     - 62.15 mV
-     - 62.65 mV
-   * - whole circuit, mean at 1 MHz
-     - 62.55 mV
-     - 62.20 mV
-     - 62.22 mV
+     - 62.68 mV
+     - 62.39 mV
+     - 62.48 mV
      - 62.73 mV
+   * - whole circuit, mean at 1 MHz
+     - 62.69 mV
+     - 62.27 mV
+     - 62.49 mV
+     - 62.74 mV
    * - error_pct
-     - -0.06 %
-     - 0.16 %
-     - -0.11 %
-     - -0.12 %
+     - -0.01 %
+     - 0.18 %
+     - -0.01 %
+     - -0.02 %
    * - Verilog-A view with this corner's fit, mean at 1 MHz
-     - 62.51 mV
-     - 62.30 mV
-     - 62.15 mV
-     - 62.65 mV
+     - 62.68 mV
+     - 62.39 mV
+     - 62.48 mV
+     - 62.73 mV
    * - va_fitted_error_pct
-     - -0.06 %
-     - 0.16 %
-     - -0.11 %
-     - -0.12 %
+     - -0.01 %
+     - 0.18 %
+     - -0.01 %
+     - -0.02 %
    * - model, drop at 5 MHz
-     - 0.23 dB
-     - 0.21 dB
-     - 0.33 dB
-     - 0.33 dB
+     - 0.07 dB
+     - 0.09 dB
+     - 0.11 dB
+     - 0.11 dB
    * - whole circuit, drop at 5 MHz (rect_bw)
-     - 0.23 dB
-     - 0.18 dB
-     - 0.33 dB
-     - 0.33 dB
+     - 0.07 dB
+     - 0.07 dB
+     - 0.11 dB
+     - 0.11 dB
 
 9.1 Verilog-A view
 ------------------
@@ -971,9 +991,9 @@ simulation loads it as below.
 The model bench runs benches/rect_1m.sp with the view in place of the macro,
 with the parameters fitted at each corner (table above) and at tt also with
 the compiled defaults, which is the view that an integrator receives. The
-defaults give 62.51 mV against 62.55 mV
-(-0.058 %). The project row va_agreement holds the worse of
-the two within ±2 % at every corner (0.16 % at ss_cold). The bench therefore
+defaults give 62.68 mV against 62.69 mV
+(-0.014 %). The project row va_agreement holds the worse of
+the two within ±2 % at every corner (0.18 % at ss_cold). The bench therefore
 makes four ngspice runs at each corner and five at tt, one more than the
 plan's four, and each run of the view takes about a second.
 
@@ -1020,15 +1040,15 @@ lef rules antenna wiring`` in the same CI run).
      - Well junctions
      - Drawing
    * - core
-     - 153.6 um x 129.0 um
-     - 1606 fF
-     - 1771 fF in 30
+     - 162.6 um x 129.2 um
+     - 1768 fF
+     - 1547 fF in 30
      - output and follower pairs in a common-centroid cross of isolated
        wells, Z mirrors and rectifier mirrors interdigitated
    * - bias
-     - 65.2 um x 32.0 um
-     - 194.5 fF
-     - 56.2 fF in 1
+     - 53.3 um x 33.5 um
+     - 166 fF
+     - 46.1 fF in 1
      - IB masters and copies interdigitated in one NMOS and one PMOS row,
        bias lines leaving on the east edge
    * - tgmux
@@ -1044,14 +1064,15 @@ lef rules antenna wiring`` in the same CI run).
      - input inverter in an n-well at VDDD, latch and output PMOS in an
        n-well at VDD, the two wells at least 1.8 um apart
    * - mairect
-     - 238.7 um x 134.0 um
-     - 2040 fF
-     - 1946 fF in 40
+     - 247.7 um x 134.2 um
+     - 2177 fF
+     - 1711 fF in 40
      - one core, bias block and mux and four level shifters, routed on
        fixed tracks, fifteen pins at the edge, a VSS tie ring
 
-Each splitter node of the core carries 7.7 to 8.7 fF of wiring against the
-10 fF budget. The mux's Y1 and Y2 carry 7.67 fF of wiring each and INP and
+Each splitter node of the core carries 5.8 to 6.2 fF of wiring against the
+10 fF budget, since each Z output's PMOS cascode beside the splitters puts
+a drain of half the copy's width on the node. The mux's Y1 and Y2 carry 7.67 fF of wiring each and INP and
 INN 2.82 fF each, within 0.001 fF of each other. The level shifter's latch
 PMOS are 0.3 um by 4.5 um, the narrowest that the kit's pmosHV cell draws at
 the W/L of the first design's 0.2 um by 3 um. Its latch nodes carry 6.6 fF
@@ -1078,13 +1099,12 @@ The macro's extraction is flat, with the labels of every leaf prefixed by
 its instance's name, and lists the devices leaf by leaf in the instance
 order of ip/mairect.spice, the core first in the order of its own
 extraction, so the core is dealt the same mismatch draws as before it was
-placed. The routes add 6.64 fF to Y1, 7.17 fF to Y2, 5.59 fF to OUTP and
-6.55 fF to OUTN, which carry 55.67, 56.20, 99.07 and 100.21 fF in all; the
-0.53 fF between Y1 and Y2 comes from the core's own drawing under the two
-route ends. The kit's antenna deck (run_drc.py with --antenna_only, on one
+placed. The mux and the routes add 14.40 fF to Y1 and 15.08 fF to Y2 (of
+which 7.67 fF each is the mux's own), and the routes 6.09 fF to OUTP and
+6.97 fF to OUTN, which carry 66.41, 67.08, 91.51 and 92.13 fF in all. The kit's antenna deck (run_drc.py with --antenna_only, on one
 thread) finds no violation on the macro. build/lef/mairect.lef, written by
-Magic with ``lef write -pinonly``, gives CLASS BLOCK, the size of 238.715 um
-by 134.020 um, one PIN on its own metal for each of the fifteen pins and
+Magic with ``lef write -pinonly``, gives CLASS BLOCK, the size of 247.675 um
+by 134.220 um, one PIN on its own metal for each of the fifteen pins and
 every other shape under OBS.
 
 The five layouts are shown below: the core, the bias block, the mux, the
@@ -1103,10 +1123,120 @@ level shifter and the macro.
 12 Figures not met and caveats
 ==============================
 
-The stretch rows bandwidth_20m (2.34 to 3.74 dB against 1 dB) and
-function_mismatch (-11.87 to -12.16 % at mean - 3 sigma against ±10 %) are
-missed at every corner on the macro's extraction and gate nothing. Every other
-row is met.
+The stretch row bandwidth_20m is met at ss_cold (0.95 dB) and missed at tt,
+ss_hot and ff_hot (1.06, 1.50 and 1.49 dB against 1 dB) on the macro's
+extraction. It gates nothing. The stretch row function_mismatch is met at
+every corner on this run's draws (-9.27 to -9.82 % at mean - 3 sigma
+against ±10 %). Every other row is met.
+
+12.1 Drop at 20 MHz
+-------------------
+
+The drop at 20 MHz has three parts: the two followers of each conveyor,
+which drive the gates of its output pair through their own 1/gm, the Z
+mirrors' masters, and the charge that each splitter node takes at each zero
+crossing. The table below splits the drop of rect_bw on the macro by the
+single-pole loss 10 log(1 + (20 MHz / f)²) of the front-end pole
+(front_f3db, the conveyor pair's Y-to-Z pole) and of the Z pole
+(ccii_zp_bandwidth), both from block benches on the schematic with
+estimated loads. The follower part is the front end's loss less the Z
+pole's, and the rest is the crossing together with what the extraction adds
+to the follower and splitter nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Part
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - drop at 20 MHz, macro (rect_bw)
+     - 1.06 dB
+     - 0.95 dB
+     - 1.50 dB
+     - 1.49 dB
+   * - front-end pole (front_f3db)
+     - 45.6 MHz
+     - 51.2 MHz
+     - 37.0 MHz
+     - 37.5 MHz
+   * - Z pole (ccii_zp_bandwidth)
+     - 71.0 MHz
+     - 79.2 MHz
+     - 56.9 MHz
+     - 59.0 MHz
+   * - follower poles
+     - 0.43 dB
+     - 0.35 dB
+     - 0.61 dB
+     - 0.61 dB
+   * - Z pole
+     - 0.33 dB
+     - 0.27 dB
+     - 0.51 dB
+     - 0.47 dB
+   * - crossing and extraction
+     - 0.29 dB
+     - 0.33 dB
+     - 0.38 dB
+     - 0.41 dB
+
+The first matched design read 2.81, 2.34, 3.74 and 3.71 dB (CI run of
+commit 3c18b05). doc/bandwidth_budget.rst works the parts by hand from the
+kit's gate capacitance and the gm/ID tables, weighs each lever, and records
+three attempts on the schematic, each adding one lever to the one before.
+They are given side by side below, with the worst of the four corners
+where a figure is given at more than one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure (schematic)
+     - First point
+     - Attempt 1, Z cascodes
+     - Attempt 2, half-area output pair
+     - Attempt 3, followers at 1.5 IB
+   * - drop at 20 MHz, tt and ss_hot
+     - 2.34 and 3.14 dB
+     - 2.19 and 2.88 dB
+     - 1.07 and 1.48 dB
+     - 0.71 and 1.00 dB
+   * - gain error sigma, ss_cold, 30 samples
+     - 1.41 %
+     - 1.29 %
+     - 1.59 %
+     - 1.61 %
+   * - zero-input output, ff_hot, mean + 3 sigma
+     - 5.93 mV
+     - 5.45 mV
+     - 6.37 mV
+     - 6.38 mV
+   * - Z copy margin over Vdsat, ss_cold, 200 mV peak
+     - 241 mV
+     - 201 mV
+     - 202 mV
+     - 202 mV
+   * - power at tt
+     - 1.846 mW
+     - 1.862 mW
+     - 1.854 mW
+     - 1.881 mW
+
+Attempt 3 is the design of this datasheet. The limit is set at the hot
+corners by the Z pole and the follower poles. At a fixed gm/ID and fixed
+matching a mirror's pole rises only with its current, and the followers'
+gm only with theirs, while the power row keeps the analog part under 1.9 mW
+and the followers already carry what it leaves. A smaller output pair
+again would raise the gain error sigma at ss_cold past the margin that the
+mismatch row needs, and a follower with a loop of its own cannot bias with
+Y at VCM in its plain form. The row therefore stays a printed stretch miss
+at tt, ss_hot and ff_hot.
+
+12.2 The resize for matching
+----------------------------
 
 The resize that holds the gain under mismatch spent current on the signal
 path, and the stretch row at 20 MHz is traded against it. The figures on
@@ -1151,11 +1281,19 @@ each crossing Q rose from 70.3 to 82.2 mV ns (section 9, and the datasheet
 of commit ee3d97d), so the faster Z outputs do not carry through to the
 rectified mean at 20 MHz.
 
+12.3 Caveats
+------------
+
 The cases below hold with little margin or are not judged by any row.
 
-- The worse half-cycle error under mismatch reaches -12.16 % at mean - 3
-  sigma (ss_cold), because the two conveyors' master errors still split
-  the half-cycles (section 6).
+- The worse half-cycle error under mismatch reaches -9.82 % at mean - 3
+  sigma (tt), 0.18 % inside its stretch limit on this run's draws, because
+  the two conveyors' master errors still split the half-cycles (section 6).
+- Each Z output's PMOS cascode leaves saturation near the top of its
+  splitter node's swing at every corner but ff_hot, at 200 mV peak, where
+  the node reaches 2.52 V at ss_cold and 3.0 V. The copy under it keeps
+  202 mV over its Vdsat there (row zcopy_headroom), and the cascode keeps
+  49 mV at zero input at ss_cold.
 - The zero-input output under mismatch is simulated without any gradient
   term.
 - The selftest and power benches reach their operating point only through

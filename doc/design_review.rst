@@ -15,11 +15,13 @@ corners (findings 10 to 13), and the plan for the drawn core was read
 against the kit (findings 14 to 18). The whole circuit as specified was
 reviewed once more (findings 19 to 23), then the plan for matching and the
 drawn leaves (findings 24 to 29), the structure of the Z outputs
-(findings 30 to 34), and the matched design with the plan for the macro and
-its views (findings 35 to 41). The table below keeps each finding with its
+(findings 30 to 34), the matched design with the plan for the macro and
+its views (findings 35 to 41), and the plan for the 20 MHz row (findings 42
+to 46, and 47, found in the same runs). The table below keeps each finding with its
 failing case, its severity, the fix and the test or run that covers it.
 Figures in the last column come from the CI run ``.ci/run`` on a clean clone
-of commit 3c18b05, except where another run is named.
+of commit 3c18b05 for findings 1 to 41 and of commit 104c124 for findings
+35 and 42 to 47, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -350,11 +352,13 @@ of commit 3c18b05, except where another run is named.
        linear run of the conveyor pair puts the Y-to-Z -3 dB point at 20 to
        27 MHz over the corners, while X-to-Z is about 52 MHz.
      - moderate
-     - The bandwidth work of the architecture's section 12, which follows
-       the macro. Nothing of it is built yet.
-     - Open. benches/front_ac.sp does not exist yet, and the stretch row
-       bandwidth_20m stays missed on the macro's extraction (2.34 to
-       3.74 dB, worst at ss_hot).
+     - The drop split into its parts and the levers sized by hand in
+       doc/bandwidth_budget.rst, then three attempts. The output pair has
+       half its gate area and the conveyor followers carry 1.5 IB, which
+       puts the Y-to-Z pole at 37.0 to 51.2 MHz.
+     - benches/front_ac.sp at every corner, row front_f3db (at least 33
+       MHz, 37.0 MHz at ss_hot). The stretch row bandwidth_20m reads 0.95
+       to 1.50 dB on the macro (2.34 to 3.74 dB before), met at ss_cold.
    * - 36
      - The datasheet gave no output common-mode level, although X and both
        outputs sit above VCM by the follower pair's offset.
@@ -412,6 +416,68 @@ of commit 3c18b05, except where another run is named.
        and the row va_agreement takes the worse of the two.
      - Row va_agreement at every corner (0.16 % worst, at ss_cold);
        model.va_default_error_pct -0.058 % at tt.
+   * - 42
+     - The 1 dB budget of the plan's first section on the 20 MHz row was
+       wrong. One pole at 51.7 MHz costs 0.61 dB at 20 MHz, not 0.3, and
+       the crossing about 0.45 dB at ss_hot, so with no follower pole the
+       row would still read 1.0 to 1.1 dB at the hot corners.
+     - serious
+     - The drop split into the follower poles, the Z pole and the rest at
+       every corner, by hand and by the front_ac, ccii and rect_bw benches
+       (doc/bandwidth_budget.rst, section 1). At most three attempts, and
+       the limit recorded.
+     - doc/bandwidth_budget.rst; bandwidth_20m 1.06, 0.95, 1.50 and
+       1.49 dB at tt, ss_cold, ss_hot and ff_hot, of which the Z pole at
+       56.9 MHz takes 0.51 dB at ss_hot.
+   * - 43
+     - The plan's follower-node capacitance was half the kit's. MN2 and
+       MP2 load their followers with 0.38 and 0.33 pF of gate, and the
+       nodes carry 0.51 and 0.45 pF in all.
+     - serious
+     - The follower pole worked from the operating point's gm and Cgg,
+       f = gm / 2π(a Cgg + C_F), fitted at tt and checked at every corner.
+     - doc/bandwidth_budget.rst, section 1.2: the formula against front_ac
+       within 1 % on the two points it was fitted on, and within 7 % on
+       attempt 3.
+   * - 44
+     - Faster followers alone would break the power row. k of about 3 for a
+       57 MHz follower at ss_hot would need 0.24 to 0.27 mW more.
+     - serious
+     - The followers at 1.5 IB on 1.5 times the replica's fingers, the bias
+       block's IB lines at half their current, and the output pair at half
+       its area for the rest.
+     - Row power: 1.88 mW at tt on the macro, within the analog part's
+       1.9 mW.
+   * - 45
+     - A plain flipped voltage follower cannot bias with Y at VCM.
+     - serious
+     - Not built. The analysis rejects a follower with a loop of its own
+       for this design (doc/bandwidth_budget.rst, section 2), so no
+       stability or start-up row applies.
+     - ccii_alpha 0.989 or more at every corner, on the plain followers.
+   * - 46
+     - A shorter output pair raises the drain-voltage error before its
+       offset.
+     - serious
+     - Nominal gain and linearity at ss_cold measured for the half-area
+       pair before it was taken: -2.02 to -2.19 % and 0.327 to 0.337 %
+       (schematic). W trimmed by 4 % to hold IQ at 40 uA at the shorter L.
+     - gain_error -2.18 % and linearity 0.32 % at ss_cold on the macro;
+       gain_error_mismatch -6.16 % at ss_cold.
+   * - 47
+     - Each Z output carried a current at zero input as large as 2 Is,
+       0.16 to 0.62 uA with the Z outputs at their splitter nodes' own
+       voltage, because the PMOS copies worked 0.2 to 1.4 V from their
+       master's drain voltage.
+     - serious
+     - A PMOS cascode on each Z copy, its gate on a VPC line from the bias
+       block (a diode replica of MPD under one of the cascode at 1/16 of
+       the density), in the schematic and the drawing. The cascode leaves
+       saturation near the top of the splitter node's swing, where the copy
+       keeps its margin.
+     - Row ccii_z_idle: 0.17 to 0.22 of 2 Is (1.17 to 1.88 before); row
+       zcopy_headroom: 202 mV at ss_cold; zero_output 4.93 mV at ff_hot
+       (5.61 mV before).
 
 2 Checks found sound
 ====================

@@ -348,3 +348,59 @@ build/pex/mairect.spice``). layout/extract.py now matches each netlist device
 to its device in Magic's .ext file by model, size, nets and diffusion areas,
 which gives its place, and then to the same device in the leaf's own
 extraction, whose order it keeps.
+
+32 Splitter node above the PMOS cascode
+=======================================
+
+The plan put the splitter node at about 2.0 V at ss_cold and 3.0 V with
+200 mV peak, but the headroom bench gave 2.52 V (benches/headroom.sp,
+schematic). At the peak of the sinking half-cycle the splitter PMOS
+carries the whole current in strong inversion. A PMOS cascode on each Z
+copy therefore leaves saturation there at every corner but ff_hot. The
+copy then carries the smaller half of the class-AB current and keeps
+201 mV over its Vdsat, so the cascode is kept for the zero crossing, where
+it holds 49 mV at ss_cold, and the row zcopy_headroom holds the copies to
+100 mV.
+
+33 Quiescent current of the shorter output pair
+===============================================
+
+Halving the output pair's gate area at the same W/L raised IQ from 40.7
+to 42.3 uA at tt (front_ac, schematic), because VT moves with L in this
+kit and the translinear loop compares the output pair with the longer
+followers. The power bench rose by 69 uW. W was trimmed by 4 % at the new
+L (MN2 30.4 um by 2 um, MP2 49.6 um by 1 um), which gives 40.3 uA at tt.
+
+34 Faster followers over the power target
+=========================================
+
+The conveyor followers at 1.45 IB with the first bias block read 1.995
+mW at tt with the half-area output pair before its W trim (power bench,
+schematic), over the 1.9 mW of the analog part. The followers now carry
+1.5 IB on whole fingers, and the bias block's two IB lines run at 5 uA at
+their old density, which gives 1.881 mW.
+
+35 Core cross with unequal followers
+====================================
+
+layout/core.py demanded the same sizes of the conveyor followers and the
+replica in every quadrant and stopped on the new followers (``make gds``).
+The check now holds every group to one device kind, finger width and L,
+with the fingers in given shares (3:3:2 for the followers). The larger
+followers would also have made the core about 190 um wide, so MNB moved to
+the PMOS row beside MP1.
+
+36 Ring contacts over shorter fingers
+=====================================
+
+With MN2 at 2 um the isolation ring's contacts along its top and bottom
+fell where the drain and source stubs cross the ring, and the kit's LU.d
+rule failed in the core's DRC. The contacts are now
+placed on each side between the stubs that cross that side.
+
+37 Budget groups without the cascodes
+=====================================
+
+tools/budget.py stopped on the new devices MPZPC and MPZNC, which no
+device group claimed (test_project_netlists_fall_in_one_group_each). They
+now belong to the ZP and ZN copy groups.

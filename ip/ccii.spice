@@ -48,10 +48,11 @@ XMND   DP   DP   VSS  VSS  sg13_hv_nmos w=24u   l=3u   ng=4   $ carries I_P, gm/
 * ------------------------------------------------------------------------------
 * Both copies are cascoded, because sg13_hv devices gain 2 to 4 % per volt
 * of drain from barrier lowering and the splitter node swings by about 1 V.
-* Unheld, each PMOS copy would work 0.3 to 1.3 V from its master's drain and
-* put up to 0.6 uA on its Z output at zero input, twice Is. The PMOS cascode
-* leaves saturation near the top of the node's swing, where its copy carries
-* the smaller half of the class-AB current and keeps its own margin.
+* Unheld, each PMOS copy would work 0.2 to 1.4 V from its master's drain and
+* put up to 0.6 uA on its Z output at zero input, nearly twice 2 Is. The
+* PMOS cascode leaves saturation near the top of the node's swing, where its
+* copy carries the smaller half of the class-AB current and keeps its own
+* margin.
 XMPZP  CPZP DN   VDD  VDD  sg13_hv_pmos w=48u   l=1u   ng=8   $ sources I_N, 1:1 with MPD
 XMPZPC ZP   VPC  CPZP VDD  sg13_hv_pmos w=24u   l=0.5u ng=4   $ cascode at VPC, holds CPZP at DN, half the copy's drain on ZP
 XMNZP  CZP  DP   VSS  VSS  sg13_hv_nmos w=24u   l=3u   ng=4   $ sinks I_P, 1:1 with MND

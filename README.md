@@ -38,20 +38,20 @@ The core fills the east of the macro, with the mux on its axis to the west, the 
 
 ## 2 Results
 
-The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 3c18b05, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS, and every whole-circuit figure is simulated on the macro's flat extraction (build/pex/mairect.spice: the four leaves and the routes between them, with every leaf's well junctions). The datasheet, doc/datasheet.rst, gives the same figures with every corner, the pin table, the model's parameters and the plots. The benches tie the selects with the kit's tie cells, and the selftest bench drives them through the kit's buffers, which signoff simulates from the kit's netlists with no layout, so it prints the whole-circuit rows as met on the schematic.
+The table below gives the worst value of each row over the four corners (tt, ss_cold, ss_hot, ff_hot). Every figure comes from the CI run `.ci/run` on a clean clone of commit 104c124, through `signoff run signoff/mairect.toml`, which ended in SIGNOFF PASS, and every whole-circuit figure is simulated on the macro's flat extraction (build/pex/mairect.spice: the four leaves and the routes between them, with every leaf's well junctions). The datasheet, doc/datasheet.rst, gives the same figures with every corner, the pin table, the model's parameters and the plots. The benches tie the selects with the kit's tie cells, and the selftest bench drives them through the kit's buffers, which signoff simulates from the kit's netlists with no layout, so it prints the whole-circuit rows as met on the schematic.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_tt, worse half-cycle error | ±10 % | -1.75 % | tt | macro |
-| function, worse half-cycle error | ±10 % | -2.29 % | ss_cold | macro |
-| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.29 % (tt: -1.75 %) | ss_cold | macro |
-| bandwidth_5m, drop against 100 kHz | 1 dB | 0.33 dB | ss_hot | macro |
-| linearity, 10 to 200 mV peak | 1 % | 0.29 % | ss_cold | macro |
-| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 5.61 mV | ff_hot | macro |
+| function_tt, worse half-cycle error | ±10 % | -1.53 % | tt | macro |
+| function, worse half-cycle error | ±10 % | -2.19 % | ss_cold | macro |
+| gain_error at 1 MHz, 100 mV peak | ±8 % | -2.18 % (tt: -1.53 %) | ss_cold | macro |
+| bandwidth_5m, drop against 100 kHz | 1 dB | 0.11 dB | ss_hot | macro |
+| linearity, 10 to 200 mV peak | 1 % | 0.32 % | ss_cold | macro |
+| zero_output, mean and 3 sigma of 30 samples | ±12 mV | 4.93 mV | ff_hot | macro |
 | selftest_balance, without mismatch | ±2 % | 0.00 % | every corner | macro |
-| power at 200 mV peak, 5 MHz | 2 mW | 1.84 mW | tt | macro |
-| bandwidth_20m (stretch) | 1 dB | 3.74 dB, missed | ss_hot | macro |
-| model_agreement, model against the whole circuit | ±2 % | 0.16 % | ss_cold | model, fitted at the macro's pins |
+| power at 200 mV peak, 5 MHz | 2 mW | 1.88 mW | tt | macro |
+| bandwidth_20m (stretch) | 1 dB | 1.50 dB, missed (met at ss_cold, 0.95 dB) | ss_hot | macro |
+| model_agreement, model against the whole circuit | ±2 % | 0.18 % | ss_cold | model, fitted at the macro's pins |
 | logic_bench, failed checks of the sequencer testbench | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown output bits after reset | 0 | 0 | Icarus | RTL |
 | logic_setup, slow and fast corners, 5 % derate | at least 0 ns | 78.96 ns | routed layout | ORFS flow |
@@ -64,27 +64,30 @@ The project adds the rows below from the plan's budgets, from the same run. The 
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.991 | ss_cold | schematic with loads |
-| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 51.7 MHz | ss_hot | schematic with loads |
-| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 51.7 MHz | ss_hot | schematic with loads |
+| ccii_alpha, Y-to-X voltage gain | at least 0.98 | 0.989 | ss_cold | schematic with loads |
+| ccii_zp_bandwidth, X to ZP | at least 30 MHz | 56.9 MHz | ss_hot | schematic with loads |
+| ccii_zn_bandwidth, X to ZN | at least 30 MHz | 56.9 MHz | ss_hot | schematic with loads |
+| front_f3db, Y to Z of the conveyor pair, the slowest Z output | at least 33 MHz | 37.0 MHz | ss_hot | schematic with loads |
+| ccii_z_idle, Z output current at zero input against 2 Is | at most 0.333 | 0.22 | ff_hot | schematic with loads |
+| zcopy_headroom, PMOS Z copy margin over Vdsat at 200 mV peak | at least 100 mV | 202 mV | ss_cold | core and bias schematics |
 | rect_pos_standing, rect_neg_standing (2 Is) | 0.2 to 0.5 uA | 0.27 to 0.36 uA | ss_cold, tt | schematic with loads |
 | rect_pos_plus and minus, output at ±5 uA | ±2 % | 0.66 % | ff_hot | schematic with loads |
 | rect_neg_plus and minus, output at ±5 uA | ±2 % | 0.82 % | ff_hot | schematic with loads |
-| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -2.29 % | ss_cold | macro |
+| rail_normal_gain, TSTP on VSS and TSTN on VDD | ±8 % | -2.18 % | ss_cold | macro |
 | rail_test_reading, INP on VSS and INN on VDD | ±2 % | -0.002 % | ff_hot | macro |
-| overload_peak, input peak where the gain error at 1 MHz reaches ±8 % | at least 200 mV | 333 mV | ss_cold | macro |
-| model_gain, the model's static gain | ±8 % | -1.81 % | ss_hot | model, fitted at the macro's pins |
-| va_agreement, Verilog-A view against the whole circuit, fitted at each corner and with its shipped defaults at tt | ±2 % | 0.16 % | ss_cold | view and macro |
-| gain_error_mismatch, mean and 3 sigma of 30 samples | ±8 % | -5.69 % | ss_cold | macro |
-| function_mismatch (stretch), the same for the worse half-cycle | ±10 % | -12.16 %, missed | ss_cold | macro |
+| overload_peak, input peak where the gain error at 1 MHz reaches ±8 % | at least 200 mV | 322 mV | ss_cold | macro |
+| model_gain, the model's static gain | ±8 % | -1.25 % | ss_hot | model, fitted at the macro's pins |
+| va_agreement, Verilog-A view against the whole circuit, fitted at each corner and with its shipped defaults at tt | ±2 % | 0.18 % | ss_cold | view and macro |
+| gain_error_mismatch, mean and 3 sigma of 30 samples | ±8 % | -6.16 % | ss_cold | macro |
+| function_mismatch (stretch), the same for the worse half-cycle | ±10 % | -9.82 % | tt | macro |
 
-Each drawn cell is signed off on its own in the same CI run, by `signoff run` on its configuration, with DRC in the kit's deck, LVS and pex passing and one row at every corner on its extraction. The sizes and the extractions come from `make gds pex lef rules antenna wiring` in that run, whose own rule checks find no LU.b or wide-line violation in any of the five cells and whose antenna check finds none on the macro. The splitter nodes of the core carry 7.7 to 8.7 fF of wiring, in the core's extraction and in the macro's alike.
+Each drawn cell is signed off on its own in the same CI run, by `signoff run` on its configuration, with DRC in the kit's deck, LVS and pex passing and one row at every corner on its extraction. The sizes and the extractions come from `make gds pex lef rules antenna wiring` in that run, whose own rule checks find no LU.b or wide-line violation in any of the five cells and whose antenna check finds none on the macro. The splitter nodes of the core carry 5.8 to 6.2 fF of wiring, in the core's extraction and in the macro's alike.
 
 | Cell | Configuration | Row, worst over the corners | Size | Wiring | Well junctions |
 |---|---|---|---|---|---|
-| mairect | signoff/macro.toml | macro_gain_error, gain error -2.29 % (ss_cold), limit ±8 %; lef passes with 15 pins | 238.7 um x 134.0 um | 2040 fF | 1946 fF in 40 |
-| core | signoff/core.toml | core_function, half-cycle error -2.30 % (ss_cold), limit ±10 % | 153.6 um x 129.0 um | 1606 fF | 1771 fF in 30 |
-| bias | signoff/bias.toml | bias_ib_copy, IB copy current 10.12 to 10.33 uA (ss_hot, ff_hot), limit 9 to 11 uA | 65.2 um x 32.0 um | 194.5 fF | 56.2 fF in 1 |
+| mairect | signoff/macro.toml | macro_gain_error, gain error -2.18 % (ss_cold), limit ±8 %; lef passes with 15 pins | 247.7 um x 134.2 um | 2177 fF | 1711 fF in 40 |
+| core | signoff/core.toml | core_function, half-cycle error -2.19 % (ss_cold), limit ±10 % | 162.6 um x 129.2 um | 1768 fF | 1547 fF in 30 |
+| bias | signoff/bias.toml | bias_ib_copy, IB copy current 10.12 to 10.34 uA (ss_hot, ff_hot), limit 9 to 11 uA | 53.3 um x 33.5 um | 166 fF | 46.1 fF in 1 |
 | tgmux | signoff/tgmux.toml | tgmux_ron, 1.47 kOhm (ss_hot), limit 2 kOhm | 20.4 um x 22.0 um | 59.2 fF | 18.1 fF in 1 |
 | lshift | signoff/lshift.toml | lshift_delay, 12.70 ns (ss_hot, VDD 3.0 V), limit 20 ns | 18.0 um x 14.1 um | 19.3 fF | 25.1 fF in 2 |
 
@@ -106,7 +109,7 @@ The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 
 | zero-input output | extracted core | 2.13 mV | 0.87 mV | -0.49 mV | 4.74 mV | 0 of 300 outside ±12 mV |
 | zero-input output | schematic | 2.04 mV | 0.98 mV | -0.89 mV | 4.98 mV | 0 of 300 |
 
-The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That trade costs power and buys little at 20 MHz: against the CI run of commit ee3d97d, before the resize, the 20 MHz drop on the extracted core moved from 3.84 to 3.74 dB, the 5 MHz drop stayed at 0.33 dB, the Z poles of the ccii block bench (schematic with loads) rose from 42.2 and 38.0 MHz to 51.7 MHz (ss_hot), and the power on the extracted core rose from 1.42 to 1.84 mW, while the gain error sigma at tt fell from 3.12 % to 1.25 % and the zero-input sigma from 1.93 to 0.87 mV (300 samples each on the extracted core). The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
+The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That resize bought little at 20 MHz (3.84 to 3.74 dB on the extracted core at ss_hot, against the CI run of commit ee3d97d), because the drop was set by the followers that drive the output pairs' gates. The bandwidth work that followed, recorded in doc/bandwidth_budget.rst, split the drop into the follower poles, the Z pole and the crossing, and took three attempts: a PMOS cascode on each Z copy at its master's drain voltage (which also removes the Z outputs' current at zero input), the output pair at half its gate area, and the conveyor followers at 1.5 IB. The third is the design drawn here. The 20 MHz drop on the macro fell from 2.81, 2.34, 3.74 and 3.71 dB to 1.06, 0.95, 1.50 and 1.49 dB at tt, ss_cold, ss_hot and ff_hot, for 0.04 mW more at tt and a gain error sigma at ss_cold of 1.61 % against 1.41 % (30 samples on the schematic). The row is met at ss_cold, and the rest is the Z pole and the follower poles, which the power row and the gain under mismatch leave no room to move. The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
 
 The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
@@ -160,7 +163,7 @@ The drawn cells, the macro and the views are built from source. The targets belo
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells and the macro with `make gds pex lef rules antenna wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit 3c18b05 it took 1202 s on eight cores, of which signoff/mairect.toml took 1034 s, signoff/core.toml 33 s, signoff/macro.toml 29 s and each of the other leaves' configurations 9 to 11 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
+CI runs `.ci/run`, which installs what it uses, calls `make test`, builds and checks the four cells and the macro with `make gds pex lef rules antenna wiring`, runs `signoff run` on each configuration in signoff/ and prints the time of each, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL. On a clean clone of commit 104c124 it took 1267 s on eight cores, of which signoff/mairect.toml took 1068 s, signoff/core.toml 49 s, signoff/macro.toml 29 s and each of the other leaves' configurations 9 to 13 s. `make gmid` rewrites the gm/ID tables in doc/gmid_tt.md, and `make signoff` runs the full sign-off of the whole circuit. The mismatch and crossings records lie outside CI.
 
 ## 5 Sign-off
 
