@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/mairect.toml
-BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power pins model ccii rect
+BENCHES := rect_1m rect_bw rect_lin rect_zero selftest power pins model ccii rect front_ac headroom
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VVP     := build/rtl/selftest_seq.vvp

@@ -309,7 +309,11 @@ scatters by about 13 % between attempts.
 
 Attempt 3 keeps every row and is the point chosen. Its gain statistic at
 ss_cold keeps 1.53 % of the 8 % limit, about 0.95 sigma against the 0.65
-sigma that 1.5 scatters need.
+sigma that 1.5 scatters need. On the fresh 300-sample record at tt of its
+macro (doc/mismatch.rst, runs of commit 104c124) the gain error sigma is
+1.69 % against 1.25 % before the bandwidth work, more than the 1.20 times
+that the group table gave, and mean - 3 sigma is -6.61 %, which keeps
+1.39 % of the limit against the 1.09 % that 1.5 scatters need.
 
 3.2 Headroom
 ------------

@@ -654,10 +654,9 @@ at each corner, and doc/zero_mismatch.png shows the zero-input output.
 .. image:: zero_mismatch.png
 
 ``make mismatch`` records 300 samples of rect_1m and rect_zero at tt on the
-extracted core and on the schematic side by side, and 30 samples of the
-self-test, in doc/mismatch.rst. Its runs were made on commit 373a95b, whose
-core is that of this datasheet, with the bias block, the mux and the level
-shifters still on their schematics and the routes estimated. No row judges it. Its
+macro's extraction and on the schematic side by side, and 30 samples of the
+self-test, in doc/mismatch.rst. Its runs were made on commit 104c124, the
+design of this datasheet, in the clone of its CI run. No row judges it. Its
 spread is given below.
 
 .. list-table::
@@ -672,99 +671,103 @@ spread is given below.
      - Mean + 3 sigma
      - Outside the limit
    * - gain error (%)
-     - extracted core
-     - -1.61
-     - 1.25
-     - -5.34
-     - 2.13
+     - extracted macro
+     - -1.53
+     - 1.69
+     - -6.61
+     - 3.55
      - 0 of 300
    * - gain error (%)
      - schematic
-     - -1.87
-     - 1.33
-     - -5.86
-     - 2.13
+     - -1.46
+     - 1.61
+     - -6.28
+     - 3.36
      - 0 of 300
    * - worse half-cycle error (%)
-     - extracted core
-     - -2.84
-     - 2.45
-     - -10.20
-     - 4.52
+     - extracted macro
+     - -2.57
+     - 2.89
+     - -11.23
+     - 6.09
      - 0 of 300
    * - worse half-cycle error (%)
      - schematic
-     - -3.23
-     - 2.13
-     - -9.61
-     - 3.14
-     - 1 of 300
+     - -2.54
+     - 3.07
+     - -11.74
+     - 6.65
+     - 0 of 300
    * - half-cycle asymmetry (%)
-     - extracted core
-     - -0.01
-     - 2.03
-     - -6.11
-     - 6.10
+     - extracted macro
+     - 0.30
+     - 1.92
+     - -5.47
+     - 6.06
      - no row
    * - zero-input output (mV)
-     - extracted core
-     - 2.13
-     - 0.87
-     - -0.49
-     - 4.74
+     - extracted macro
+     - 1.80
+     - 1.08
+     - -1.43
+     - 5.03
      - 0 of 300
    * - zero-input output (mV)
      - schematic
-     - 2.04
-     - 0.98
-     - -0.89
-     - 4.98
+     - 1.97
+     - 1.10
+     - -1.33
+     - 5.27
      - 0 of 300
    * - tester gain reading, (POS + NEG)/2 (mV)
-     - extracted core, 30 samples
-     - 49.26
-     - 0.73
-     - 47.07
-     - 51.45
+     - extracted macro, 30 samples
+     - 49.55
+     - 0.92
+     - 46.79
+     - 52.32
      - no row
    * - tester offset reading, (POS - NEG)/2 (mV)
-     - extracted core, 30 samples
-     - -1.03
-     - 1.67
-     - -6.04
-     - 3.98
+     - extracted macro, 30 samples
+     - 0.57
+     - 1.04
+     - -2.54
+     - 3.68
      - no row
    * - self-test balance, POS against NEG (%)
-     - extracted core, 30 samples
-     - -4.20
-     - 6.82
-     - -24.66
-     - 16.26
+     - extracted macro, 30 samples
+     - 2.28
+     - 4.20
+     - -10.31
+     - 14.88
      - 23 of 30 outside ±2 %
 
-The two netlists give one population: the gain error sigma is 1.25 % on the
-extracted core and 1.33 % on the schematic, against 3.12 % and 3.24 % on the
-first design, and the zero-input output sigma is 0.87 mV against 1.93 mV
-(doc/mismatch_first_design.rst, 300 samples at tt on the circuit of commit
-53d45b5). A 30-sample mean ± 3 sigma scatters by about 0.43 sigma from one
-set of draws to the next, and ngspice deals the draws in netlist order, so
-any change of netlist deals new ones. Each mismatch row is therefore kept at
-least 1.5 such scatters inside its limit on this record: gain_error_mismatch
-keeps 2.66 % against 0.81 % on the extracted core (2.14 % against 0.87 % on
-the schematic), and zero_output 7.26 mV against 0.57 mV (7.02 mV against
-0.64 mV). The worse half-cycle error reaches -10.20 % at mean - 3 sigma, so
-on this record the stretch row function_mismatch would miss by 0.20 %.
+The two netlists give one population. The gain error sigma is 1.69 % on
+the macro and 1.61 % on the schematic, against 1.25 % and 1.33 % on the
+design before the bandwidth work (runs of commit 373a95b, on its core's
+extraction alone) and 3.12 % and
+3.24 % on the first design (doc/mismatch_first_design.rst, 300 samples at
+tt on the circuit of commit 53d45b5). The output pair at half its gate
+area raised it (doc/bandwidth_budget.rst, section 2). A 30-sample mean ±
+3 sigma scatters by about 0.43 sigma from one set of draws to the next,
+and ngspice deals the draws in netlist order, so any change of netlist
+deals new ones. Each mismatch row is therefore kept at least 1.5 such
+scatters inside its limit on this record: gain_error_mismatch keeps
+1.39 % against 1.09 % on the macro (1.72 % against 1.04 % on the
+schematic), and zero_output 6.97 mV against 0.69 mV (6.73 mV against
+0.71 mV). The worse half-cycle error reaches -11.23 % at mean - 3 sigma,
+so on this record the stretch row function_mismatch would miss by 1.23 %,
+although the 30 draws of the CI run meet it.
 
 The self-test readings are affected as follows. Each conveyor copies its X
 current to two Z+ outputs that share its diode masters, so a master's error
 reaches OUTP and OUTN alike and cancels in the gain reading (POS + NEG)/2,
-whose sigma is 0.73 mV of 49.3 mV (1.5 %), against 2.31 mV on the first
+whose sigma is 0.92 mV of 49.6 mV (1.9 %), against 2.31 mV on the first
 design. The same errors still split the half-cycles: the positive half
 carries 2 iX + m1 - m2 and the negative 2 iX - m1 + m2, where m1 and m2 are
 the two conveyors' master errors. The offset reading (POS - NEG)/2 therefore
-holds the difference of the masters beside the conveyors' input offset, and
-narrows only from a sigma of 1.89 mV to 1.67 mV against the first design (30
-samples each, doc/mismatch_first_design.rst and doc/mismatch.rst). The
+holds the difference of the masters beside the conveyors' input offset.
+Its sigma is 1.04 mV against 1.89 mV on the first design (30 samples each,
+doc/mismatch_first_design.rst and doc/mismatch.rst). The
 self-test balance, which the specification holds without mismatch, moves by
 about 4 % for each mV of that reading, which is why the tester reads
 (POS + NEG)/2 as the gain and (POS - NEG)/2 as the offset.
@@ -1243,9 +1246,8 @@ path, and the stretch row at 20 MHz is traded against it. The figures on
 either side of the resize are given below, each the worst over the four
 corners where a row judges more than one, on the extracted core unless the
 row says otherwise. Before is the CI run of commit ee3d97d, after is the CI
-run of commit 8beee04, except where a record is named. The drawn leaves and
-the macro of this datasheet's run leave each figure within its last printed
-digit.
+run of commit 8beee04, except where a record is named. Both come before the
+bandwidth work of section 12.1.
 
 .. list-table::
    :header-rows: 1
@@ -1271,14 +1273,14 @@ digit.
      - 1.84 mW
    * - gain error sigma under mismatch, tt, extracted core
      - 3.12 % (300 samples, doc/mismatch_first_design.rst)
-     - 1.25 % (300 samples, doc/mismatch.rst)
+     - 1.25 % (300 samples, the record of commit 373a95b)
 
 The ZN output is now a copy of the same kind as ZP, so both Z poles are one
 figure, and the current scaled with W at fixed L raised them. The drop at 20
 MHz moved little: at ss_hot the model's lumped pole fz, fitted on the core
 through the rectifiers, moved only from 28.6 to 29.6 MHz, and its loss at
-each crossing Q rose from 70.3 to 82.2 mV ns (section 9, and the datasheet
-of commit ee3d97d), so the faster Z outputs do not carry through to the
+each crossing Q rose from 70.3 to 82.2 mV ns (the records of the CI runs of
+commits ee3d97d and 8beee04), so the faster Z outputs did not carry through to the
 rectified mean at 20 MHz.
 
 12.3 Caveats

@@ -463,7 +463,9 @@ of commit 3c18b05 for findings 1 to 41 and of commit 104c124 for findings
        pair before it was taken: -2.02 to -2.19 % and 0.327 to 0.337 %
        (schematic). W trimmed by 4 % to hold IQ at 40 uA at the shorter L.
      - gain_error -2.18 % and linearity 0.32 % at ss_cold on the macro;
-       gain_error_mismatch -6.16 % at ss_cold.
+       gain_error_mismatch -6.16 % at ss_cold; 300 samples at tt on the
+       macro give a gain error sigma of 1.69 % and mean - 3 sigma of
+       -6.61 % (doc/mismatch.rst).
    * - 47
      - Each Z output carried a current at zero input as large as 2 Is,
        0.16 to 0.62 uA with the Z outputs at their splitter nodes' own

@@ -157,9 +157,9 @@ def test_mismatch_record_sets_the_netlists_side_by_side_and_lists_misses(tmp_pat
     values, failures = records.collect_runs(tmp_path, runs)
     assert values[("extracted", "rect_1m.gain_error_pct")] == {1: 1.0, 2: 9.0, 3: 2.0}
     assert values[("schematic", "rect_1m.gain_error_pct")] == {1: 0.0, 2: 2.0, 3: 4.0, 4: -9.0}
-    assert any(text.startswith("extracted core, rect_1m sample 4: no run folder (SIGNOFF ERROR: broken)")
+    assert any(text.startswith("extracted macro, rect_1m sample 4: no run folder (SIGNOFF ERROR: broken)")
                for text in failures)
-    assert "extracted core, selftest sample 2: tester_gain_mv not printed" in failures
+    assert "extracted macro, selftest sample 2: tester_gain_mv not printed" in failures
     assert not any("rect_1m sample 4: gain_error_pct" in text for text in failures)
 
     rows = [{"figure": "rect_1m.gain_error_pct", "min": -8, "max": 8},
@@ -169,14 +169,14 @@ def test_mismatch_record_sets_the_netlists_side_by_side_and_lists_misses(tmp_pat
     assert "The runs were made on commit 53d45b5." in lines
     gain = [line for line in lines if line.startswith("Gain error at 1 MHz")]
     # extracted 1, 9 and 2 give 4.000 and 4.359, schematic 0, 2, 4 and -9 give -0.750 and 5.737
-    assert gain[0].split()[9:] == ["extracted", "core", "4.000", "4.359", "-9.077", "17.077", "±8", "1", "of", "3"]
+    assert gain[0].split()[9:] == ["extracted", "macro", "4.000", "4.359", "-9.077", "17.077", "±8", "1", "of", "3"]
     assert gain[1].split()[9:] == ["schematic", "-0.750", "5.737", "-17.962", "16.462", "±8", "1", "of", "4"]
-    assert "Gain error at 1 MHz, 100 mV peak, extracted core: sample 2, 9.000 % against ±8" in text
+    assert "Gain error at 1 MHz, 100 mV peak, extracted macro: sample 2, 9.000 % against ±8" in text
     assert "Gain error at 1 MHz, 100 mV peak, schematic: sample 4, -9.000 % against ±8" in text
     assert "Worse half-cycle error, schematic: sample 4" not in text
     assert COMMANDS.splitlines()[1][len("schematic rect_1m 4 "):] in text
-    assert "The extracted core gave these figures in 4 samples of rect_1m." in text
-    assert "The extracted core gave these figures in 2 samples of selftest." in text
+    assert "The extracted macro gave these figures in 4 samples of rect_1m." in text
+    assert "The extracted macro gave these figures in 2 samples of selftest." in text
 
 
 def test_read_source_known_answer(tmp_path):

@@ -98,18 +98,18 @@ The leaves' layouts are shown below, each written by `make plot`: the core, the 
 ![tgmux](doc/tgmux_layout.png)
 ![lshift](doc/lshift_layout.png)
 
-The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 samples at tt, recorded by `make mismatch` in doc/mismatch.rst (runs made on commit 373a95b, with the core of this run, the other three leaves on their schematics and the routes estimated), give the spreads below, on the extracted core and on the schematic side by side. Each mismatch row keeps more than 1.5 scatters of its 30-sample statistic inside its limit on this record (the datasheet, section 6).
+The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 samples at tt, recorded by `make mismatch` in doc/mismatch.rst (runs made on commit 104c124 in the clone of its CI run), give the spreads below, on the macro's extraction and on the schematic side by side. Each mismatch row keeps more than 1.5 scatters of its 30-sample statistic inside its limit on this record (the datasheet, section 6). On this record the stretch row function_mismatch would miss by 1.23 %, although the 30 draws of the CI run meet it.
 
 | Figure | Netlist | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Outside the limit |
 |---|---|---|---|---|---|---|
-| gain error | extracted core | -1.61 % | 1.25 % | -5.34 % | 2.13 % | 0 of 300 outside ±8 % |
-| gain error | schematic | -1.87 % | 1.33 % | -5.86 % | 2.13 % | 0 of 300 |
-| worse half-cycle error | extracted core | -2.84 % | 2.45 % | -10.20 % | 4.52 % | 0 of 300 outside ±10 % |
-| worse half-cycle error | schematic | -3.23 % | 2.13 % | -9.61 % | 3.14 % | 1 of 300 |
-| zero-input output | extracted core | 2.13 mV | 0.87 mV | -0.49 mV | 4.74 mV | 0 of 300 outside ±12 mV |
-| zero-input output | schematic | 2.04 mV | 0.98 mV | -0.89 mV | 4.98 mV | 0 of 300 |
+| gain error | extracted macro | -1.53 % | 1.69 % | -6.61 % | 3.55 % | 0 of 300 outside ±8 % |
+| gain error | schematic | -1.46 % | 1.61 % | -6.28 % | 3.36 % | 0 of 300 |
+| worse half-cycle error | extracted macro | -2.57 % | 2.89 % | -11.23 % | 6.09 % | 0 of 300 outside ±10 % |
+| worse half-cycle error | schematic | -2.54 % | 3.07 % | -11.74 % | 6.65 % | 0 of 300 |
+| zero-input output | extracted macro | 1.80 mV | 1.08 mV | -1.43 mV | 5.03 mV | 0 of 300 outside ±12 mV |
+| zero-input output | schematic | 1.97 mV | 1.10 mV | -1.33 mV | 5.27 mV | 0 of 300 |
 
-The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That resize bought little at 20 MHz (3.84 to 3.74 dB on the extracted core at ss_hot, against the CI run of commit ee3d97d), because the drop was set by the followers that drive the output pairs' gates. The bandwidth work that followed, recorded in doc/bandwidth_budget.rst, split the drop into the follower poles, the Z pole and the crossing, and took three attempts: a PMOS cascode on each Z copy at its master's drain voltage (which also removes the Z outputs' current at zero input), the output pair at half its gate area, and the conveyor followers at 1.5 IB. The third is the design drawn here. The 20 MHz drop on the macro fell from 2.81, 2.34, 3.74 and 3.71 dB to 1.06, 0.95, 1.50 and 1.49 dB at tt, ss_cold, ss_hot and ff_hot, for 0.04 mW more at tt and a gain error sigma at ss_cold of 1.61 % against 1.41 % (30 samples on the schematic). The row is met at ss_cold, and the rest is the Z pole and the follower poles, which the power row and the gain under mismatch leave no room to move. The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
+The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That resize bought little at 20 MHz (3.84 to 3.74 dB on the extracted core at ss_hot, against the CI run of commit ee3d97d), because the drop was set by the followers that drive the output pairs' gates. The bandwidth work that followed, recorded in doc/bandwidth_budget.rst, split the drop into the follower poles, the Z pole and the crossing, and took three attempts: a PMOS cascode on each Z copy at its master's drain voltage (which also removes the Z outputs' current at zero input), the output pair at half its gate area, and the conveyor followers at 1.5 IB. The third is the design drawn here. The 20 MHz drop on the macro fell from 2.81, 2.34, 3.74 and 3.71 dB to 1.06, 0.95, 1.50 and 1.49 dB at tt, ss_cold, ss_hot and ff_hot, for 0.04 mW more at tt and a gain error sigma at tt of 1.69 % against 1.25 % (300 samples on the extraction, the record above against that of commit 373a95b). The row is met at ss_cold, and the rest is the Z pole and the follower poles, which the power row and the gain under mismatch leave no room to move. The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
 
 The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
@@ -137,7 +137,7 @@ The Verilog-A view covers normal mode at the analog pins INP, INN, VCM, OUTP, OU
 
 The two commands are:
 
-    make          # the four cells' and the macro's GDS and extraction, the macro's LEF, the Verilog-A view, every bench of the whole circuit, the pin table and the model at the typical corner, and the results table
+    make          # the four cells' and the macro's GDS and extraction, the macro's LEF, the Verilog-A view, every bench of the whole circuit and of the conveyor and rectifier blocks, the pin table and the model at the typical corner, and the results table
     make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test, and the Verilog-A view's build
 
 `make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit 3c18b05, after its CI run had built the cells, it took 237 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 237 s.
@@ -158,7 +158,7 @@ The drawn cells, the macro and the views are built from source. The targets belo
 | make build/mairect.osdi | the Verilog-A view compiled by OpenVAF for any x86-64 host |
 | make figures | the datasheet's plots doc/transfer.png, doc/frequency.png and doc/zero_mismatch.png from those records |
 | make seq | the sequencer's testbench and reset test in Icarus (tb/run.sh), which print failures and unknown_outputs |
-| make mismatch | rect_1m and rect_zero under 300 mismatch samples at tt on the extracted core and on the schematic side by side, and selftest under 30, recorded in doc/mismatch.rst with the commit and the uncommitted changes that it ran on (SAMPLES and SELFTEST_SAMPLES set the counts, MISMATCH_RECORD the file) |
+| make mismatch | rect_1m and rect_zero under 300 mismatch samples at tt on the macro's extraction and on the schematic side by side, and selftest under 30, recorded in doc/mismatch.rst with the commit and the uncommitted changes that it ran on (SAMPLES and SELFTEST_SAMPLES set the counts, MISMATCH_RECORD the file) |
 | make mismatch-budget | the spread of rect_1m and rect_zero under 30 mismatch samples at tt on the schematic, group by group of devices through mm_ok, recorded in doc/records/budget_LABEL.csv and doc/mismatch_budget.rst (LABEL names the record) |
 | make crossings | the block benches at the range crossings that no corner covers, recorded in doc/crossings.rst |
 | make flow | the sequencer through the stock ORFS flow to a routed layout in build/flow, with its worst setup and hold slack and the router's violations (flow/run.py) |
