@@ -17,7 +17,10 @@ and signoff/lshift.toml, each SIGNOFF PASS). Its figures are kept in
 doc/records/rows.csv and doc/records/figures.csv, written by ``make
 records`` from that run, and the plots are drawn from them by ``make
 figures``. The commits after that run change only the documents, the
-records and the plots.
+records, the plots, comments of ip/ccii.spice, an unused line of
+benches/headroom.sp, the wording of the mismatch record's generator and
+the list of benches that ``make`` runs. ``.ci/run`` on a clean clone of the
+final commit gave the same row values.
 
 1 Description
 =============
@@ -1306,9 +1309,9 @@ The cases below hold with little margin or are not judged by any row.
 - signoff prints the whole-circuit rows as met on the schematic because the
   benches' select ties and buffers are the kit's cells, simulated from its
   netlists. The macro itself is simulated from its extraction.
-- Against the CI run of commit b2352a9, whose leaves were extracted one by
-  one with an estimated 10 fF on each route between them, the macro's
-  extraction moved the worst gain error by 0.00004 %, the 5 MHz drop by
+- When the macro was first drawn (CI run of commit 3c18b05), against the CI
+  run of commit b2352a9, whose leaves were extracted one by one with an
+  estimated 10 fF on each route between them, the macro's extraction moved the worst gain error by 0.00004 %, the 5 MHz drop by
   0.0002 dB and linearity by 0.0003 %, all three slightly worse, and the
   worse half-cycle error under mismatch from -12.1549 to -12.1550 %. The
   zero-input row is unchanged to all printed digits (5.6063 mV), the gain

@@ -111,9 +111,9 @@ The two mismatch rows judge mean and 3 sigma of 30 samples at every corner. 300 
 
 The gain is held under mismatch by a second Z+ output of each conveyor in place of its Z- output, the shared replica follower pair, and the signal path resized with its current to 40 uA of quiescent current in each conveyor output pair. That resize bought little at 20 MHz (3.84 to 3.74 dB on the extracted core at ss_hot, against the CI run of commit ee3d97d), because the drop was set by the followers that drive the output pairs' gates. The bandwidth work that followed, recorded in doc/bandwidth_budget.rst, split the drop into the follower poles, the Z pole and the crossing, and took three attempts: a PMOS cascode on each Z copy at its master's drain voltage (which also removes the Z outputs' current at zero input), the output pair at half its gate area, and the conveyor followers at 1.5 IB. The third is the design drawn here. The 20 MHz drop on the macro fell from 2.81, 2.34, 3.74 and 3.71 dB to 1.06, 0.95, 1.50 and 1.49 dB at tt, ss_cold, ss_hot and ff_hot, for 0.04 mW more at tt and a gain error sigma at tt of 1.69 % against 1.25 % (300 samples on the extraction, the record above against that of commit 373a95b). The row is met at ss_cold, and the rest is the Z pole and the follower poles, which the power row and the gain under mismatch leave no room to move. The record of the first design, doc/mismatch_first_design.rst, was made by `make mismatch JOBS=7 MISMATCH_RECORD=doc/mismatch_first_design.rst` in a checkout of commit 53d45b5 with the Makefile, tools/records.py and tools/rectmeas.py of commit 04a05e0, as its own text says. The spread group by group is recorded by `make mismatch-budget` in doc/mismatch_budget.rst, with the operating point worked by hand.
 
-The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch rows bandwidth_20m and function_mismatch is met, so signoff/pending, which CI prints, holds no row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
+The block benches at the range crossings that no corner covers are recorded by `make crossings` in doc/crossings.rst. The mismatch, budget and crossings records lie outside CI and name their commands. Every part of the specification is built, and every row but the stretch row bandwidth_20m (met at ss_cold alone) is met, so signoff/pending, which CI prints, holds no row. A stretch row gates nothing, so its miss is printed by signoff and needs no pending row. The planted faults (a rectifier wired to the wrong Z output, a transresistor device that no longer equals its conveyor twin, a sequencer without its break cycle, and a layout slip in the core's configuration) each fail their row in the same run.
 
-Against the CI run of commit b2352a9, in which the four leaves were extracted one by one with an estimated 10 fF on each route between them, the macro's extraction left every worst value within its last printed digit. The gain error, the 5 MHz drop and linearity moved by 0.00004 %, 0.0002 dB and 0.0003 %, slightly worse, the model's disagreement fell from 0.163 to 0.160 %, and the zero-input row is unchanged (5.61 mV). The extraction keeps each leaf's devices in the order of the leaf's own extraction, so the mismatch draws are those of the four leaves, and the gain under mismatch moved by 0.00004 %.
+When the macro was first drawn (CI run of commit 3c18b05), against the CI run of commit b2352a9, in which the four leaves were extracted one by one with an estimated 10 fF on each route between them, the macro's extraction left every worst value within its last printed digit. The gain error, the 5 MHz drop and linearity moved by 0.00004 %, 0.0002 dB and 0.0003 %, slightly worse, the model's disagreement fell from 0.163 to 0.160 %, and the zero-input row is unchanged (5.61 mV). The extraction keeps each leaf's devices in the order of the leaf's own extraction, so the mismatch draws are those of the four leaves, and the gain under mismatch moved by 0.00004 %.
 
 ## 3 Views for integration
 
@@ -140,7 +140,7 @@ The two commands are:
     make          # the four cells' and the macro's GDS and extraction, the macro's LEF, the Verilog-A view, every bench of the whole circuit and of the conveyor and rectifier blocks, the pin table and the model at the typical corner, and the results table
     make test     # measurement, model, record, extraction and layout-rule tests, the sequencer build, its synthesis check, testbench and reset test, and the Verilog-A view's build
 
-`make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit 3c18b05, after its CI run had built the cells, it took 237 s on eight cores, of which the longest bench, selftest, with the sequencer in co-simulation, took 237 s.
+`make` runs up to CORES benches at once (by default every core of the machine) and prints a line as each starts and ends. In the clean clone of commit 104c124, after its CI run had built the cells, it took 205 s on eight cores, of which the longest bench, pins, took 205 s. That commit's list did not yet hold the front_ac and headroom benches, each a few seconds at tt.
 
 The drawn cells, the macro and the views are built from source. The targets below make them and check them.
 
